@@ -1,0 +1,46 @@
+CELLS := pfd charge_pump loop_filter bias vco_core cap_bank band_decoder varactor_bank \
+         div_buffer prescaler main_counter swallow_counter cal_counter out_buffer
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CORNER ?= tt
+
+.PHONY: all netlists loop test rtl mash clean
+
+all: netlists rtl
+
+# NETLISTS
+# Each run keeps its undo buffer in memory, because xschem runs started together
+# can otherwise cut a netlist short.
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o build/xschem -N $*.spice $<
+	$(PYTHON) benches/check_netlist.py $@ $*
+
+# LOGIC
+rtl: build/rtl/mash11_tb.vvp build/rtl/mash11_cosim.vvp
+
+build/rtl/mash11_tb.vvp: rtl/mash11.sv benches/mash11_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/mash11.sv benches/mash11_tb.sv
+
+build/rtl/mash11_cosim.vvp: rtl/mash11.sv benches/mash11_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s mash11_cosim rtl/mash11.sv benches/mash11_cosim.sv
+
+mash: build/rtl/mash11_tb.vvp
+	vvp -n $<
+
+# LOOP
+# The transistor run at N = 30, started in lock, at one corner outside signoff.
+loop: netlists rtl
+	$(PYTHON) benches/loop.py --standalone $(CORNER) --only transistor
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,387 @@
+#!/usr/bin/env python3
+"""Loop bench: the settling run and the transistor run of the synthesizer at one corner."""
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from dropinsynth import measure  # noqa: E402
+
+FREF = 100e6
+CELLS = ["pfd", "charge_pump", "loop_filter", "bias", "vco_core", "cap_bank", "band_decoder",
+         "varactor_bank", "div_buffer", "prescaler", "main_counter", "swallow_counter",
+         "cal_counter", "out_buffer"]
+
+SETTLING_RATIO = (30, 0x4000)         # N = 30.25
+TRANSISTOR_RATIO = 30
+PRESET_PHASE = 300e-12                # divided clock lags the reference at the start
+SETTLING_TIME = 10e-6
+TRANSISTOR_CYCLES = 10
+LOCK_WINDOW = 1e-9                    # lock detector's window
+LOCK_CYCLES = 32                      # cycles in the window to declare lock
+DRIFT_LIMIT = 20e-12                  # mean error moves less than this between the last two 2 us spans
+VARACTOR_LOAD = 1.0e-12               # on vctrl when the oscillator is behavioural (estimate)
+CODE_STEP = 12.5e6                    # frequency step of one LSB at 3 GHz, first guess of the search
+
+
+class BenchError(Exception):
+    pass
+
+
+# CORNER
+class Corner:
+    def __init__(self, args):
+        if args.standalone:
+            self.name = args.standalone
+            self.vdd = {"tt": 1.8}.get(self.name)
+            self.temp = 25
+            if self.vdd is None:
+                raise BenchError(f"standalone runs serve only the typical corner, not {self.name}; use signoff sim")
+            self.folder = ROOT / "build" / "loop" / self.name
+            self.folder.mkdir(parents=True, exist_ok=True)
+            self.header = self.folder / "header.spice"
+            self.header.write_text(
+                f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+                f".temp {self.temp}\n.param vdd={self.vdd}\n")
+            self.netlist = self.folder / "cells.spice"
+            parts = [Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]
+            parts += [ROOT / "build" / "xschem" / f"{cell}.spice" for cell in CELLS]
+            missing = [str(part) for part in parts if not part.is_file()]
+            if missing:
+                raise BenchError("missing netlists: " + " ".join(missing))
+            self.netlist.write_text("".join(f".include {part}\n" for part in parts))
+        else:
+            names = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
+            absent = [name for name in names if not os.environ.get(name)]
+            if absent:
+                raise BenchError("not run by signoff and no --standalone corner: " + " ".join(absent))
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+
+    @property
+    def centre(self):
+        return self.vdd / 2
+
+
+# NGSPICE
+def run_deck(corner, name, body, minutes=20):
+    """Run one deck in the corner's folder and return its log; any simulator failure is fatal."""
+    deck = corner.folder / f"{name}.sp"
+    log = corner.folder / f"{name}.log"
+    deck.write_text(f"{name}\n.include {corner.header}\n.include {corner.netlist}\n{body}\n.end\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdin=subprocess.DEVNULL,
+                              stdout=log.open("w"), stderr=subprocess.STDOUT, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice ran over {minutes} minutes")
+    text = log.read_text(errors="replace")
+    fatal = re.findall(r"(?im)^.*(?:error|fatal|singular matrix|timestep too small|aborted).*$", text)
+    fatal = [line for line in fatal if not re.search(r"(?i)reltol|warning", line)]
+    if done.returncode != 0 or fatal:
+        raise BenchError(f"{name}: ngspice failed (exit {done.returncode}): {'; '.join(fatal[:3])} (see {log})")
+    return text
+
+
+def stimulus_edges(edges, vdd, rise=50e-12):
+    """PWL points of a clock that rises at each of the given times and falls half a period later."""
+    points = [(0.0, 0.0)]
+    for time in edges:
+        for at, level in ((time - rise / 2, 0.0), (time + rise / 2, vdd),
+                          (time + 0.5 / FREF - rise / 2, vdd), (time + 0.5 / FREF + rise / 2, 0.0)):
+            points.append((at, level))
+    return " ".join(f"{at:.6e} {level:.4g}" for at, level in points)
+
+
+def band_lines(code, vdd):
+    bits = [(code >> bit) & 1 for bit in range(6)]
+    return "\n".join(f"vband{bit} band{bit} 0 {vdd * level}" for bit, level in enumerate(bits))
+
+
+def divider_lines(ratio, vdd):
+    p, s = divmod(ratio, 4)
+    lines = [f"vdivp{bit} div_p{bit} 0 {vdd * ((p >> bit) & 1)}" for bit in range(4)]
+    lines += [f"vdivs{bit} div_s{bit} 0 {vdd * ((s >> bit) & 1)}" for bit in range(2)]
+    return "\n".join(lines)
+
+
+TOP_PORTS = ("vdd vss ref clk_out clk_outb fdiv vctrl band0 band1 band2 band3 band4 band5 "
+             "div_p0 div_p1 div_p2 div_p3 div_s0 div_s1 hold0 hold1 cal_gate "
+             + " ".join(f"cal_count{bit}" for bit in range(11)) + " pump_en pd")
+
+
+# OSCILLATOR AT THE PRESET CODE
+def oscillator_frequency(corner, code, vctrl, tag):
+    """Transistor oscillator in the chip, its tank loaded by both buffers, vctrl forced through the test port."""
+    body = f"""
+.include {ROOT}/spice/coil.spice
+.include {ROOT}/spice/oscillator.spice
+.include {ROOT}/spice/divider.spice
+.include {ROOT}/spice/dropinsynth.spice
+vsupply vdd 0 {corner.vdd}
+vforce vctrl 0 {vctrl}
+vref ref 0 0
+{band_lines(code, corner.vdd)}
+{divider_lines(TRANSISTOR_RATIO, corner.vdd)}
+vhold0 hold0 0 0
+vhold1 hold1 0 0
+vgate cal_gate 0 0
+venable pump_en 0 0
+vpd pd 0 0
+xtop {TOP_PORTS} dropinsynth
+.ic v(xtop.tp)={corner.centre + 0.4} v(xtop.tn)={corner.centre - 0.4}
+.options method=trap
+.control
+set num_threads=1
+tran 6p 12n 0 6p
+meas tran f_period trig v(xtop.tp) val={corner.centre} rise=10 targ v(xtop.tp) val={corner.centre} rise=30
+print 20/f_period
+.endc
+"""
+    text = run_deck(corner, f"osc_{tag}", body, minutes=10)
+    match = re.search(r"^20/f_period\s*=\s*(\S+)", text, re.M)
+    if not match:
+        raise BenchError(f"osc_{tag}: no frequency in the log")
+    return float(match[1])
+
+
+def preset(corner):
+    """Choose the code whose frequency at the window centre is nearest the middle of both runs' targets."""
+    target = FREF * (TRANSISTOR_RATIO + SETTLING_RATIO[0] + SETTLING_RATIO[1] / 65536) / 2
+    code, tried = 32, {}
+    for attempt in range(5):
+        tried[code] = oscillator_frequency(corner, code, corner.centre, f"code{code}")
+        step = round((tried[code] - target) / CODE_STEP)
+        following = min(63, max(0, code + step))
+        if following in tried or step == 0:
+            break
+        code = following
+    code = min(tried, key=lambda known: abs(tried[known] - target))
+    volts = [corner.centre - 0.15, corner.centre, corner.centre + 0.15]
+    freqs = [tried[code] if vctrl == corner.centre else oscillator_frequency(corner, code, vctrl, f"code{code}_{vctrl:.3f}")
+             for vctrl in volts]
+    k2, k1, f0 = np.polyfit(np.array(volts) - corner.centre, freqs, 2)
+    return code, f0, k1, k2
+
+
+def lock_voltage(f0, k1, k2, centre, target):
+    roots = np.roots([k2, k1, f0 - target]) if abs(k2) > 0 else np.array([-(f0 - target) / k1])
+    roots = roots[np.isreal(roots)].real
+    if roots.size == 0:
+        raise BenchError(f"the preset code cannot reach {target / 1e9:.4f} GHz")
+    return centre + roots[np.argmin(abs(roots))]
+
+
+# SETTLING RUN
+def settling_run(corner, fit, ideal=False):
+    """Transistor PFD, pump, filter and bias with the modulator, and a fitted oscillator and dividers."""
+    code, f0, k1, k2 = fit
+    nint, nfrac = SETTLING_RATIO
+    cosim = corner.folder / "mash11_cosim.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "mash11_cosim", f"-Pmash11_cosim.NINT={nint}",
+                    f"-Pmash11_cosim.NFRAC={nfrac}", "-Pmash11_cosim.FRAC_EN=1", "-o", str(cosim),
+                    str(ROOT / "rtl/mash11.sv"), str(ROOT / "benches/mash11_cosim.sv")], check=True)
+    first_edge = 2e-9
+    # The divided clock's phase counts from the reference's first edge, so x0 sets the start error.
+    x0 = -(first_edge + PRESET_PHASE) * FREF
+    if ideal:
+        blocks = """
+xpfd ref fdiv up dn 0 pfd_ideal vhigh={vdd}
+xpump up dn pump 0 pump_ideal vhigh={vdd}
+xfilter pump vctrl 0 filter_ideal
+"""
+    else:
+        blocks = """
+xbias vss iref_pump vdd vdd vss bias
+xpfd ref fdiv up upb dn dnb vdd vss pfd
+xpump up upb dn dnb pump vss vss vdd iref_pump vdd vss charge_pump
+xfilter pump vctrl vss loop_filter
+cvaractor vctrl vss {varactor}
+"""
+    body = f"""
+.include {ROOT}/benches/loop/models.spice
+.param vdd={corner.vdd} varactor={VARACTOR_LOAD}
+vsupply vdd 0 {corner.vdd}
+vground vss 0 0
+vref refsource 0 pulse(0 {corner.vdd} {first_edge - 25e-12} 50p 50p {0.5 / FREF - 50e-12} {1 / FREF})
+rref refsource ref 50
+xdivider vctrl modulus fdiv 0 vco_divider f0={f0} k1={k1} k2={k2} vfit={corner.centre} vhigh={corner.vdd}
+xratio p0 p1 p2 p3 s0 s1 modulus 0 ratio vhigh={corner.vdd}
+areset [fdiv] [dfdiv] tologic
+vreset resetsource 0 pwl(0 0 5n 0 5.05n {corner.vdd})
+aresetlogic [resetsource] [dreset] tologic
+.model tologic adc_bridge(in_low={corner.centre} in_high={corner.centre} rise_delay=1p fall_delay=1p)
+amash [dreset dfdiv] [dp3 dp2 dp1 dp0 ds1 ds0] mash
+.model mash d_cosim(simulation="ivlng" sim_args=["mash11_cosim.vvp"] delay=10p)
+aratio [dp3 dp2 dp1 dp0 ds1 ds0] [p3 p2 p1 p0 s1 s0] toanalog
+.model toanalog dac_bridge(out_low=0 out_high={corner.vdd} t_rise=10p t_fall=10p)
+{blocks}
+.ic v(xdivider.x)={x0} v(pump)={corner.centre} v(vctrl)={corner.centre} v(xfilter.mid)={corner.centre}
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 20p {SETTLING_TIME} 0 200p
+wrdata settling.txt v(ref) v(fdiv) v(vctrl) v(modulus)
+.endc
+"""
+    run_deck(corner, "settling", body, minutes=30)
+    data = measure.read_wrdata(corner.folder / "settling.txt", ["v(ref)", "v(fdiv)", "v(vctrl)", "v(modulus)"])
+    return settling_figures(data, corner.centre)
+
+
+def settling_figures(data, level):
+    time, ref = data["v(ref)"]
+    reference_edges = measure.crossings(time, ref, level, "rise")
+    divided_edges = measure.crossings(*data["v(fdiv)"], level, "rise")
+    errors = measure.phase_errors(reference_edges, divided_edges)
+    times = divided_edges[:len(errors)]
+    end = times[-1]
+    last = errors[times > end - 2e-6]
+    before = errors[(times > end - 4e-6) & (times <= end - 2e-6)]
+    if last.size < LOCK_CYCLES or before.size < LOCK_CYCLES:
+        raise BenchError("the settling run is too short to judge")
+    in_window = np.all(np.abs(errors[-LOCK_CYCLES:]) <= LOCK_WINDOW)
+    drift = abs(np.mean(last) - np.mean(before))
+    try:
+        settle = measure.settling_time(times, errors, LOCK_WINDOW)
+    except ValueError:
+        settle = float("nan")
+    return {"settled": bool(in_window and drift < DRIFT_LIMIT), "phase_error_ps": np.mean(last) * 1e12,
+            "drift_ps": drift * 1e12, "settle_us": settle * 1e6, "start_error_ps": errors[0] * 1e12}
+
+
+# TRANSISTOR RUN
+def transistor_deck(corner, code, vlock, reference_edges, stop):
+    if reference_edges:
+        source = f"vref refsource 0 pwl({stimulus_edges(reference_edges, corner.vdd)})"
+    else:
+        source = "vref refsource 0 0"
+    return f"""
+.include {ROOT}/spice/coil.spice
+.include {ROOT}/spice/oscillator.spice
+.include {ROOT}/spice/divider.spice
+.include {ROOT}/spice/dropinsynth.spice
+vsupply vdd 0 {corner.vdd}
+vground vss 0 0
+{source}
+rref refsource ref 50
+{band_lines(code, corner.vdd)}
+{divider_lines(TRANSISTOR_RATIO, corner.vdd)}
+vhold0 hold0 0 0
+vhold1 hold1 0 0
+vgate cal_gate 0 0
+venable pump_en 0 {corner.vdd}
+vpd pd 0 0
+cserializer clk_out 0 20f
+cserializerb clk_outb 0 20f
+xtop {TOP_PORTS} dropinsynth
+.ic v(xtop.tp)={corner.centre + 0.4} v(xtop.tn)={corner.centre - 0.4} v(vctrl)={vlock} v(xtop.pump)={vlock} v(xtop.xfilter.mid)={vlock}
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 6p {stop} 0 6p
+wrdata transistor.txt v(ref) v(fdiv) v(xtop.tp) v(vctrl) i(vsupply)
+.endc
+"""
+
+
+def transistor_run(corner, fit):
+    code, f0, k1, k2 = fit
+    vlock = lock_voltage(f0, k1, k2, corner.centre, FREF * TRANSISTOR_RATIO)
+
+    # First divided edge with no reference, so that the reference can be placed against it.
+    run_deck(corner, "transistor_align", transistor_deck(corner, code, vlock, [], 16e-9), minutes=20)
+    data = measure.read_wrdata(corner.folder / "transistor.txt", ["v(fdiv)"])
+    edges = measure.crossings(*data["v(fdiv)"], corner.centre, "rise")
+    if edges.size == 0:
+        raise BenchError("no divided edge in the first 16 ns")
+    first = edges[0]
+
+    reference = [first - PRESET_PHASE + cycle / FREF for cycle in range(TRANSISTOR_CYCLES + 1)]
+    stop = reference[-1] + 0.5 / FREF
+    run_deck(corner, "transistor", transistor_deck(corner, code, vlock, reference, stop), minutes=40)
+    names = ["v(ref)", "v(fdiv)", "v(xtop.tp)", "v(vctrl)", "i(vsupply)"]
+    data = measure.read_wrdata(corner.folder / "transistor.txt", names)
+    return transistor_figures(data, corner.vdd, vlock)
+
+
+def transistor_figures(data, vdd, vlock):
+    level = vdd / 2
+    reference_edges = measure.crossings(*data["v(ref)"], level, "rise")
+    divided_edges = measure.crossings(*data["v(fdiv)"], level, "rise")
+    oscillator_edges = measure.crossings(*data["v(xtop.tp)"], level, "rise")
+    counts = measure.counts_between(oscillator_edges, divided_edges)
+    if counts.size < TRANSISTOR_CYCLES - 1:
+        raise BenchError(f"only {counts.size} whole divided cycles in the transistor run")
+    errors = measure.phase_errors(reference_edges, divided_edges)
+    periods = np.diff(divided_edges)
+    frequency_first = counts[0] / periods[0]
+    frequency_last = counts[-1] / periods[-1]
+    sign = measure.correction_sign(errors[0], frequency_last - frequency_first)
+    time, current = data["i(vsupply)"]
+    power = measure.supply_power(time, current, vdd, divided_edges[1], divided_edges[-1])
+    return {"counts": counts, "sign": sign, "start_error_ps": errors[0] * 1e12, "end_error_ps": errors[-1] * 1e12,
+            "frequency_change_mhz": (frequency_last - frequency_first) / 1e6, "power_mw": power * 1e3,
+            "vlock": vlock}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--standalone", metavar="CORNER", help="run outside signoff at this corner (tt only)")
+    parser.add_argument("--only", choices=["settling", "transistor"], help="run one of the two runs")
+    parser.add_argument("--ideal", action="store_true", help="settling run with the bench's ideal PFD, pump and filter")
+    args = parser.parse_args()
+    try:
+        corner = Corner(args)
+        fit = preset(corner)
+        code, f0, k1, k2 = fit
+        print(f"preset_code = {code}")
+        print(f"f_centre_ghz = {f0 / 1e9:.5f}")
+        print(f"kvco_mhz_v = {k1 / 1e6:.2f}")
+
+        settled = None
+        if args.only != "transistor":
+            settled = settling_run(corner, fit, args.ideal)
+            print(f"settled = {int(settled['settled'])}")
+            print(f"start_error_ps = {settled['start_error_ps']:.1f}")
+            print(f"phase_error_ps = {settled['phase_error_ps']:.2f}")
+            print(f"drift_ps = {settled['drift_ps']:.2f}")
+            print(f"settle_us = {settled['settle_us']:.3f}")
+
+        transistor = None
+        if args.only != "settling":
+            transistor = transistor_run(corner, fit)
+            counts = transistor["counts"]
+            print("counts = " + " ".join(str(count) for count in counts))
+            print(f"count = {int(counts.min()) if np.all(counts == TRANSISTOR_RATIO) else int(counts[counts != TRANSISTOR_RATIO][0])}")
+            print(f"count_errors = {int(np.sum(counts != TRANSISTOR_RATIO))}")
+            print(f"sign = {transistor['sign']}")
+            print(f"transistor_start_error_ps = {transistor['start_error_ps']:.1f}")
+            print(f"transistor_end_error_ps = {transistor['end_error_ps']:.1f}")
+            print(f"frequency_change_mhz = {transistor['frequency_change_mhz']:.3f}")
+            print(f"power_mw = {transistor['power_mw']:.2f}")
+
+        if settled is not None and transistor is not None:
+            counts_right = bool(np.all(transistor["counts"] == TRANSISTOR_RATIO))
+            print(f"locked = {int(settled['settled'] and counts_right and transistor['sign'] == 1)}")
+    except (BenchError, ValueError, subprocess.CalledProcessError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
