@@ -39,7 +39,9 @@ mash: build/rtl/mash11_tb.vvp
 loop: netlists rtl
 	$(PYTHON) benches/loop.py --standalone $(CORNER) --only transistor
 
-test:
+test: build/rtl/mash11_tb.vvp
+	vvp -n build/rtl/mash11_tb.vvp
+	verilator --lint-only -Wall rtl/mash11.sv
 	$(PYTHON) -m pytest -q tests
 
 clean:
