@@ -6,7 +6,9 @@
 * The tuning curve is a quadratic about vfit, fitted to the oscillator bench at the corner.
 .subckt vco_divider vctrl modulus fdiv vss params: f0=3e9 k1=-100e6 k2=0 vfit=0.9 fref=100e6 x0=0 vhigh=1.8
 cx x vss 1n ic={x0}
-bx vss x i = 1n*((f0 + k1*(v(vctrl,vss)-vfit) + k2*(v(vctrl,vss)-vfit)**2)/v(modulus,vss) - fref)
+* Until the modulator's first output the ratio reads 0, and the divided clock then keeps the
+* reference's rate.
+bx vss x i = v(modulus,vss) > 20 ? 1n*((f0 + k1*(v(vctrl,vss)-vfit) + k2*(v(vctrl,vss)-vfit)**2)/v(modulus,vss) - fref) : 0
 bedge edge vss v = {vhigh}*(0.5 + 0.5*tanh(40*sin(2*pi*(time*fref + v(x,vss)))))
 rsource edge fdiv 50
 .ends
