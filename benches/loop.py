@@ -225,7 +225,7 @@ amash [dreset dfdiv] [dp3 dp2 dp1 dp0 ds1 ds0] mash
 aratio [dp3 dp2 dp1 dp0 ds1 ds0] [p3 p2 p1 p0 s1 s0] toanalog
 .model toanalog dac_bridge(out_low=0 out_high={corner.vdd} t_rise=10p t_fall=10p)
 {blocks}
-.ic v(xdivider.x)={x0} v(pump)={corner.centre} v(vctrl)={corner.centre} v(xfilter.mid)={corner.centre}
+.ic v(xdivider.x)={x0} v(pump)={corner.centre} v(vctrl)={corner.centre} v(xfilter.zero)={corner.centre}
 .options method=trap
 .control
 set num_threads=1
@@ -286,7 +286,7 @@ vpd pd 0 0
 cserializer clk_out 0 20f
 cserializerb clk_outb 0 20f
 xtop {TOP_PORTS} dropinsynth
-.ic v(xtop.tp)={corner.centre + 0.4} v(xtop.tn)={corner.centre - 0.4} v(vctrl)={vlock} v(xtop.pump)={vlock} v(xtop.xfilter.mid)={vlock}
+.ic v(xtop.tp)={corner.centre + 0.4} v(xtop.tn)={corner.centre - 0.4} v(vctrl)={vlock} v(xtop.pump)={vlock} v(xtop.xfilter.zero)={vlock}
 .options method=trap
 .control
 set num_threads=1

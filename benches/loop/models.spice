@@ -42,8 +42,8 @@ bpump vss pump i = {icp}*(v(dn,vss) - v(up,vss))/{vhigh}
 
 .subckt filter_ideal pump vctrl vss params: c1=5.7p r2=9.6k c2=200p r3=11k c3=1.2p
 c1 pump vss {c1}
-r2 pump mid {r2}
-c2 mid vss {c2}
+r2 pump zero {r2}
+c2 zero vss {c2}
 r3 pump vctrl {r3}
 c3 vctrl vss {c3}
 .ends

@@ -1,0 +1,62 @@
+#!/usr/bin/env python3
+"""Plots of one loop bench run: the settling run's vctrl and phase error, and a transistor-run waveform."""
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from dropinsynth import measure  # noqa: E402
+
+
+def settling_plot(folder, label, output, vdd):
+    data = measure.read_wrdata(folder / "settling.txt", ["v(ref)", "v(fdiv)", "v(vctrl)", "v(modulus)"])
+    reference = measure.crossings(*data["v(ref)"], vdd / 2, "rise")
+    divided = measure.crossings(*data["v(fdiv)"], vdd / 2, "rise")
+    errors = measure.phase_errors(reference, divided)
+    time, vctrl = data["v(vctrl)"]
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
+    top.plot(time * 1e6, vctrl, lw=0.6)
+    top.set_ylabel("vctrl (V)")
+    bottom.plot(divided[:len(errors)] * 1e6, errors * 1e12, ".", ms=1.5)
+    bottom.axhline(1000, color="gray", lw=0.5, ls="--")
+    bottom.axhline(-1000, color="gray", lw=0.5, ls="--")
+    bottom.set_ylabel("phase error (ps)")
+    bottom.set_xlabel("time (us)")
+    top.set_title(f"Settling run, N = 30.25 ({label})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def transistor_plot(folder, label, output, vdd):
+    names = ["v(ref)", "v(fdiv)", "i(vpump)"]
+    data = measure.read_wrdata(folder / "transistor.txt", names)
+    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6, 4.5), dpi=100)
+    for axis, name, unit, scale in zip(axes, names, ["V", "V", "uA"], [1, 1, 1e6]):
+        time, value = data[name]
+        axis.plot(time * 1e9, value * scale, lw=0.6)
+        axis.set_ylabel(f"{name.replace('i(vpump)', 'pump')} ({unit})", fontsize=8)
+    axes[-1].set_xlabel("time (ns)")
+    axes[0].set_title(f"Transistor run, N = 30 ({label})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", type=Path, help="the loop bench's run folder")
+    parser.add_argument("--label", required=True, help="the run that made the data, printed on each plot")
+    parser.add_argument("--vdd", type=float, default=1.8)
+    args = parser.parse_args()
+    settling_plot(args.folder, args.label, ROOT / "doc" / "loop_settling.png", args.vdd)
+    transistor_plot(args.folder, args.label, ROOT / "doc" / "loop_transistor.png", args.vdd)
+
+
+if __name__ == "__main__":
+    main()
