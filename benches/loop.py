@@ -28,6 +28,8 @@ LOCK_CYCLES = 32                      # cycles in the window to declare lock
 DRIFT_LIMIT = 20e-12                  # mean error moves less than this between the last two 2 us spans
 VARACTOR_LOAD = 1.0e-12               # on vctrl when the oscillator is behavioural (estimate)
 CODE_STEP = 12.5e6                    # frequency step of one LSB at 3 GHz, first guess of the search
+SERIALIZER_LOAD = 30e-15               # serializer clock input per side, estimate until it is built
+START_KICK = 0.09                     # tank start offset (V each side), the oscillator bench's own
 
 
 class BenchError(Exception):
@@ -74,22 +76,34 @@ class Corner:
 
 
 # NGSPICE
-def run_deck(corner, name, body, minutes=20):
-    """Run one deck in the corner's folder and return its log; any simulator failure is fatal."""
+def start_deck(corner, name, body, minutes=20):
+    """Write one deck in the corner's folder and start ngspice on it."""
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     deck.write_text(f"{name}\n.include {corner.header}\n.include {corner.netlist}\n{body}\n.end\n")
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=corner.folder, stdin=subprocess.DEVNULL,
+                               stdout=log.open("w"), stderr=subprocess.STDOUT)
+    return name, process, log, minutes
+
+
+def finish_deck(started):
+    """Wait for a deck and return its log; any simulator failure is fatal."""
+    name, process, log, minutes = started
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdin=subprocess.DEVNULL,
-                              stdout=log.open("w"), stderr=subprocess.STDOUT, timeout=minutes * 60)
+        process.wait(timeout=minutes * 60)
     except subprocess.TimeoutExpired:
+        process.kill()
         raise BenchError(f"{name}: ngspice ran over {minutes} minutes")
     text = log.read_text(errors="replace")
     fatal = re.findall(r"(?im)^.*(?:error|fatal|singular matrix|timestep too small|aborted).*$", text)
     fatal = [line for line in fatal if not re.search(r"(?i)reltol|warning", line)]
-    if done.returncode != 0 or fatal:
-        raise BenchError(f"{name}: ngspice failed (exit {done.returncode}): {'; '.join(fatal[:3])} (see {log})")
+    if process.returncode != 0 or fatal:
+        raise BenchError(f"{name}: ngspice failed (exit {process.returncode}): {'; '.join(fatal[:3])} (see {log})")
     return text
+
+
+def run_deck(corner, name, body, minutes=20):
+    return finish_deck(start_deck(corner, name, body, minutes))
 
 
 def stimulus_edges(edges, vdd, rise=50e-12):
@@ -121,34 +135,36 @@ TOP_PORTS = ("vdd vss ref clk_out clk_outb fdiv vctrl band0 band1 band2 band3 ba
 
 # OSCILLATOR AT THE PRESET CODE
 def oscillator_frequency(corner, code, vctrl, tag):
-    """Transistor oscillator in the chip, its tank loaded by both buffers, vctrl forced through the test port."""
+    """Transistor oscillator loaded by its real next stages: the divider buffer and prescaler, and the output buffer."""
     body = f"""
 .include {ROOT}/spice/coil.spice
 .include {ROOT}/spice/oscillator.spice
-.include {ROOT}/spice/divider.spice
-.include {ROOT}/spice/dropinsynth.spice
 vsupply vdd 0 {corner.vdd}
+vground vss 0 0
 vforce vctrl 0 {vctrl}
-vref ref 0 0
 {band_lines(code, corner.vdd)}
-{divider_lines(TRANSISTOR_RATIO, corner.vdd)}
-vhold0 hold0 0 0
-vhold1 hold1 0 0
-vgate cal_gate 0 0
-venable pump_en 0 0
-vpd pd 0 0
-xtop {TOP_PORTS} dropinsynth
-.ic v(xtop.tp)={corner.centre + 0.4} v(xtop.tn)={corner.centre - 0.4}
+xosc tp tn vctrl band0 band1 band2 band3 band4 band5 vdd vss oscillator
+xbias vss vdd iref_cml vdd vss bias
+xdivbuffer tp tn ck vdd vss div_buffer
+xprescaler ck vss po vdd vss prescaler
+cprescaler_load po vss 15f
+xbuffer tp tn iref_cml clk_out clk_outb vdd vss out_buffer
+cserializer clk_out vss {SERIALIZER_LOAD}
+cserializerb clk_outb vss {SERIALIZER_LOAD}
+"""
+    body += f""".ic v(tp)={corner.centre + START_KICK} v(tn)={corner.centre - START_KICK}
 .options method=trap
 .control
 set num_threads=1
-tran 6p 12n 0 6p
-meas tran f_period trig v(xtop.tp) val={corner.centre} rise=10 targ v(xtop.tp) val={corner.centre} rise=30
-print 20/f_period
+tran 6p 20n 0 6p
+let vdiff = v(tp) - v(tn)
+meas tran t_first when vdiff=0 rise=1 from=8n
+meas tran t_last when vdiff=0 rise=31 from=8n
+print 30/(t_last-t_first)
 .endc
 """
     text = run_deck(corner, f"osc_{tag}", body, minutes=10)
-    match = re.search(r"^20/f_period\s*=\s*(\S+)", text, re.M)
+    match = re.search(r"^30/\(t_last-t_first\)\s*=\s*(\S+)", text, re.M)
     if not match:
         raise BenchError(f"osc_{tag}: no frequency in the log")
     return float(match[1])
@@ -182,7 +198,7 @@ def lock_voltage(f0, k1, k2, centre, target):
 
 
 # SETTLING RUN
-def settling_run(corner, fit, ideal=False):
+def start_settling(corner, fit, ideal=False):
     """Transistor PFD, pump, filter and bias with the modulator, and a fitted oscillator and dividers."""
     code, f0, k1, k2 = fit
     nint, nfrac = SETTLING_RATIO
@@ -231,11 +247,15 @@ aratio [dp3 dp2 dp1 dp0 ds1 ds0] [p3 p2 p1 p0 s1 s0] toanalog
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20p {SETTLING_TIME} 0 200p
+tran 20p {SETTLING_TIME} 0 500p
 wrdata settling.txt v(ref) v(fdiv) v(vctrl) v(modulus)
 .endc
 """
-    run_deck(corner, "settling", body, minutes=30)
+    return start_deck(corner, "settling", body, minutes=40)
+
+
+def finish_settling(corner, started):
+    finish_deck(started)
     data = measure.read_wrdata(corner.folder / "settling.txt", ["v(ref)", "v(fdiv)", "v(vctrl)", "v(modulus)"])
     return settling_figures(data, corner.centre)
 
@@ -283,10 +303,10 @@ vhold1 hold1 0 0
 vgate cal_gate 0 0
 venable pump_en 0 {corner.vdd}
 vpd pd 0 0
-cserializer clk_out 0 20f
-cserializerb clk_outb 0 20f
+cserializer clk_out 0 {SERIALIZER_LOAD}
+cserializerb clk_outb 0 {SERIALIZER_LOAD}
 xtop {TOP_PORTS} dropinsynth
-.ic v(xtop.tp)={corner.centre + 0.4} v(xtop.tn)={corner.centre - 0.4} v(vctrl)={vlock} v(xtop.pump)={vlock} v(xtop.xfilter.zero)={vlock}
+.ic v(xtop.tp)={corner.centre + START_KICK} v(xtop.tn)={corner.centre - START_KICK} v(vctrl)={vlock} v(xtop.pump)={vlock} v(xtop.xfilter.zero)={vlock}
 .options method=trap
 .control
 set num_threads=1
@@ -352,21 +372,24 @@ def main():
         print(f"f_centre_ghz = {f0 / 1e9:.5f}")
         print(f"kvco_mhz_v = {k1 / 1e6:.2f}")
 
+        # The two runs share nothing, so they run side by side, one thread each.
+        settling = start_settling(corner, fit, args.ideal) if args.only != "transistor" else None
+        transistor = transistor_run(corner, fit) if args.only != "settling" else None
+
         settled = None
-        if args.only != "transistor":
-            settled = settling_run(corner, fit, args.ideal)
+        if settling:
+            settled = finish_settling(corner, settling)
             print(f"settled = {int(settled['settled'])}")
             print(f"start_error_ps = {settled['start_error_ps']:.1f}")
             print(f"phase_error_ps = {settled['phase_error_ps']:.2f}")
             print(f"drift_ps = {settled['drift_ps']:.2f}")
             print(f"settle_us = {settled['settle_us']:.3f}")
 
-        transistor = None
-        if args.only != "settling":
-            transistor = transistor_run(corner, fit)
+        if transistor:
             counts = transistor["counts"]
-            print("counts = " + " ".join(str(count) for count in counts))
-            print(f"count = {int(counts.min()) if np.all(counts == TRANSISTOR_RATIO) else int(counts[counts != TRANSISTOR_RATIO][0])}")
+            print("oscillator cycles in each divided cycle: " + " ".join(str(count) for count in counts))
+            print(f"count_min = {int(counts.min())}")
+            print(f"count_max = {int(counts.max())}")
             print(f"count_errors = {int(np.sum(counts != TRANSISTOR_RATIO))}")
             print(f"sign = {transistor['sign']}")
             print(f"transistor_start_error_ps = {transistor['start_error_ps']:.1f}")
