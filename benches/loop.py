@@ -282,11 +282,15 @@ def settling_figures(data, level):
 
 
 # TRANSISTOR RUN
-def transistor_deck(corner, code, vlock, reference_edges, stop):
+def transistor_deck(corner, code, vlock, reference_edges, enable, stop):
     if reference_edges:
         source = f"vref refsource 0 pwl({stimulus_edges(reference_edges, corner.vdd)})"
     else:
         source = "vref refsource 0 0"
+    if enable is not None:
+        switch = f"venable enablesource 0 pwl(0 0 {enable - 25e-12:.6e} 0 {enable + 25e-12:.6e} {corner.vdd})"
+    else:
+        switch = "venable enablesource 0 0"
     return f"""
 .include {ROOT}/spice/coil.spice
 .include {ROOT}/spice/oscillator.spice
@@ -296,12 +300,13 @@ vsupply vdd 0 {corner.vdd}
 vground vss 0 0
 {source}
 rref refsource ref 50
+{switch}
+renable enablesource pump_en 1k
 {band_lines(code, corner.vdd)}
 {divider_lines(TRANSISTOR_RATIO, corner.vdd)}
 vhold0 hold0 0 0
 vhold1 hold1 0 0
 vgate cal_gate 0 0
-venable pump_en 0 {corner.vdd}
 vpd pd 0 0
 cserializer clk_out 0 {SERIALIZER_LOAD}
 cserializerb clk_outb 0 {SERIALIZER_LOAD}
@@ -313,7 +318,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 6p {stop} 0 6p
-wrdata transistor.txt v(ref) v(fdiv) v(xtop.tp) v(vctrl) i(vsupply)
+wrdata transistor.txt v(ref) v(fdiv) v(xtop.tp) v(xtop.tn) v(vctrl) i(vsupply)
 .endc
 """
 
@@ -322,18 +327,22 @@ def transistor_run(corner, fit):
     code, f0, k1, k2 = fit
     vlock = lock_voltage(f0, k1, k2, corner.centre, FREF * TRANSISTOR_RATIO)
 
-    # First divided edge with no reference, so that the reference can be placed against it.
-    run_deck(corner, "transistor_align", transistor_deck(corner, code, vlock, [], 16e-9), minutes=20)
-    data = measure.read_wrdata(corner.folder / "transistor.txt", ["v(fdiv)"])
+    # First divided edge with the pump off and no reference, so that the reference can be placed
+    # against it. Until the pump is enabled the two runs are the same circuit with the same inputs.
+    run_deck(corner, "transistor_align", transistor_deck(corner, code, vlock, [], None, 40e-9), minutes=20)
+    names = ["v(ref)", "v(fdiv)", "v(xtop.tp)", "v(xtop.tn)", "v(vctrl)", "i(vsupply)"]
+    data = measure.read_wrdata(corner.folder / "transistor.txt", names)
     edges = measure.crossings(*data["v(fdiv)"], corner.centre, "rise")
     if edges.size == 0:
-        raise BenchError("no divided edge in the first 16 ns")
+        raise BenchError("no divided edge in the first 40 ns")
     first = edges[0]
 
-    reference = [first - PRESET_PHASE + cycle / FREF for cycle in range(TRANSISTOR_CYCLES + 1)]
+    # The PFD wakes in any of its states. A reference edge 5 ns ahead clears a pending DOWN, and the
+    # pump is enabled at the first measured reference edge, so the first pulse is the preset error.
+    start = first - PRESET_PHASE
+    reference = [first - 5e-9] + [start + cycle / FREF for cycle in range(TRANSISTOR_CYCLES + 1)]
     stop = reference[-1] + 0.5 / FREF
-    run_deck(corner, "transistor", transistor_deck(corner, code, vlock, reference, stop), minutes=40)
-    names = ["v(ref)", "v(fdiv)", "v(xtop.tp)", "v(vctrl)", "i(vsupply)"]
+    run_deck(corner, "transistor", transistor_deck(corner, code, vlock, reference, start, stop), minutes=60)
     data = measure.read_wrdata(corner.folder / "transistor.txt", names)
     return transistor_figures(data, corner.vdd, vlock)
 
@@ -342,7 +351,8 @@ def transistor_figures(data, vdd, vlock):
     level = vdd / 2
     reference_edges = measure.crossings(*data["v(ref)"], level, "rise")
     divided_edges = measure.crossings(*data["v(fdiv)"], level, "rise")
-    oscillator_edges = measure.crossings(*data["v(xtop.tp)"], level, "rise")
+    time, positive = data["v(xtop.tp)"]
+    oscillator_edges = measure.crossings(time, positive - data["v(xtop.tn)"][1], 0.0, "rise")
     counts = measure.counts_between(oscillator_edges, divided_edges)
     if counts.size < TRANSISTOR_CYCLES - 1:
         raise BenchError(f"only {counts.size} whole divided cycles in the transistor run")
@@ -374,7 +384,12 @@ def main():
 
         # The two runs share nothing, so they run side by side, one thread each.
         settling = start_settling(corner, fit, args.ideal) if args.only != "transistor" else None
-        transistor = transistor_run(corner, fit) if args.only != "settling" else None
+        try:
+            transistor = transistor_run(corner, fit) if args.only != "settling" else None
+        except BaseException:
+            if settling:
+                settling[1].kill()
+            raise
 
         settled = None
         if settling:
