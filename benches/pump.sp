@@ -1,0 +1,164 @@
+charge pump bench
+
+.options method=trap num_threads=1
+
+* RIG
+* Bias, PFD and pump on one supply. The 50 uA cml output is loaded by an
+* estimate of the output buffer's input diode (four pfet_01v8 W=4 L=0.5) on its own supply.
+.subckt rig ref fdiv pump vsup vbuf iref_b iref_p cml_b cml_d hold0 hold1 pump_en pd
+xbias pd iref_b cml_b vsup 0 bias
+xdiode cml_d cml_d vbuf vbuf sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=4 m=4
+xpfd ref fdiv up upb dn dnb vsup 0 pfd
+xcp up upb dn dnb pump hold0 hold1 pump_en iref_p vsup 0 charge_pump
+.ends
+
+* SOURCES
+vbuf vbuf 0 {vdd}
+vlow hlow 0 0
+vhigh hhigh 0 {vdd}
+
+* Reference and divider edges through 50 ohm. Two reference edges leave UP set,
+* the first divider edge resets to idle, the second leaves DN set.
+vref refs 0 pwl(0 0 2n 0 2.1n {vdd} 7n {vdd} 7.1n 0 12n 0 12.1n {vdd} 17n {vdd} 17.1n 0)
+vfdiv fdivs 0 pwl(0 0 45n 0 45.1n {vdd} 50n {vdd} 50.1n 0 90n 0 90.1n {vdd} 95n {vdd} 95.1n 0)
+rref refs ref 50
+rfdiv fdivs fdiv 50
+
+* CURRENT RIGS, pump held at the window centre and edges
+vsupc supc 0 {vdd}
+vwinc pumpc 0 {vdd/2}
+xc ref fdiv pumpc supc vbuf ibc ipc cbc cdc hlow hlow hhigh hlow rig
+vic ipc ibc 0
+vcc cdc cbc 0
+
+vsupl supl 0 {vdd}
+vwinl pumpl 0 0.4
+xl ref fdiv pumpl supl vbuf ibl ipl cbl cdl hlow hlow hhigh hlow rig
+vil ipl ibl 0
+vcl cdl cbl 0
+
+vsuph suph 0 {vdd}
+vwinh pumph 0 {vdd-0.4}
+xh ref fdiv pumph suph vbuf ibh iph cbh cdh hlow hlow hhigh hlow rig
+vih iph ibh 0
+vch cdh cbh 0
+
+* POWER-DOWN RIG
+vsupp supp 0 {vdd}
+vwinp pumpp 0 {vdd/2}
+xp ref fdiv pumpp supp vbuf ibp ipp cbp cdp hlow hlow hhigh hhigh rig
+vip ipp ibp 0
+vcp cdp cbp 0
+
+* HOLD RIG
+* Supply ramps over 10 us, then hold steps through centre, low edge and high edge
+* with the loop filter and an estimate of the varactor load on vctrl. Each step lasts
+* 20 us because the filter's zero capacitor settles through R2 in about 2 us a time constant.
+vsupr supr 0 pwl(0 0 10u {vdd})
+vh0 h0 0 pwl(0 0 11u 0 11.01u {vdd} 31u {vdd} 31.01u 0 51u 0 51.01u {vdd})
+vh1 h1 0 pwl(0 0 31u 0 31.01u {vdd})
+ven en 0 pwl(0 0 10u {vdd})
+rgnd refr 0 50
+xr refr refr pumpr supr vbuf ibr ipr cbr cdr h0 h1 en hlow rig
+vir ipr ibr 0
+vcr cdr cbr 0
+xfilter pumpr vctrl 0 loop_filter
+cvar vctrl 0 1p
+
+.control
+set num_threads=1
+
+* CURRENTS AND OFFSET
+tran 20p 140n 0 0.2n
+let sink_c = -i(vwinc)
+let sink_l = -i(vwinl)
+let sink_h = -i(vwinh)
+meas tran iup_c avg sink_c from=30e-9 to=40e-9
+meas tran iup_l avg sink_l from=30e-9 to=40e-9
+meas tran iup_h avg sink_h from=30e-9 to=40e-9
+meas tran idn_c avg i(vwinc) from=115e-9 to=125e-9
+meas tran idn_l avg i(vwinl) from=115e-9 to=125e-9
+meas tran idn_h avg i(vwinh) from=115e-9 to=125e-9
+let dump_c = v(xc.xcp.dump)-v(pumpc)
+let dump_l = v(xl.xcp.dump)-v(pumpl)
+let dump_h = v(xh.xcp.dump)-v(pumph)
+meas tran off_c avg dump_c from=78e-9 to=88e-9
+meas tran off_l avg dump_l from=78e-9 to=88e-9
+meas tran off_h avg dump_h from=78e-9 to=88e-9
+let supply_c = -i(vsupc)
+meas tran isup avg supply_c from=78e-9 to=88e-9
+meas tran iref_run avg i(vic) from=78e-9 to=88e-9
+meas tran icml_run avg i(vcc) from=78e-9 to=88e-9
+meas tran vref_pin avg v(ipc) from=78e-9 to=88e-9
+meas tran vcml_pin avg v(cbc) from=78e-9 to=88e-9
+let supply_p = -i(vsupp)
+meas tran isup_pd avg supply_p from=78e-9 to=88e-9
+meas tran iref_pd avg i(vip) from=78e-9 to=88e-9
+meas tran icml_pd avg i(vcp) from=78e-9 to=88e-9
+
+* Match is 100*(Iup-Idn)/mean, signed, and the worst is the one of largest magnitude.
+let match_c = 200*(iup_c-idn_c)/(iup_c+idn_c)
+let match_l = 200*(iup_l-idn_l)/(iup_l+idn_l)
+let match_h = 200*(iup_h-idn_h)/(iup_h+idn_h)
+let match_w = match_c
+if abs(match_l) > abs(match_w)
+  let match_w = match_l
+end
+if abs(match_h) > abs(match_w)
+  let match_w = match_h
+end
+let off_w = off_c
+if abs(off_l) > abs(off_w)
+  let off_w = off_l
+end
+if abs(off_h) > abs(off_w)
+  let off_w = off_h
+end
+let up_ua = iup_c*1e6
+let dn_ua = idn_c*1e6
+let off_w_mv = off_w*1e3
+let off_c_mv = off_c*1e3
+let off_l_mv = off_l*1e3
+let off_h_mv = off_h*1e3
+let supply_ua = isup*1e6
+let iref_ua = iref_run*1e6
+let cml_ua = icml_run*1e6
+echo "icp_up_ua = $&up_ua"
+echo "icp_dn_ua = $&dn_ua"
+echo "match_center_pct = $&match_c"
+echo "match_low_pct = $&match_l"
+echo "match_high_pct = $&match_h"
+echo "match_worst_pct = $&match_w"
+echo "amp_offset_mv = $&off_w_mv"
+echo "amp_offset_center_mv = $&off_c_mv"
+echo "amp_offset_low_mv = $&off_l_mv"
+echo "amp_offset_high_mv = $&off_h_mv"
+echo "supply_ua = $&supply_ua"
+echo "iref_pump_ua = $&iref_ua"
+echo "iref_cml_ua = $&cml_ua"
+echo "iref_pin_v = $&vref_pin"
+echo "iref_cml_pin_v = $&vcml_pin"
+let supply_pd_ua = isup_pd*1e6
+let iref_pd_ua = iref_pd*1e6
+let cml_pd_ua = icml_pd*1e6
+echo "pd_supply_ua = $&supply_pd_ua"
+echo "pd_iref_pump_ua = $&iref_pd_ua"
+echo "pd_iref_cml_ua = $&cml_pd_ua"
+
+* START-UP AND HOLD LEVELS
+tran 20p 71u 0 20n
+meas tran iref_ramp avg i(vir) from=10.5e-6 to=11e-6
+meas tran icml_ramp avg i(vcr) from=10.5e-6 to=11e-6
+meas tran hold_c find v(pumpr) at=30.9e-6
+meas tran hold_l find v(pumpr) at=50.9e-6
+meas tran hold_h find v(pumpr) at=70.9e-6
+let iref_start = iref_ramp*1e6
+let cml_start = icml_ramp*1e6
+echo "iref_pump_after_ramp_ua = $&iref_start"
+echo "iref_cml_after_ramp_ua = $&cml_start"
+echo "hold_center_v = $&hold_c"
+echo "hold_low_v = $&hold_l"
+echo "hold_high_v = $&hold_h"
+.endc
+
+.end
