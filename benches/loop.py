@@ -29,6 +29,7 @@ DRIFT_LIMIT = 20e-12                  # mean error moves less than this between 
 VARACTOR_LOAD = 1.0e-12               # on vctrl when the oscillator is behavioural (estimate)
 CODE_STEP = 12.5e6                    # frequency step of one LSB at 3 GHz, first guess of the search
 SERIALIZER_LOAD = 30e-15               # serializer clock input per side, estimate until it is built
+SETTLE_START = 15e-9                  # the divider's first cycle ends before this
 START_KICK = 0.09                     # tank start offset (V each side), the oscillator bench's own
 
 
@@ -318,7 +319,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 6p {stop} 0 6p
-wrdata transistor.txt v(ref) v(fdiv) v(xtop.tp) v(xtop.tn) v(vctrl) i(vsupply)
+wrdata transistor.txt v(ref) v(fdiv) v(xtop.tp) v(xtop.tn) v(vctrl) v(xtop.up) v(xtop.dn) i(vsupply)
 .endc
 """
 
@@ -327,45 +328,59 @@ def transistor_run(corner, fit):
     code, f0, k1, k2 = fit
     vlock = lock_voltage(f0, k1, k2, corner.centre, FREF * TRANSISTOR_RATIO)
 
-    # First divided edge with the pump off and no reference, so that the reference can be placed
-    # against it. Until the pump is enabled the two runs are the same circuit with the same inputs.
+    # The divider settles into its count during the first divided cycle, and the simulator's
+    # time steps there decide its first edge, so the alignment run sees no reference at all and
+    # the measured run starts one divided cycle later. The PFD wakes in any of its states: one
+    # reference edge between two divided edges clears a pending DOWN before the pump is enabled.
+    names = ["v(ref)", "v(fdiv)", "v(xtop.tp)", "v(xtop.tn)", "v(vctrl)", "v(xtop.up)", "v(xtop.dn)", "i(vsupply)"]
     run_deck(corner, "transistor_align", transistor_deck(corner, code, vlock, [], None, 40e-9), minutes=20)
-    names = ["v(ref)", "v(fdiv)", "v(xtop.tp)", "v(xtop.tn)", "v(vctrl)", "i(vsupply)"]
     data = measure.read_wrdata(corner.folder / "transistor.txt", names)
     edges = measure.crossings(*data["v(fdiv)"], corner.centre, "rise")
-    if edges.size == 0:
-        raise BenchError("no divided edge in the first 40 ns")
-    first = edges[0]
-
-    # The PFD wakes in any of its states. A reference edge 5 ns ahead clears a pending DOWN, and the
-    # pump is enabled at the first measured reference edge, so the first pulse is the preset error.
+    later = np.flatnonzero(edges > SETTLE_START)
+    if later.size == 0 or later[0] == 0:
+        raise BenchError(f"no two divided edges around {SETTLE_START * 1e9:.0f} ns in the alignment run")
+    first = edges[later[0]]
     start = first - PRESET_PHASE
-    reference = [first - 5e-9] + [start + cycle / FREF for cycle in range(TRANSISTOR_CYCLES + 1)]
+    clearing = edges[later[0] - 1] + 2e-9
+
+    reference = [clearing] + [start + cycle / FREF for cycle in range(TRANSISTOR_CYCLES + 1)]
     stop = reference[-1] + 0.5 / FREF
     run_deck(corner, "transistor", transistor_deck(corner, code, vlock, reference, start, stop), minutes=60)
     data = measure.read_wrdata(corner.folder / "transistor.txt", names)
-    return transistor_figures(data, corner.vdd, vlock)
+    figures = transistor_figures(data, corner.vdd, k1 + 2 * k2 * (vlock - corner.centre))
+    if abs(figures["first_edge"] - first) > 20e-12:
+        raise BenchError(f"the first divided edge moved by {(figures['first_edge'] - first) * 1e12:.0f} ps between the runs")
+    return figures
 
 
-def transistor_figures(data, vdd, vlock):
+def transistor_figures(data, vdd, slope):
     level = vdd / 2
     reference_edges = measure.crossings(*data["v(ref)"], level, "rise")
     divided_edges = measure.crossings(*data["v(fdiv)"], level, "rise")
+    divided_edges = divided_edges[divided_edges > reference_edges[0] + 0.5 / FREF]
     time, positive = data["v(xtop.tp)"]
     oscillator_edges = measure.crossings(time, positive - data["v(xtop.tn)"][1], 0.0, "rise")
     counts = measure.counts_between(oscillator_edges, divided_edges)
     if counts.size < TRANSISTOR_CYCLES - 1:
         raise BenchError(f"only {counts.size} whole divided cycles in the transistor run")
-    errors = measure.phase_errors(reference_edges, divided_edges)
+    errors = measure.phase_errors(reference_edges[1:], divided_edges)
+
+    # The pump's correction is read on vctrl, which holds still with the pump off, and turned into
+    # frequency by the slope measured on the oscillator at this code.
+    time, vctrl = data["v(vctrl)"]
+    first = (time >= divided_edges[0]) & (time < divided_edges[1])
+    last = (time >= divided_edges[-2]) & (time < divided_edges[-1])
+    correction = slope * (np.mean(vctrl[last]) - np.mean(vctrl[first]))
+    sign = measure.correction_sign(errors[0], correction)
+
     periods = np.diff(divided_edges)
-    frequency_first = counts[0] / periods[0]
-    frequency_last = counts[-1] / periods[-1]
-    sign = measure.correction_sign(errors[0], frequency_last - frequency_first)
     time, current = data["i(vsupply)"]
-    power = measure.supply_power(time, current, vdd, divided_edges[1], divided_edges[-1])
-    return {"counts": counts, "sign": sign, "start_error_ps": errors[0] * 1e12, "end_error_ps": errors[-1] * 1e12,
-            "frequency_change_mhz": (frequency_last - frequency_first) / 1e6, "power_mw": power * 1e3,
-            "vlock": vlock}
+    power = measure.supply_power(time, current, vdd, divided_edges[0], divided_edges[-1])
+    return {"counts": counts, "sign": sign, "first_edge": divided_edges[0],
+            "start_error_ps": errors[0] * 1e12, "end_error_ps": errors[-1] * 1e12,
+            "correction_mhz": correction / 1e6,
+            "oscillator_change_mhz": (counts[-1] / periods[-1] - counts[0] / periods[0]) / 1e6,
+            "power_mw": power * 1e3}
 
 
 def main():
@@ -409,7 +424,8 @@ def main():
             print(f"sign = {transistor['sign']}")
             print(f"transistor_start_error_ps = {transistor['start_error_ps']:.1f}")
             print(f"transistor_end_error_ps = {transistor['end_error_ps']:.1f}")
-            print(f"frequency_change_mhz = {transistor['frequency_change_mhz']:.3f}")
+            print(f"correction_mhz = {transistor['correction_mhz']:.4f}")
+            print(f"oscillator_change_mhz = {transistor['oscillator_change_mhz']:.4f}")
             print(f"power_mw = {transistor['power_mw']:.2f}")
 
         if settled is not None and transistor is not None:
