@@ -29,6 +29,12 @@ DRIFT_LIMIT = 20e-12                  # mean error moves less than this between 
 VARACTOR_LOAD = 1.0e-12               # on vctrl when the oscillator is behavioural (estimate)
 CODE_STEP = 12.5e6                    # frequency step of one LSB at 3 GHz, first guess of the search
 SERIALIZER_LOAD = 30e-15               # serializer clock input per side, estimate until it is built
+# Drain currents of the pump's output switches; their sum is the current into the filter.
+UP_SWITCH = "@m.xtop.xpump.xmn12.msky130_fd_pr__nfet_01v8[id]"
+DOWN_SWITCH = "@m.xtop.xpump.xmp12.msky130_fd_pr__pfet_01v8[id]"
+TRANSISTOR_VECTORS = ["v(ref)", "v(fdiv)", "v(xtop.tp)", "v(xtop.tn)", "v(vctrl)", "v(xtop.up)", "v(xtop.dn)",
+                      "v(xtop.xdivider.po)", "i(vsupply)", "pump_current"]
+SETTLING_VECTORS = ["v(ref)", "v(fdiv)", "v(vctrl)", "v(modulus)"]
 SETTLE_START = 15e-9                  # the divider's first cycle ends before this
 START_KICK = 0.09                     # tank start offset (V each side), the oscillator bench's own
 
@@ -257,7 +263,7 @@ wrdata settling.txt v(ref) v(fdiv) v(vctrl) v(modulus)
 
 def finish_settling(corner, started):
     finish_deck(started)
-    data = measure.read_wrdata(corner.folder / "settling.txt", ["v(ref)", "v(fdiv)", "v(vctrl)", "v(modulus)"])
+    data = measure.read_wrdata(corner.folder / "settling.txt", SETTLING_VECTORS)
     return settling_figures(data, corner.centre)
 
 
@@ -318,8 +324,10 @@ xtop {TOP_PORTS} dropinsynth
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save v(ref) v(fdiv) v(xtop.tp) v(xtop.tn) v(vctrl) v(xtop.up) v(xtop.dn) v(xtop.xdivider.po) i(vsupply) {UP_SWITCH} {DOWN_SWITCH}
 tran 6p {stop} 0 6p
-wrdata transistor.txt v(ref) v(fdiv) v(xtop.tp) v(xtop.tn) v(vctrl) v(xtop.up) v(xtop.dn) i(vsupply)
+let pump_current = -{DOWN_SWITCH} - {UP_SWITCH}
+wrdata transistor.txt v(ref) v(fdiv) v(xtop.tp) v(xtop.tn) v(vctrl) v(xtop.up) v(xtop.dn) v(xtop.xdivider.po) i(vsupply) pump_current
 .endc
 """
 
@@ -332,7 +340,7 @@ def transistor_run(corner, fit):
     # time steps there decide its first edge, so the alignment run sees no reference at all and
     # the measured run starts one divided cycle later. The PFD wakes in any of its states: one
     # reference edge between two divided edges clears a pending DOWN before the pump is enabled.
-    names = ["v(ref)", "v(fdiv)", "v(xtop.tp)", "v(xtop.tn)", "v(vctrl)", "v(xtop.up)", "v(xtop.dn)", "i(vsupply)"]
+    names = TRANSISTOR_VECTORS
     run_deck(corner, "transistor_align", transistor_deck(corner, code, vlock, [], None, 40e-9), minutes=20)
     data = measure.read_wrdata(corner.folder / "transistor.txt", names)
     edges = measure.crossings(*data["v(fdiv)"], corner.centre, "rise")
@@ -361,6 +369,8 @@ def transistor_figures(data, vdd, slope):
     time, positive = data["v(xtop.tp)"]
     oscillator_edges = measure.crossings(time, positive - data["v(xtop.tn)"][1], 0.0, "rise")
     counts = measure.counts_between(oscillator_edges, divided_edges)
+    prescaler_edges = measure.crossings(*data["v(xtop.xdivider.po)"], level, "rise")
+    prescaler_counts = measure.counts_between(prescaler_edges, divided_edges)
     if counts.size < TRANSISTOR_CYCLES - 1:
         raise BenchError(f"only {counts.size} whole divided cycles in the transistor run")
     errors = measure.phase_errors(reference_edges[1:], divided_edges)
@@ -376,7 +386,7 @@ def transistor_figures(data, vdd, slope):
     periods = np.diff(divided_edges)
     time, current = data["i(vsupply)"]
     power = measure.supply_power(time, current, vdd, divided_edges[0], divided_edges[-1])
-    return {"counts": counts, "sign": sign, "first_edge": divided_edges[0],
+    return {"counts": counts, "prescaler_counts": prescaler_counts, "sign": sign, "first_edge": divided_edges[0],
             "start_error_ps": errors[0] * 1e12, "end_error_ps": errors[-1] * 1e12,
             "correction_mhz": correction / 1e6,
             "oscillator_change_mhz": (counts[-1] / periods[-1] - counts[0] / periods[0]) / 1e6,
@@ -418,6 +428,7 @@ def main():
         if transistor:
             counts = transistor["counts"]
             print("oscillator cycles in each divided cycle: " + " ".join(str(count) for count in counts))
+            print("prescaler edges in each divided cycle: " + " ".join(str(count) for count in transistor["prescaler_counts"]))
             print(f"count_min = {int(counts.min())}")
             print(f"count_max = {int(counts.max())}")
             print(f"count_errors = {int(np.sum(counts != TRANSISTOR_RATIO))}")

@@ -11,11 +11,13 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 from dropinsynth import measure  # noqa: E402
+from loop import SETTLING_VECTORS, TRANSISTOR_VECTORS  # noqa: E402
 
 
 def settling_plot(folder, label, output, vdd):
-    data = measure.read_wrdata(folder / "settling.txt", ["v(ref)", "v(fdiv)", "v(vctrl)", "v(modulus)"])
+    data = measure.read_wrdata(folder / "settling.txt", SETTLING_VECTORS)
     reference = measure.crossings(*data["v(ref)"], vdd / 2, "rise")
     divided = measure.crossings(*data["v(fdiv)"], vdd / 2, "rise")
     errors = measure.phase_errors(reference, divided)
@@ -35,13 +37,13 @@ def settling_plot(folder, label, output, vdd):
 
 
 def transistor_plot(folder, label, output, vdd):
-    names = ["v(ref)", "v(fdiv)", "i(vpump)"]
-    data = measure.read_wrdata(folder / "transistor.txt", names)
+    names = ["v(ref)", "v(fdiv)", "pump_current"]
+    data = measure.read_wrdata(folder / "transistor.txt", TRANSISTOR_VECTORS)
     figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6, 4.5), dpi=100)
     for axis, name, unit, scale in zip(axes, names, ["V", "V", "uA"], [1, 1, 1e6]):
         time, value = data[name]
         axis.plot(time * 1e9, value * scale, lw=0.6)
-        axis.set_ylabel(f"{name.replace('i(vpump)', 'pump')} ({unit})", fontsize=8)
+        axis.set_ylabel(f"{name.replace('pump_current', 'pump')} ({unit})", fontsize=8)
     axes[-1].set_xlabel("time (ns)")
     axes[0].set_title(f"Transistor run, N = 30 ({label})", fontsize=9)
     figure.tight_layout()

@@ -23,7 +23,27 @@ SystemVerilog in `rtl/`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from a simulation of the schematic (no block is drawn yet), and names the
+bench and corner that made it. Runs by hand used `signoff sim signoff/dropinsynth.toml BENCH
+--corner C`, which loads the same models and netlists as `signoff run`. Jitter and phase noise are
+not estimated yet.
+
+| Figure | Value | Run | Source |
+|---|---|---|---|
+| Lock on transistors, tt (settling run and transistor run) | LOOP_LOCKED | loop bench in `signoff run`, tt | schematic |
+| Supply power of the transistor loop, tt | LOOP_POWER | loop bench in `signoff run`, tt | schematic |
+| Settled phase error, N = 30.25, tt | LOOP_PHASE | loop bench, settling run, tt | schematic (fitted oscillator) |
+| Oscillator cycles in each divided cycle, N = 30, tt | LOOP_COUNT | loop bench, transistor run, tt | schematic |
+| Lock at ss and ff | LOOP_CORNERS | loop bench by hand at ss and ff | schematic |
+| Oscillator range over the control window | 2.603-3.586 GHz tt, 2.483-3.511 GHz ss, 2.715-3.620 GHz ff | `benches/osc_sweep.sp` by hand | schematic |
+| Kvco, mean and spread over the codes in use | 99.7 MHz/V +-5.3 % tt, 99.6 +-4.6 % ss, 97.6 +-3.7 % ff | `benches/osc_sweep.sp` by hand | schematic |
+| Pump current, up/down | 100.5/100.5 uA tt, 106.5/106.3 ss, 102.1/102.0 ff | `benches/pump.sp` | schematic |
+| Pump up/down match, worst of window centre and edges | 0.25 % tt, 0.88 % ss, 0.50 % ff | `benches/pump.sp` | schematic |
+| PFD reset pulse | 255 ps tt, 330 ps ss, 208 ps ff | `benches/pfd.sp` | schematic |
+| Loop filter at tt: zero, poles | 82.9 kHz, 2.38 MHz, 15.2 MHz | `benches/filter.sp` | schematic |
+| Prescaler, range divided correctly | 2.3-4.1 GHz at tt, ss and ff, no failure | `benches/prescaler.sp` | schematic |
+| Output buffer duty cycle (serializer load estimated) | 50.5 % tt, 50.6 % ss, 49.3 % ff | `benches/buffer.sp` | schematic |
+| Modulator testbench | 28 checks passed, 0 failed | `make mash` | RTL |
 
 ## Running
 
