@@ -35,7 +35,7 @@ DOWN_SWITCH = "@m.xtop.xpump.xmp12.msky130_fd_pr__pfet_01v8[id]"
 TRANSISTOR_VECTORS = ["v(ref)", "v(fdiv)", "v(xtop.tp)", "v(xtop.tn)", "v(vctrl)", "v(xtop.up)", "v(xtop.dn)",
                       "v(xtop.xdivider.po)", "i(vsupply)", "pump_current"]
 SETTLING_VECTORS = ["v(ref)", "v(fdiv)", "v(vctrl)", "v(modulus)"]
-SETTLE_START = 15e-9                  # the divider's first cycle ends before this
+SETTLE_START = 2e-9                   # edges before this are the operating point resolving
 START_KICK = 0.09                     # tank start offset (V each side), the oscillator bench's own
 
 
@@ -336,20 +336,21 @@ def transistor_run(corner, fit):
     code, f0, k1, k2 = fit
     vlock = lock_voltage(f0, k1, k2, corner.centre, FREF * TRANSISTOR_RATIO)
 
-    # The divider settles into its count during the first divided cycle, and the simulator's
+    # The divider settles into its count during its first divided cycle, and the simulator's
     # time steps there decide its first edge, so the alignment run sees no reference at all and
-    # the measured run starts one divided cycle later. The PFD wakes in any of its states: one
+    # the measured run starts at the second divided edge. The PFD wakes in any of its states: one
     # reference edge between two divided edges clears a pending DOWN before the pump is enabled.
     names = TRANSISTOR_VECTORS
     run_deck(corner, "transistor_align", transistor_deck(corner, code, vlock, [], None, 40e-9), minutes=20)
     data = measure.read_wrdata(corner.folder / "transistor.txt", names)
     edges = measure.crossings(*data["v(fdiv)"], corner.centre, "rise")
-    later = np.flatnonzero(edges > SETTLE_START)
-    if later.size == 0 or later[0] == 0:
-        raise BenchError(f"no two divided edges around {SETTLE_START * 1e9:.0f} ns in the alignment run")
-    first = edges[later[0]]
+    # An edge in the first nanoseconds is the operating point resolving, not a count.
+    counted = edges[edges > SETTLE_START]
+    if counted.size < 2:
+        raise BenchError("fewer than two divided edges in the 40 ns alignment run")
+    first = counted[1]
     start = first - PRESET_PHASE
-    clearing = edges[later[0] - 1] + 2e-9
+    clearing = counted[0] + 2e-9
 
     reference = [clearing] + [start + cycle / FREF for cycle in range(TRANSISTOR_CYCLES + 1)]
     stop = reference[-1] + 0.5 / FREF
