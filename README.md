@@ -42,6 +42,7 @@ not estimated yet.
 | PFD reset pulse | 255 ps tt, 330 ps ss, 208 ps ff | `benches/pfd.sp` | schematic |
 | Loop filter at tt: zero, poles | 82.9 kHz, 2.38 MHz, 15.2 MHz | `benches/filter.sp` | schematic |
 | Prescaler, range divided correctly | 2.3-4.1 GHz at tt, ss and ff, no failure | `benches/prescaler.sp` | schematic |
+| Divider counts for N = 28 to 32, and one 640 ns calibration window at 3 GHz | 28, 29, 30, 31, 32; 480 counts | `benches/divider.sp` by hand, tt (42 minutes, not in CI) | schematic |
 | Output buffer duty cycle (serializer load estimated) | 50.5 % tt, 50.6 % ss, 49.3 % ff | `benches/buffer.sp` | schematic |
 | Modulator testbench | 28 checks passed, 0 failed | `make mash` | RTL |
 
