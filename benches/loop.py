@@ -21,13 +21,14 @@ CELLS = ["pfd", "charge_pump", "loop_filter", "bias", "vco_core", "cap_bank", "b
 SETTLING_RATIO = (30, 0x4000)         # N = 30.25
 TRANSISTOR_RATIO = 30
 PRESET_PHASE = 300e-12                # divided clock lags the reference at the start
-SETTLING_TIME = 10e-6
+SETTLING_TIME = 12e-6
 TRANSISTOR_CYCLES = 10
 LOCK_WINDOW = 1e-9                    # lock detector's window
 LOCK_CYCLES = 32                      # cycles in the window to declare lock
 DRIFT_LIMIT = 20e-12                  # mean error moves less than this between the last two 2 us spans
 VARACTOR_LOAD = 1.0e-12               # on vctrl when the oscillator is behavioural (estimate)
 CODE_STEP = 12.5e6                    # frequency step of one LSB at 3 GHz, first guess of the search
+FIT_SPAN = 0.2                        # fit points either side of the window centre (V)
 SERIALIZER_LOAD = 30e-15               # serializer clock input per side, estimate until it is built
 # Drain currents of the pump's output switches; their sum is the current into the filter.
 UP_SWITCH = "@m.xtop.xpump.xmn12.msky130_fd_pr__nfet_01v8[id]"
@@ -178,18 +179,20 @@ print 30/(t_last-t_first)
 
 
 def preset(corner):
-    """Choose the code whose frequency at the window centre is nearest the middle of both runs' targets."""
-    target = FREF * (TRANSISTOR_RATIO + SETTLING_RATIO[0] + SETTLING_RATIO[1] / 65536) / 2
-    code, tried = 32, {}
+    """Choose the code nearest the settling run's frequency at the window centre, as the band search would."""
+    target = FREF * (SETTLING_RATIO[0] + SETTLING_RATIO[1] / 65536)
+    code, tried, step_size = 32, {}, CODE_STEP
     for attempt in range(5):
         tried[code] = oscillator_frequency(corner, code, corner.centre, f"code{code}")
-        step = round((tried[code] - target) / CODE_STEP)
-        following = min(63, max(0, code + step))
-        if following in tried or step == 0:
+        if len(tried) > 1:
+            (low, f_low), (high, f_high) = sorted(tried.items())[:1] + sorted(tried.items())[-1:]
+            step_size = (f_low - f_high) / (high - low) if high != low else CODE_STEP
+        following = min(63, max(0, code + round((tried[code] - target) / step_size)))
+        if following in tried:
             break
         code = following
     code = min(tried, key=lambda known: abs(tried[known] - target))
-    volts = [corner.centre - 0.15, corner.centre, corner.centre + 0.15]
+    volts = [corner.centre - FIT_SPAN, corner.centre, corner.centre + FIT_SPAN]
     freqs = [tried[code] if vctrl == corner.centre else oscillator_frequency(corner, code, vctrl, f"code{code}_{vctrl:.3f}")
              for vctrl in volts]
     k2, k1, f0 = np.polyfit(np.array(volts) - corner.centre, freqs, 2)
