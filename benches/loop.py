@@ -37,6 +37,8 @@ TRANSISTOR_VECTORS = ["v(ref)", "v(fdiv)", "v(xtop.tp)", "v(xtop.tn)", "v(vctrl)
                       "v(xtop.xdivider.po)", "i(vsupply)", "pump_current"]
 SETTLING_VECTORS = ["v(ref)", "v(fdiv)", "v(vctrl)", "v(modulus)"]
 SETTLE_START = 2e-9                   # edges before this are the operating point resolving
+ALIGN_TIME = 30e-9
+FILTER_CAPACITANCE = 208e-12          # C1 + C2 + C3 and the varactors on vctrl, nominal
 START_KICK = 0.09                     # tank start offset (V each side), the oscillator bench's own
 
 
@@ -292,15 +294,11 @@ def settling_figures(data, level):
 
 
 # TRANSISTOR RUN
-def transistor_deck(corner, code, vlock, reference_edges, enable, stop):
+def transistor_deck(corner, code, vlock, reference_edges, stop):
     if reference_edges:
         source = f"vref refsource 0 pwl({stimulus_edges(reference_edges, corner.vdd)})"
     else:
         source = "vref refsource 0 0"
-    if enable is not None:
-        switch = f"venable enablesource 0 pwl(0 0 {enable - 25e-12:.6e} 0 {enable + 25e-12:.6e} {corner.vdd})"
-    else:
-        switch = "venable enablesource 0 0"
     return f"""
 .include {ROOT}/spice/coil.spice
 .include {ROOT}/spice/oscillator.spice
@@ -310,7 +308,7 @@ vsupply vdd 0 {corner.vdd}
 vground vss 0 0
 {source}
 rref refsource ref 50
-{switch}
+venable enablesource 0 {corner.vdd}
 renable enablesource pump_en 1k
 {band_lines(code, corner.vdd)}
 {divider_lines(TRANSISTOR_RATIO, corner.vdd)}
@@ -321,6 +319,10 @@ vpd pd 0 0
 cserializer clk_out 0 {SERIALIZER_LOAD}
 cserializerb clk_outb 0 {SERIALIZER_LOAD}
 xtop {TOP_PORTS} dropinsynth
+* The PFD has no reset pin and its latches are bistable with both inputs low, so the operating
+* point is held in the cleared state, as the logic's reset would leave it.
+.ic v(xtop.xpfd.a6)={corner.vdd} v(xtop.xpfd.a7)=0 v(xtop.xpfd.ub)={corner.vdd}
+.ic v(xtop.xpfd.b6)=0 v(xtop.xpfd.b7)={corner.vdd} v(xtop.xpfd.db)={corner.vdd}
 .ic v(xtop.tp)={corner.centre + START_KICK} v(xtop.tn)={corner.centre - START_KICK} v(vctrl)={vlock} v(xtop.pump)={vlock} v(xtop.xfilter.zero)={vlock}
 .options method=trap
 .control
@@ -339,25 +341,26 @@ def transistor_run(corner, fit):
     code, f0, k1, k2 = fit
     vlock = lock_voltage(f0, k1, k2, corner.centre, FREF * TRANSISTOR_RATIO)
 
-    # The divider settles into its count during its first divided cycle, and the simulator's
-    # time steps there decide its first edge, so the alignment run sees no reference at all and
-    # the measured run starts at the second divided edge. The PFD wakes in any of its states: one
-    # reference edge between two divided edges clears a pending DOWN before the pump is enabled.
+    # The first divided edge is found with no reference, and the reference is then placed against
+    # it. Up to the first reference edge both runs are the same circuit with the same inputs, so the
+    # edge falls at the same time in both.
     names = TRANSISTOR_VECTORS
-    run_deck(corner, "transistor_align", transistor_deck(corner, code, vlock, [], None, 40e-9), minutes=20)
+    run_deck(corner, "transistor_align", transistor_deck(corner, code, vlock, [], ALIGN_TIME), minutes=20)
     data = measure.read_wrdata(corner.folder / "transistor.txt", names)
     edges = measure.crossings(*data["v(fdiv)"], corner.centre, "rise")
-    # An edge in the first nanoseconds is the operating point resolving, not a count.
-    counted = edges[edges > SETTLE_START]
-    if counted.size < 2:
-        raise BenchError("fewer than two divided edges in the 40 ns alignment run")
-    first = counted[1]
+    edges = edges[edges > SETTLE_START]
+    if edges.size == 0:
+        raise BenchError(f"no divided edge in the {ALIGN_TIME * 1e9:.0f} ns alignment run")
+    first = edges[0]
     start = first - PRESET_PHASE
-    clearing = counted[0] + 2e-9
+    for name in ("v(xtop.up)", "v(xtop.dn)"):
+        time, level = data[name]
+        if np.max(level[time < start]) > corner.centre:
+            raise BenchError(f"{name} rose before the first reference edge, so the run would not start in lock")
 
-    reference = [clearing] + [start + cycle / FREF for cycle in range(TRANSISTOR_CYCLES + 1)]
+    reference = [start + cycle / FREF for cycle in range(TRANSISTOR_CYCLES + 1)]
     stop = reference[-1] + 0.5 / FREF
-    run_deck(corner, "transistor", transistor_deck(corner, code, vlock, reference, start, stop), minutes=60)
+    run_deck(corner, "transistor", transistor_deck(corner, code, vlock, reference, stop), minutes=60)
     data = measure.read_wrdata(corner.folder / "transistor.txt", names)
     figures = transistor_figures(data, corner.vdd, k1 + 2 * k2 * (vlock - corner.centre))
     if abs(figures["first_edge"] - first) > 20e-12:
@@ -369,7 +372,7 @@ def transistor_figures(data, vdd, slope):
     level = vdd / 2
     reference_edges = measure.crossings(*data["v(ref)"], level, "rise")
     divided_edges = measure.crossings(*data["v(fdiv)"], level, "rise")
-    divided_edges = divided_edges[divided_edges > reference_edges[0] + 0.5 / FREF]
+    divided_edges = divided_edges[divided_edges > reference_edges[0] - 0.5 / FREF]
     time, positive = data["v(xtop.tp)"]
     oscillator_edges = measure.crossings(time, positive - data["v(xtop.tn)"][1], 0.0, "rise")
     counts = measure.counts_between(oscillator_edges, divided_edges)
@@ -377,14 +380,15 @@ def transistor_figures(data, vdd, slope):
     prescaler_counts = measure.counts_between(prescaler_edges, divided_edges)
     if counts.size < TRANSISTOR_CYCLES - 1:
         raise BenchError(f"only {counts.size} whole divided cycles in the transistor run")
-    errors = measure.phase_errors(reference_edges[1:], divided_edges)
+    errors = measure.phase_errors(reference_edges, divided_edges)
 
-    # The pump's correction is read on vctrl, which holds still with the pump off, and turned into
-    # frequency by the slope measured on the oscillator at this code.
-    time, vctrl = data["v(vctrl)"]
-    first = (time >= divided_edges[0]) & (time < divided_edges[1])
-    last = (time >= divided_edges[-2]) & (time < divided_edges[-1])
-    correction = slope * (np.mean(vctrl[last]) - np.mean(vctrl[first]))
+    # The pump's correction is its charge into the filter, turned into the frequency step it makes
+    # once the filter has shared it, by the slope measured on the oscillator at this code. vctrl
+    # itself still carries the oscillator's start-up kick through the varactors at this point.
+    time, current = data["pump_current"]
+    window = time >= reference_edges[0] - 1e-9
+    charge = np.trapezoid(current[window], time[window])
+    correction = slope * charge / FILTER_CAPACITANCE
     sign = measure.correction_sign(errors[0], correction)
 
     periods = np.diff(divided_edges)
@@ -392,7 +396,7 @@ def transistor_figures(data, vdd, slope):
     power = measure.supply_power(time, current, vdd, divided_edges[0], divided_edges[-1])
     return {"counts": counts, "prescaler_counts": prescaler_counts, "sign": sign, "first_edge": divided_edges[0],
             "start_error_ps": errors[0] * 1e12, "end_error_ps": errors[-1] * 1e12,
-            "correction_mhz": correction / 1e6,
+            "pump_charge_fc": charge * 1e15, "correction_mhz": correction / 1e6,
             "oscillator_change_mhz": (counts[-1] / periods[-1] - counts[0] / periods[0]) / 1e6,
             "power_mw": power * 1e3}
 
@@ -439,6 +443,7 @@ def main():
             print(f"sign = {transistor['sign']}")
             print(f"transistor_start_error_ps = {transistor['start_error_ps']:.1f}")
             print(f"transistor_end_error_ps = {transistor['end_error_ps']:.1f}")
+            print(f"pump_charge_fc = {transistor['pump_charge_fc']:.2f}")
             print(f"correction_mhz = {transistor['correction_mhz']:.4f}")
             print(f"oscillator_change_mhz = {transistor['oscillator_change_mhz']:.4f}")
             print(f"power_mw = {transistor['power_mw']:.2f}")
