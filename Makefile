@@ -46,6 +46,9 @@ mash: build/rtl/mash11_tb.vvp
 loop: netlists rtl
 	$(PYTHON) benches/loop.py --standalone $(CORNER) --only transistor
 
+plots:
+	$(PYTHON) benches/plot_loop.py build/signoff/dropinsynth/spec/loop/tt --label "loop bench at tt in signoff run, schematic"
+
 test: build/rtl/mash11_tb.vvp
 	vvp -n build/rtl/mash11_tb.vvp
 	verilator --lint-only -Wall rtl/mash11.sv

@@ -24,17 +24,17 @@ SystemVerilog in `rtl/`.
 ## Results
 
 Every figure below is from a simulation of the schematic (no block is drawn yet), and names the
-bench and corner that made it. Runs by hand used `signoff sim signoff/dropinsynth.toml BENCH
---corner C`, which loads the same models and netlists as `signoff run`. Jitter and phase noise are
+bench and corner that made it. Runs by hand used `signoff sim` at the named corner, which loads the same models and netlists as
+`signoff run`. Jitter and phase noise are
 not estimated yet.
 
 | Figure | Value | Run | Source |
 |---|---|---|---|
-| Lock on transistors, tt (settling run and transistor run) | LOOP_LOCKED | loop bench in `signoff run`, tt | schematic |
-| Supply power of the transistor loop, tt | LOOP_POWER | loop bench in `signoff run`, tt | schematic |
-| Settled phase error, N = 30.25, tt | LOOP_PHASE | loop bench, settling run, tt | schematic (fitted oscillator) |
-| Oscillator cycles in each divided cycle, N = 30, tt | LOOP_COUNT | loop bench, transistor run, tt | schematic |
-| Lock at ss and ff | LOOP_CORNERS | loop bench by hand at ss and ff | schematic |
+| Lock on transistors, tt (settling run and transistor run) | locked = 1 | loop bench in `signoff run` (`.ci/run`), tt | schematic |
+| Supply power of the transistor loop, tt | 18.35 mW (logic not included) | loop bench in `signoff run` (`.ci/run`), tt | schematic |
+| Settling run at N = 30.25 from a 276 ps error and the window centre: mean phase error over the last 2 us, and its drift from the 2 us before | -21.3 ps, 2.6 ps drift (tt); -23.9 ps, 6.2 ps (ss); -15.9 ps, 0.8 ps (ff) | loop bench in `signoff run`, settling run | schematic PFD, pump, filter and bias; oscillator and dividers fitted to the transistor oscillator |
+| Transistor run at N = 30, ten cycles from a 299 ps lag: oscillator cycles per divided cycle, sign of the pump's correction, error at the end | 30 in every cycle, sign +1, 158 ps (tt); 30, +1, 180 ps (ss); 30, +1, 171 ps (ff) | loop bench in `signoff run`, transistor run | schematic |
+| Lock on transistors at ss and ff, and power there | locked = 1 at both; 16.16 mW ss, 22.10 mW ff | loop bench in `signoff run`, ss and ff | schematic |
 | Oscillator range over the control window | 2.603-3.586 GHz tt, 2.483-3.511 GHz ss, 2.715-3.620 GHz ff | `benches/osc_sweep.sp` by hand | schematic |
 | Kvco, mean and spread over the codes in use | 99.7 MHz/V +-5.3 % tt, 99.6 +-4.6 % ss, 97.6 +-3.7 % ff | `benches/osc_sweep.sp` by hand | schematic |
 | Pump current, up/down | 100.5/100.5 uA tt, 106.5/106.3 ss, 102.1/102.0 ff | `benches/pump.sp` | schematic |
@@ -60,8 +60,12 @@ runs the tests:
     main: python3 -m pip install -r requirements.txt && make loop
     tests: python3 -m pip install -r requirements.txt && make test
 
+`make loop` at tt printed 30 oscillator cycles in each of the ten divided cycles, 7 prescaler edges
+in each, a correction of sign +1 (the pump sank 824 fC against a 299 ps lag) and 18.61 mW (schematic).
+
 `.ci/run` builds everything from source, runs the tests and then `signoff run` on each
-configuration in `signoff/`, and prints the open items.
+configuration in `signoff/`, and prints each bench's time and the open items. On a clean clone
+with 8 cores it took 1624 s, of which the loop bench took 1532 to 1606 s a corner.
 
 | Target | What it does |
 |---|---|
@@ -70,4 +74,12 @@ configuration in `signoff/`, and prints the open items.
 | `make mash` | runs the modulator's self-checking testbench |
 | `make loop` | the transistor run at N = 30 at tt, outside signoff |
 | `make test` | the tests of the measurement code, the netlist check and the modulator |
-| `make plots` | the plots in `doc/` from the last loop run |
+| `make plots` | the loop plots in `doc/` from the last `signoff run` at tt |
+
+## Plots
+
+- `doc/loop_settling.png`: vctrl and the phase error of the settling run at tt.
+- `doc/loop_transistor.png`: reference, divided clock and the pump's current in the transistor run at tt.
+- `doc/tuning_tt.png`: tuning curves of all 64 codes and Kvco at the window centre, tt (`benches/osc_sweep.sp`).
+
+Each names its run on the plot. `benches/plot_loop.py` and `benches/plot_tuning.py` generate them.
