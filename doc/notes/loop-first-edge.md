@@ -13,3 +13,9 @@ the first edge of the measured run is more than 20 ps from the alignment run's. 
 +299 ps. The correction is now read on vctrl, which holds still with the pump off, times the
 oscillator's slope at the preset code: the oscillator's own frequency also drifts for tens of
 nanoseconds after its start, by more than the pump moves it in ten cycles.
+
+A later `make loop` failed because the divider's first edge came at 15.5 ns with none before it,
+which the 15 ns rule did not allow for. The first edge depends on the operating point, which moves
+with the preset vctrl. The bench now holds the PFD's latches cleared at the operating point and
+keeps the pump enabled from the start, so it needs no clearing edge, and it takes the first divided
+edge after 2 ns.
