@@ -279,6 +279,8 @@ def settling_figures(data, level):
     errors = measure.phase_errors(reference_edges, divided_edges)
     times = divided_edges[:len(errors)]
     end = times[-1]
+    if end - times[0] < 4e-6:
+        raise BenchError("the settling run is too short to judge")
     last = errors[times > end - 2e-6]
     before = errors[(times > end - 4e-6) & (times <= end - 2e-6)]
     if last.size < LOCK_CYCLES or before.size < LOCK_CYCLES:
