@@ -60,7 +60,8 @@ Findings of the first review
      - The loop bench measures only its preset code, sweeps run as one job a corner, the settling
        run's oscillator is a phase accumulator that steps on 100 MHz edges, and faults aim at short
        benches.
-     - ``.ci/run`` prints its own wall time and each bench's time from signoff's report. The timed
+     - ``.ci/run`` prints its own wall time, each check's time from signoff's report, and each
+       bench run's time from its run folder (``benches/bench_times.py``). The timed
        run with ``-j 2`` is not made yet.
    * - R6
      - minor

@@ -73,7 +73,7 @@ with 8 cores it took 1624 s, of which the loop bench took 1532 to 1606 s a corne
 | `make rtl` | compiles the modulator and its testbenches |
 | `make mash` | runs the modulator's self-checking testbench |
 | `make loop` | the transistor run at N = 30 at tt, outside signoff |
-| `make test` | the tests of the measurement code, the netlist check and the modulator |
+| `make test` | the modulator's testbench and lint, and the pytest tests (measurement code, loop bench figures, netlist check, schematic generator, bench times) |
 | `make plots` | the loop plots in `doc/` from the last `signoff run` at tt |
 
 ## Plots
