@@ -65,7 +65,7 @@ in each, a correction of sign +1 (the pump sank 824 fC against a 299 ps lag) and
 
 `.ci/run` builds everything from source, runs the tests and then `signoff run` on each
 configuration in `signoff/`, and prints each bench's time and the open items. On a clean clone
-with 8 cores it took 1624 s, of which the loop bench took 1532 to 1606 s a corner.
+with 8 cores it took 1457 s, of which the loop bench took 1377 to 1439 s a corner.
 
 | Target | What it does |
 |---|---|
