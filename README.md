@@ -37,13 +37,13 @@ not estimated yet.
 | Lock on transistors at ss and ff, and power there | locked = 1 at both; 16.16 mW ss, 22.10 mW ff | loop bench in `signoff run`, ss and ff | schematic |
 | Oscillator range over the control window | 2.603-3.586 GHz tt, 2.483-3.511 GHz ss, 2.715-3.620 GHz ff | `benches/osc_sweep.sp` by hand | schematic |
 | Kvco, mean and spread over the codes in use | 99.7 MHz/V +-5.3 % tt, 99.6 +-4.6 % ss, 97.6 +-3.7 % ff | `benches/osc_sweep.sp` by hand | schematic |
-| Pump current, up/down | 100.5/100.5 uA tt, 106.5/106.3 ss, 102.1/102.0 ff | `benches/pump.sp` | schematic |
-| Pump up/down match, worst of window centre and edges | 0.25 % tt, 0.88 % ss, 0.50 % ff | `benches/pump.sp` | schematic |
-| PFD reset pulse | 255 ps tt, 330 ps ss, 208 ps ff | `benches/pfd.sp` | schematic |
-| Loop filter at tt: zero, poles | 82.9 kHz, 2.38 MHz, 15.2 MHz | `benches/filter.sp` | schematic |
-| Prescaler, range divided correctly | 2.3-4.1 GHz at tt, ss and ff, no failure | `benches/prescaler.sp` | schematic |
+| Pump current, up/down | 100.5/100.5 uA tt, 106.5/106.3 ss, 102.1/102.0 ff | `benches/pump.sp`, tt in CI, ss and ff by hand | schematic |
+| Pump up/down match, worst of window centre and edges | 0.25 % tt, 0.88 % ss, 0.50 % ff | `benches/pump.sp`, tt in CI, ss and ff by hand | schematic |
+| PFD reset pulse | 255 ps tt, 330 ps ss, 208 ps ff | `benches/pfd.sp`, tt in CI, ss and ff by hand | schematic |
+| Loop filter at tt: zero, poles | 82.9 kHz, 2.38 MHz, 15.2 MHz | `benches/filter.sp`, tt in CI | schematic |
+| Prescaler, range divided correctly | 2.3-4.1 GHz at tt, ss and ff, no failure | `benches/prescaler.sp`, tt in CI, ss and ff by hand | schematic |
 | Divider counts for N = 28 to 32, and one 640 ns calibration window at 3 GHz | 28, 29, 30, 31, 32; 480 counts | `benches/divider.sp` by hand, tt (42 minutes, not in CI) | schematic |
-| Output buffer duty cycle (serializer load estimated) | 50.5 % tt, 50.6 % ss, 49.3 % ff | `benches/buffer.sp` | schematic |
+| Output buffer duty cycle (serializer load estimated) | 50.5 % tt, 50.6 % ss, 49.3 % ff | `benches/buffer.sp` by hand, not in CI | schematic |
 | Modulator testbench | 28 checks passed, 0 failed | `make mash` | RTL |
 
 ## Running
