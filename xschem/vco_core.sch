@@ -6,13 +6,13 @@ S {}
 E {}
 T {CROSS-COUPLED PAIRS} 120 -380 0 0 0.4 0.4 {}
 T {No tail and no series switch: the core runs from vdd, which is vdd_osc one level up.} 120 -340 0 0 0.2 0.2 {}
-T {160/0.15, 32 fingers:
-loop gain above 3 at code 63 at ss,
-6.4 mA at tt} -200 -240 0 0 0.2 0.2 {}
+T {lvt 100/0.35, 20 fingers of 5 um:
+the low threshold keeps overdrive at
+ss and -40 C, 0.35 um is its shortest L} -200 -240 0 0 0.2 0.2 {}
 T {matches MP1} 500 -240 0 0 0.2 0.2 {}
-T {80/0.15 lvt, 16 fingers:
-half the PMOS width puts the
-tank near 0.85 V, lvt for gm at ss} -200 -40 0 0 0.2 0.2 {}
+T {lvt 120/0.15, 24 fingers of 5 um:
+most gm per fF at ss and 125 C,
+tank common mode near 0.77 V} -200 -40 0 0 0.2 0.2 {}
 T {matches MN1} 500 -40 0 0 0.2 0.2 {}
 N 180 -170 180 -120 {lab=tp}
 N 180 -120 180 -30 {lab=tp}
@@ -48,10 +48,10 @@ C {devices/iopin.sym} 100 -120 0 1 {name=p1 lab=tp}
 C {devices/iopin.sym} 500 -80 0 0 {name=p2 lab=tn}
 C {devices/iopin.sym} 300 -290 3 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} 300 90 1 0 {name=p4 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 1 {name=MP1 L=0.15 W=160 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MP2 L=0.15 W=160 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 1 {name=MN1 L=0.15 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MN2 L=0.15 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -200 0 1 {name=MP1 L=0.35 W=100 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=MP2 L=0.35 W=100 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 1 {name=MN1 L=0.15 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MN2 L=0.15 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 140 -200 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 460 -200 0 1 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} 140 0 0 0 {name=l3 lab=vss}
