@@ -56,7 +56,7 @@ vip ipp ibp 0
 vcp cdp cbp 0
 
 * HOLD RIG
-* Supply ramps over 10 us, then hold steps through centre, low edge and high edge
+* Supply ramps over 10 us, then hold steps through calibration level, low edge and high edge
 * with the loop filter and an estimate of the varactor load on vctrl. Each step lasts
 * 20 us because the filter's zero capacitor settles through R2 in about 2 us a time constant.
 vsupr supr 0 pwl(0 0 10u {vdd})
@@ -96,6 +96,8 @@ meas tran iref_run avg i(vic) from=78e-9 to=88e-9
 meas tran icml_run avg i(vcc) from=78e-9 to=88e-9
 meas tran vref_pin avg v(ipc) from=78e-9 to=88e-9
 meas tran vcml_pin avg v(cbc) from=78e-9 to=88e-9
+meas tran cal_run avg v(xc.xcp.vcal) from=78e-9 to=88e-9
+meas tran supply_run avg v(supc) from=78e-9 to=88e-9
 let supply_p = -i(vsupp)
 meas tran isup_pd avg supply_p from=78e-9 to=88e-9
 meas tran iref_pd avg i(vip) from=78e-9 to=88e-9
@@ -155,6 +157,9 @@ echo "iref_cml_pin_v = $&vcml_pin"
 let supply_pd_ua = isup_pd*1e6
 let iref_pd_ua = iref_pd*1e6
 let cml_pd_ua = icml_pd*1e6
+let cal_room = supply_run - cal_run
+echo "cal_level_v = $&cal_run"
+echo "cal_below_vdd_v = $&cal_room"
 echo "pd_supply_ua = $&supply_pd_ua"
 echo "pd_iref_pump_ua = $&iref_pd_ua"
 echo "pd_iref_cml_ua = $&cml_pd_ua"
@@ -169,6 +174,7 @@ tran 20p 71u 0 20n
 meas tran iref_ramp avg i(vir) from=10.5e-6 to=11e-6
 meas tran icml_ramp avg i(vcr) from=10.5e-6 to=11e-6
 meas tran hold_c find v(pumpr) at=30.9e-6
+meas tran cal_held find v(xr.xcp.vcal) at=30.9e-6
 meas tran hold_l find v(pumpr) at=50.9e-6
 meas tran hold_h find v(pumpr) at=70.9e-6
 let iref_start = iref_ramp*1e6
@@ -179,12 +185,60 @@ let start_ratio_cml = cml_start/$cml_running
 let start_ratio_pump = iref_start/$pump_running
 echo "start_ratio_cml = $&start_ratio_cml"
 echo "start_ratio_pump = $&start_ratio_pump"
-echo "hold_center_v = $&hold_c"
+let hold_cal_error = (hold_c - cal_held)*1e3
+echo "hold_cal_v = $&hold_c"
+echo "hold_cal_error_mv = $&hold_cal_error"
+
+* Settling is the last time after the step at 11 us that the pump node is 5 mV or more
+* from its value at 30.9 us.
+let hold_window = (time gt 11e-6) and (time lt 30.9e-6)
+let hold_far = abs(v(pumpr) - hold_c) ge 5e-3
+let hold_last = vecmax(time*hold_window*hold_far)
+let hold_settle = (hold_last - 11e-6)*1e6
+echo "hold_cal_settle_us = $&hold_settle"
 echo "hold_low_v = $&hold_l"
 echo "hold_high_v = $&hold_h"
 meas tran supply_h find v(supr) at=70.9e-6
 let hold_room = supply_h - hold_h
 echo "hold_high_below_vdd_v = $&hold_room"
+
+* CALIBRATION LEVEL OVER TEMPERATURE
+* The temperature stays set after these runs, so they come last. Every op re-evaluates the
+* models at the new temperature, and at ss and ff one of them repeats the corner's own.
+option temp=-40
+op
+set cal_cold = "$&v(xc.xcp.vcal)"
+set vdd_run = "$&v(supc)"
+option temp=40
+op
+set cal_mid = "$&v(xc.xcp.vcal)"
+option temp=125
+op
+set cal_hot = "$&v(xc.xcp.vcal)"
+let cold = $cal_cold
+let mid = $cal_mid
+let hot = $cal_hot
+let vsupply = $vdd_run
+let cal_slope = (hot - cold)/165*1e3
+let cold_room = vsupply - cold
+
+* Target line, VDD/2 at 40 C and -3.5 mV/C
+let error_cold = (cold - vsupply/2 - 0.28)*1e3
+let error_mid = (mid - vsupply/2)*1e3
+let error_hot = (hot - vsupply/2 + 0.2975)*1e3
+let error_w = error_cold
+if abs(error_mid) > abs(error_w)
+  let error_w = error_mid
+end
+if abs(error_hot) > abs(error_w)
+  let error_w = error_hot
+end
+echo "cal_cold_v = $&cold"
+echo "cal_mid_v = $&mid"
+echo "cal_hot_v = $&hot"
+echo "cal_cold_below_vdd_v = $&cold_room"
+echo "cal_slope_mv_per_c = $&cal_slope"
+echo "cal_line_error_mv = $&error_w"
 .endc
 
 .end

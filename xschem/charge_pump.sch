@@ -95,7 +95,7 @@ N 2020 770 2080 770 {lab=ampin}
 N 2020 830 2080 830 {lab=pump}
 N 2050 770 2050 740 {lab=ampin}
 N 2220 770 2280 770 {lab=ampin}
-N 2220 830 2280 830 {lab=v9}
+N 2220 830 2280 830 {lab=vcal}
 N 2250 770 2250 740 {lab=ampin}
 N 2420 770 2480 770 {lab=ampin}
 N 2420 830 2480 830 {lab=v4}
@@ -387,7 +387,7 @@ C {devices/lab_pin.sym} 2120 800 0 1 {name=l129 lab=hold}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 800 0 0 {name=MN32 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 800 0 1 {name=l130 lab=vss}
 C {devices/lab_pin.sym} 2180 800 0 0 {name=l131 lab=selc}
-C {devices/lab_pin.sym} 2250 830 0 1 {name=l132 lab=v9}
+C {devices/lab_pin.sym} 2250 830 0 1 {name=l132 lab=vcal}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 800 2 0 {name=MP32 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2280 800 0 0 {name=l133 lab=vdd}
 C {devices/lab_pin.sym} 2320 800 0 1 {name=l134 lab=selcb}
@@ -407,7 +407,7 @@ C {devices/lab_pin.sym} 2680 800 0 0 {name=l143 lab=vdd}
 C {devices/lab_pin.sym} 2720 800 0 1 {name=l144 lab=selhb}
 C {devices/lab_pin.sym} 2750 740 0 1 {name=l145 lab=ampin}
 T {minimum gates, each drives the amplifier's input gates only:
-pump in operation, centre, low edge, high edge in hold} 1960 880 0 0 0.2 0.2 {}
+pump in operation, calibration level, low edge, high edge in hold} 1960 880 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor2_1.sym} 200 1000 0 0 {name=xl1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 140 980 0 0 {name=l146 lab=hold0}
 C {devices/lab_pin.sym} 140 1020 0 0 {name=l147 lab=hold1}
@@ -443,7 +443,7 @@ C {devices/lab_pin.sym} 440 1510 0 0 {name=l166 lab=hold1}
 C {devices/lab_pin.sym} 610 1490 0 1 {name=l167 lab=selh}
 C {sky130_stdcells/inv_1.sym} 700 1490 0 0 {name=xl12 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 740 1490 0 1 {name=l168 lab=selhb}
-T {minimum gates, static control: hold 0 runs, 1 centre, 2 low edge, 3 high edge} 100 1560 0 0 0.2 0.2 {}
+T {minimum gates, static control: hold 0 runs, 1 calibration level, 2 low edge, 3 high edge} 100 1560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3800 -200 0 0 {name=R1 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3800 -230 0 0 {name=l169 lab=vdd}
 C {devices/lab_pin.sym} 3780 -200 0 0 {name=l170 lab=vss}
@@ -477,7 +477,7 @@ C {devices/lab_pin.sym} 3800 400 0 1 {name=l185 lab=v10}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3800 440 0 0 {name=R9 L=10 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3780 440 0 0 {name=l186 lab=vss}
 C {devices/lab_pin.sym} 3800 480 0 1 {name=l187 lab=v9}
-T {v9 centre} 3880 470 0 0 0.2 0.2 {}
+T {v9 centre, unused} 3880 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3800 520 0 0 {name=R10 L=10 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3780 520 0 0 {name=l188 lab=vss}
 C {devices/lab_pin.sym} 3800 560 0 1 {name=l189 lab=v8}
@@ -539,3 +539,44 @@ C {devices/lab_pin.sym} 1450 1850 0 0 {name=l225 lab=vss}
 T {wire-load estimates: 10f on the pump node, 5f on dump and the bias lines, 3f elsewhere} 100 1900 0 0 0.2 0.2 {}
 T {R9, R10 half units, so the
 centre stays at VDD/2} 3880 520 0 0 0.2 0.2 {}
+T {CALIBRATION LEVEL} 4300 -400 0 0 0.4 0.4 {}
+T {Two stacked pnp junctions at about 100 nA a device, divided by 0.80:
+0.90 V at 40 C and -3.5 mV/C, the ss drift of the oscillator.
+No capacitor on vcal: the divider alone recharges the amplifier's input
+after hold 1 selects it, in about 0.5 us} 4300 -350 0 0 0.2 0.2 {}
+N 4420 -170 4420 -70 {lab=vbe2}
+N 4420 -120 4600 -120 {lab=vbe2}
+N 4380 -40 4320 -40 {lab=vbe1}
+N 4320 -40 4320 30 {lab=vbe1}
+N 4600 -60 4600 20 {lab=vcal}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 -200 0 0 {name=MP50 L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4420 -230 0 1 {name=l228 lab=vdd}
+C {devices/lab_pin.sym} 4420 -200 0 1 {name=l229 lab=vdd}
+C {devices/lab_pin.sym} 4380 -200 0 0 {name=l230 lab=pbias}
+T {MP50 2/5 of the unit, about 4.4 uA
+from the V/R reference} 4460 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pnp_05v5.sym} 4400 -40 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=32 spiceprefix=X}
+C {devices/lab_pin.sym} 4420 -10 0 1 {name=l231 lab=vss}
+C {devices/lab_pin.sym} 4420 -90 0 0 {name=l232 lab=vbe2}
+T {Q1 32 devices, low density
+for the steeper Veb slope} 4100 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pnp_05v5.sym} 4300 60 0 0 {name=Q2 model=pnp_05v5_W3p40L3p40 m=8 spiceprefix=X}
+C {devices/lab_pin.sym} 4280 60 0 0 {name=l233 lab=vss}
+C {devices/lab_pin.sym} 4320 90 0 1 {name=l234 lab=vss}
+C {devices/lab_pin.sym} 4320 0 0 0 {name=l235 lab=vbe1}
+T {Q2 8 devices, runs on
+the base current of Q1} 4200 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4600 -90 0 0 {name=R50 L=119 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4580 -90 0 0 {name=l236 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4600 50 0 0 {name=R51 L=480 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4580 50 0 0 {name=l237 lab=vss}
+C {devices/lab_pin.sym} 4600 80 0 0 {name=l238 lab=vss}
+T {R50 120 kOhm, R51 4.0 times R50, one sheet
+and width, so the 0.80 ratio holds at every corner} 4640 60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 4600 0 0 1 {name=l239 lab=vcal}
+C {devices/capa.sym} 1600 1820 0 0 {name=C20 m=1 value=3f}
+C {devices/lab_pin.sym} 1600 1790 0 0 {name=l241 lab=vcal}
+C {devices/lab_pin.sym} 1600 1850 0 0 {name=l242 lab=vss}
+C {devices/capa.sym} 1750 1820 0 0 {name=C21 m=1 value=3f}
+C {devices/lab_pin.sym} 1750 1790 0 0 {name=l243 lab=vbe2}
+C {devices/lab_pin.sym} 1750 1850 0 0 {name=l244 lab=vss}
