@@ -5,9 +5,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all netlists loop test rtl mash logic model plots clean
+.PHONY: all netlists layout loop test rtl mash logic model plots layout-plots shift-table clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # NETLISTS
 # Each run keeps its undo buffer in memory, because xschem runs started together
@@ -19,6 +19,23 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o build/xschem -N $*.spice $<
 	$(PYTHON) benches/check_netlist.py $@ $*
+
+# LAYOUT
+# Each drawn cell is one Magic script, run from the project's root, that writes build/layout/CELL.gds.
+DRAWN := cap_bank varactor_bank vco_core
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_KLAYOUT ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.magic.log 2>&1 < /dev/null \
+	    || { tail -20 build/layout/$*.magic.log; exit 1; }
+	@test -s $@ || { echo "$<: no GDS written" >&2; tail -20 build/layout/$*.magic.log; exit 1; }
+
+layout-plots: layout
+	for cell in $(DRAWN); do $(PYTHON_KLAYOUT) layout/plot_layout.py build/layout/$$cell.gds doc/layout_$$cell.png; done
 
 # LOGIC
 LOGIC_RTL := rtl/synchronizer.sv rtl/lock_detector.sv rtl/band_search.sv rtl/registers.sv \
@@ -58,6 +75,22 @@ loop: netlists rtl
 # The model bench at tt: every block measured, then the model's figures.
 model: netlists rtl
 	signoff sim signoff/dropinsynth.toml model --corner tt
+
+# EXTRACTION SHIFT
+# Centre frequency of every eighth code and the osc bench's figures, schematic against extracted,
+# at the three corners; run with make -j 8.
+SHIFT_RUNS := $(foreach corner,tt ss ff,$(foreach view,schematic extracted,$(foreach bench,shift osc,build/shift/$(corner)_$(view)_$(bench).txt)))
+shift_part = $(word $(1),$(subst _, ,$(2)))
+
+shift-table: $(SHIFT_RUNS)
+	$(PYTHON) benches/shift_table.py build/shift doc/extraction_shift.rst \
+	    --run "signoff sim of the shift and osc benches, schematic and extracted, at tt, ss and ff"
+
+build/shift/%.txt: netlists layout
+	@mkdir -p build/shift
+	signoff sim signoff/dropinsynth.toml $(call shift_part,3,$*) --corner $(call shift_part,1,$*) \
+	    $(if $(filter schematic,$(call shift_part,2,$*)),--schematic) --out build/shift/$* > $@.part
+	mv $@.part $@
 
 # PLOTS
 # From the last signoff run: loop plots at tt, tuning curves at the three corners, and phase noise

@@ -109,11 +109,18 @@ def rig(corner, drive="filter"):
 
 
 def initial_conditions(state):
-    """Tank at full swing near a zero crossing, gate buses and park node where the oscillation leaves them."""
+    """Tank at full swing near a zero crossing, gate buses and park node where the oscillation leaves them.
+
+    Until the calibration run has measured the gate buses' mean, they are left to the operating point,
+    which puts them at the bank's gate bias.
+    """
     nodeset = "".join(f".nodeset v({name})={value:.6g}\n" for name, value in state.get("nodeset", {}).items())
+    gates = ""
+    if "gate_bias" in state:
+        offset = state["gate_ratio"] * state["kick"]
+        gates = f"v({GATE_P})={state['gate_bias'] + offset:.5f} v({GATE_N})={state['gate_bias'] - offset:.5f} "
     return nodeset + (f".ic v(tp)={state['common'] + state['kick']:.5f} v(tn)={state['common'] - state['kick']:.5f} "
-            f"v({GATE_P})={state['gate_ratio'] * state['kick']:.5f} v({GATE_N})={-state['gate_ratio'] * state['kick']:.5f} "
-            f"v({PARK})={state['park']:.5f}\n")
+            f"{gates}v({PARK})={state['park']:.5f}\n")
 
 
 def code_alters(code, vdd, variable=None):
@@ -125,11 +132,15 @@ def code_alters(code, vdd, variable=None):
 
 
 # CALIBRATION
-def calibration(corner):
-    """One long run at the middle code: the tank's common mode and swing, and the start-up jumps of the slow nodes."""
+def calibration(corner, circuit=None):
+    """One long run at the middle code: the tank's common mode and swing, and the start-up jumps of the slow nodes.
+
+    circuit replaces the loaded rig (it must keep the rig's source names); its log is not searched for the
+    bias and prescaler nodes.
+    """
     inductance, resistance = coil_values()
     guess = {"common": 0.457 * corner.vdd, "kick": 0.09, "gate_ratio": 0.95, "park": corner.vdd / 2}
-    body = rig(corner) + initial_conditions(guess) + f"""
+    body = (rig(corner) if circuit is None else circuit) + initial_conditions(guess) + f"""
 .save v(tp) v(tn) v(vctrl) v({GATE_P}) v({GATE_N}) v({PARK})
 .control
 set num_threads=1
@@ -146,6 +157,8 @@ meas tran cal_tank_max max v(tp) from=$&t_first to=$&t_last
 meas tran cal_tank_min min v(tp) from=$&t_first to=$&t_last
 meas tran cal_gate_max max v({GATE_P}) from=$&t_first to=$&t_last
 meas tran cal_gate_min min v({GATE_P}) from=$&t_first to=$&t_last
+meas tran cal_gate_mean_p avg v({GATE_P}) from=$&t_first to=$&t_last
+meas tran cal_gate_mean_n avg v({GATE_N}) from=$&t_first to=$&t_last
 meas tran cal_park avg v({PARK}) from=$&t_first to=$&t_last
 meas tran e_first when vdiff=0 cross=1 from=0
 meas tran e_last when vdiff=0 cross=5 from=0
@@ -157,18 +170,19 @@ print cal_frequency
 """
     text = run_deck(corner, "osc_calibration", body, minutes=10)
     found = figures(text, ["cal_common", "cal_swing", "cal_tank_max", "cal_tank_min", "cal_gate_max",
-                           "cal_gate_min", "cal_park", "cal_park_early", "cal_vctrl_early", "cal_frequency"])
+                           "cal_gate_min", "cal_gate_mean_p", "cal_gate_mean_n", "cal_park", "cal_park_early", "cal_vctrl_early", "cal_frequency"])
     # At the differential zero crossing the coil carries its peak current, swing / (omega L), and the
     # operating point sets that current through the coil's series resistance.
     current = found["cal_swing"] / (2 * math.pi * found["cal_frequency"] * inductance)
     return {"common": found["cal_common"],
             "kick": current * resistance / 2,
             "gate_ratio": (found["cal_gate_max"] - found["cal_gate_min"]) / (found["cal_tank_max"] - found["cal_tank_min"]),
+            "gate_bias": (found["cal_gate_mean_p"] + found["cal_gate_mean_n"]) / 2,
             "park": found["cal_park"] - (found["cal_park_early"] - guess["park"]),
             "precharge": corner.centre - found["cal_vctrl_early"],
             "swing": found["cal_swing"],
             "frequency": found["cal_frequency"],
-            "nodeset": stage_state(text)}
+            "nodeset": stage_state(text) if circuit is None else {}}
 
 
 def stage_state(text):
@@ -225,8 +239,10 @@ def sweep_deck(corner, state, codes=range(CODES)):
     lines += [f"let codes = vector({len(codes)})*0"]
     lines += [f"let codes[{index}] = {code}" for index, code in enumerate(codes)]
     setup = "\n".join(lines)
+    # At ff most operating points fail direct Newton; source stepping then needs about a third of the
+    # iterations of gmin stepping, so gmin stepping is switched off.
     return rig(corner) + initial_conditions(state) + f"""
-.options noinit
+.options noinit gminsteps=0
 .save v(tp) v(tn) v(vctrl) i(vsupply_osc)
 .control
 set num_threads=1

@@ -8,7 +8,7 @@ set pullup_width 4
 set pulldown_width 1
 set pullup_length 0.35
 set pulldown_length 0.15
-set fixed_side 9.03      ;# CF1, CF2, retrimmed after extraction
+set fixed_side 4.0       ;# CF1, CF2, trimmed on the extracted oscillator
 set divider_device res_high_po_2p85
 set divider_length 5
 set divider_pitch 4.9

@@ -28,9 +28,9 @@ T {t4: 8 LSB} 2000 420 0 0 0.25 0.25 {}
 T {t5: 8 LSB} 2320 420 0 0 0.25 0.25 {}
 T {t6: 8 LSB} 2640 420 0 0 0.25 0.25 {}
 T {t7: 8 LSB} 2960 420 0 0 0.25 0.25 {}
-T {CF1, CF2 9.03 x 9.03: 170 fF fixed,
-puts code 32 at 3.0 GHz
-at the window centre} 3300 200 0 0 0.2 0.2 {}
+T {CF1, CF2 4.0 x 4.0: 35 fF fixed,
+trimmed on the extracted oscillator
+to bring 3.0 GHz near code 32 at tt} 3300 200 0 0 0.2 0.2 {}
 T {Rd0..Rd11 5/2.85: twelve equal
 segments, vref at 5/12 and vlow
 at 1/12 of vdd, about 210 uA.
@@ -530,8 +530,8 @@ C {devices/lab_pin.sym} 3260 330 0 1 {name=l107 lab=vlow}
 C {devices/lab_pin.sym} 3080 -50 0 1 {name=l108 lab=t7_p}
 C {devices/lab_pin.sym} 3080 50 0 1 {name=l109 lab=t7_n}
 C {devices/lab_pin.sym} 3180 260 0 0 {name=l110 lab=t7_bar}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3320 0 0 0 {name=CF1 model=cap_mim_m3_1 W=9.03 L=9.03 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3440 0 2 0 {name=CF2 model=cap_mim_m3_1 W=9.03 L=9.03 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3320 0 0 0 {name=CF1 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3440 0 2 0 {name=CF2 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_2p85.sym} 3640 -380 0 0 {name=Rd0 L=5 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_2p85.sym} 3640 -300 0 0 {name=Rd1 L=5 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_2p85.sym} 3640 -220 0 0 {name=Rd2 L=5 model=res_high_po_2p85 spiceprefix=X mult=1}
