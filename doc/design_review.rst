@@ -48,8 +48,8 @@ Findings of the first review
      - Window 0.40 V to VDD - 0.40 V centred at VDD/2, pump match within 5 % across it at every
        corner.
      - The pump bench prints the up/down match at the window's centre and edges at every corner
-       (a row of the project's own). The cross-temperature run of the chosen code belongs to the
-       drawn oscillator's bench and stays open.
+       (a row of the project's own). The osc bench runs the chosen code at the other end of the
+       temperature range at each process corner (stretch row temperature_hold, see D2).
    * - R4
      - serious
      - A request out of reach with automatic recalibration set looped forever, and reach was
@@ -80,8 +80,9 @@ Findings of the first review
      - The prescaler was rated from 2.5 GHz, but the lowest codes reach about 2.3 GHz at ss after
        extraction.
      - Rate the prescaler over the oscillator's whole range with 20 % margin at the top.
-     - The prescaler bench divides by 4 and 5 from 2.3 GHz to 1.2 times the highest oscillator
-       frequency at every corner (rows of the project's own).
+     - The prescaler bench divides by 4 and 5 from 2.3 GHz to 4.3 GHz at every corner (rows of the
+       project's own). The extracted oscillator spans 2.54 to 3.54 GHz at ss and 2.63 to 3.54 GHz
+       at tt in hand runs of the osc bench, so 4.3 GHz is 1.21 times its highest.
    * - R8
      - minor
      - The sequencer held pd through the wait and the search, so every count was 0.
@@ -139,7 +140,9 @@ Cases of the second review
        lower.
      - CI extracts the drawn oscillator and passes that netlist to the osc, spur, model and loop
        benches.
-     - Open, with the layout. The oscillator rows stand pending until then.
+     - The three cells have layout keys with ``parasitics = "c"`` in ``signoff/dropinsynth.toml``,
+       so every bench simulates their extraction, and ``signoff/oscillator.toml`` checks DRC, LVS
+       and band_coverage on them alone. What extraction moved is in ``doc/extraction_shift.rst``.
    * - C5
      - serious
      - Automatic recalibration never retried after a search that did not relock, and three
@@ -173,13 +176,29 @@ Review of the first cut
    * - D2
      - serious
      - A code chosen cold cannot hold lock hot at ss.
-     - A calibration level that tracks temperature, or threshold-tracking varactor gate buses.
-     - Open, with the drawn oscillator (temperature_hold on the extracted oscillator bench).
+     - The calibration level (hold 1) now tracks temperature: two stacked pnp junctions fed from
+       the bias, divided by 0.80, give -3.6 mV/C about VDD/2 at 40 C
+       (``doc/notes/pump-cal-level.md``). The other way, a threshold-tracking gate-bus bias, was
+       set aside because any gate-bus bias moves the whole tuning curve (P4).
+     - The pump bench prints the level at -40 C, 40 C and 125 C and its slope at every corner
+       (project rows pump_cal_*, and pump_hold_cal with the fault ``pump_cal_centre_tap``). The osc
+       bench chooses a code at each end of the temperature range at that level with the search's
+       worst error and finds its lock point at the other end (stretch row temperature_hold, both
+       ways, at every corner, on the extraction). In hand runs of the osc bench on the extraction
+       the least margin was +153 mV at tt and +496 mV at ff, and -61.5 mV at ss, where the curve
+       flattens below about 0.5 V when hot. The ss case stays open in ``signoff/pending``.
    * - D3
      - serious
      - Off bank switches and the varactors' gate-to-well see up to 2.9 V and 2.3 V.
-     - Bias the off nodes near 0.8 V from a fixed reference and cut the varactor gate swing.
-     - Open, with the drawn oscillator (device stress printed by its bench).
+     - Off bank nodes sit at a 5/12 VDD tap and on nodes at 1/12 VDD (``doc/notes/capbank-off-bias.md``).
+       The varactors are lvt devices whose gate buses sit at a low tap of the park divider, which
+       cuts the gate's negative excursion (``doc/notes/varactor-gate-swing.md``).
+     - The osc bench prints the largest voltage across any terminal pair of every 1.8 V MOSFET in the
+       extracted oscillator over a cycle, at codes 0 and 63 and both window edges (project row
+       osc_device_stress, 1.95 V). The bank now peaks at 1.92 V and the varactors at 1.82 V, but the
+       core's cross-coupled PMOS reaches 2.06 V at ff, because a tail-less core swings about 9 %
+       past its supply (``doc/notes/core-swing-stress.md``). The row stays open in
+       ``signoff/pending``: only a vdd_osc of 1.78 V or less at ff clears it.
    * - D4
      - serious
      - The tail-less core pushes at about -160 MHz/V, and every bench used an ideal supply.
@@ -231,8 +250,13 @@ Review of the first cut
    * - D11
      - minor
      - The oscillator's start-up loop gain is 1.7 at ss and -40 C.
-     - Resize the core within its current budget.
-     - Open, with the drawn oscillator.
+     - The PMOS pair is now pfet_01v8_lvt 100/0.35 and the NMOS pair nfet_01v8_lvt 120/0.15
+       (``doc/notes/core-slow-cold-startup.md``), 6.9 mA at tt.
+     - The osc bench prints the start-up loop gain at code 63 and the high window edge at every
+       corner and at the corner's process and supply at -40 C (project rows osc_startup_gain and
+       osc_startup_gain_cold, at least 3). Hand runs on the extraction gave 3.57 at ss and 4.04 at
+       ss and -40 C. The fault ``core_pmos_standard_vt`` (the pair back on pfet_01v8) gave 0.21 at
+       the slow-cold crossing in a run outside CI.
    * - D12
      - minor
      - The plan said pd powers down the oscillator, but a tail-less core has no switch for it.
@@ -265,17 +289,26 @@ Review of the revised plan
        code 13.75 MHz off, and the calibration slope followed the tt drift.
      - Neighbour comparison over 128-cycle windows, and a calibration slope from the ss drift.
      - Logic bench case ``r1_p2_search_error`` (chosen code within 10.6 MHz at 8 start phases).
-       The temperature case at ss belongs to the drawn oscillator and stays open.
+       The osc bench's temperature_hold takes a code 10.6 MHz off on the side that hurts, chosen at
+       -40 C and run at 125 C (and the reverse), at every corner; see D2 for its figures.
    * - P3
      - serious
      - Off bank nodes biased at 1.0 V still peak at 1.95 to 2.01 V.
-     - Bias the off nodes near 0.8 V from a fixed reference.
-     - Open, with the drawn oscillator.
+     - Off nodes sit at a 5/12 tap of a res_high_po divider of vdd (0.75 V at tt, 0.79 V at ff),
+       driven by an lvt pull-up in each unit.
+     - The osc bench's device stress figure at every corner (see D3). The bank's worst pair is
+       1.92 V at ff, the gate of an on switch to vss, and its lowest node -0.04 V.
    * - P4
      - serious
      - Biasing the varactor gate bus shifts the whole C-V curve.
-     - Cut the gate swing with the coupling divider and enlarge the varactors.
-     - Open, with the drawn oscillator.
+     - The varactors became pfet_01v8_lvt, whose C-V knee lies about 0.25 V lower, and the gate
+       buses sit at about 0.14 VDD, which brings the knee back to the window centre and lifts the
+       gate's negative peak by the same amount. The coupling (0.75 pF) then cuts the swing to about
+       0.6 of the tank's, and the varactors grew by about 1.1 times instead of five. The trials,
+       the five-times route among them, are in ``doc/notes/varactor-gate-swing.md``.
+     - The osc bench's device stress (see D3) and Kvco per code at every corner on the extraction
+       (row kvco_flatness). Hand runs gave a Kvco of -100, -91 and -102 MHz/V with a spread of 5.7,
+       6.4 and 7.9 % at tt, ss and ff.
    * - P5
      - serious
      - Icp times R2 rose 29 % at ss, which with the stacked spreads leaves 54.5 degrees and 1.6 ps.

@@ -4,4 +4,4 @@ The first trial with the gate buses biased above vss showed almost no shift of t
 
 Our scratch sweeps now add the DC level of gbias, taken from an operating point of the bank alone, to the gate buses' initial conditions. With the bias at 0.43 V the peak of the slope then moved from 0.67 V to about 1.2 V of vctrl, as expected.
 
-The model bench and the osc bench must do the same once the bank with gbias is in the netlist: start `xosc.xvaractor.gp` and `xosc.xvaractor.gn` at v(xosc.xvaractor.gbias) plus the coupling ratio times the offset, or every Kvco and slope they report is taken with the wrong gate bias.
+The model bench and the osc bench now leave the gate buses to the operating point in their calibration run, which puts them at gbias, measure the buses' mean over that run, and start every later point from that mean plus the coupling ratio times the offset.

@@ -2,7 +2,7 @@
 
 ## What failed
 
-In the first cut the varactors' gates swung about 0.8 V either side of vss (coupling 1.99 pF, 2.6 times the varactors), while their wells sat on vctrl. At the high window edge the gate-to-well voltage reached 2.17 V at tt in our sweep rig, against the 1.95 V that a 1.8 V device may see across any terminal pair. The same curves were flat at the low end of the window, with the lowest slope over the centre plus or minus 0.31 V at 0.30 to 0.45 of the centre slope at tt, and 0.12 to 0.29 at ff (doc/notes/model-ff-margin.md).
+In the first cut the varactors' gates swung about 0.8 V either side of vss (coupling 1.99 pF, 2.6 times the varactors), while their wells sat on vctrl. At the high window edge the gate-to-well voltage reached 2.17 V at tt in our sweep rig, against the 1.95 V that a 1.8 V device may see across any terminal pair. The same curves were flat at the low end of the window, with the lowest slope over the centre plus or minus 0.31 V at 0.30 to 0.45 of the centre slope at tt, and 0.12 to 0.29 at ff (see the note on the phase margin at ff on the flat end of the tuning curve).
 
 ## Cause
 
@@ -21,7 +21,7 @@ The varactors are now pfet_01v8_lvt, whose C-V knee with the gates at 0 V lies a
 | Divider | RP1, RP2 10.5 | RP1 10.5, RP2 7.3, RP3 2.2 (gbias between RP2 and RP3) |
 | Complement of the unit lines | kit inverter | MPk 2/0.15, MNk 1/0.15 |
 
-Note that the benches must start the gate buses at gbias (doc/notes/varactor-gate-bus-start.md).
+Note that the benches must start the gate buses at gbias (see the note on the gate buses started at 0 V in the sweep).
 
 ## Results
 
@@ -51,6 +51,16 @@ Every other terminal pair of the bank's 1.8 V devices stays at or below vdd, bec
 | Same, ff | 2.791 to 3.648 | 2.809 to 3.689 |
 
 The load is the charge step of the model bench at the middle code of each band. The first cut's tt range comes from the same rig, and its ss and ff ranges from the model bench's last runs. The range moved up by 15 to 45 MHz, about one to three codes. A unit node settles to within 20 mV of its new level about 1 ns after its band line switches (tt, vctrl at 1.3 V, tank driven at 3 GHz).
+
+While this work ran, the core (lvt PMOS pair) and the cap bank (off nodes at 5/12 vdd) were replaced in the project. With those committed cells and this bank unchanged (schematics, same rig):
+
+| Corner | Codes in use | Kvco at centre (MHz/V) | Spread of Kvco | Lowest slope, codes in use | Same, sampled codes |
+|---|---|---|---|---|---|
+| tt | 24 to 35 | -100.2 | 5.7 % | 0.58 | 0.48 to 0.60 |
+| ss | 17 to 25 | -89.2 | 5.4 % | 0.38 | 0.25 to 0.57 |
+| ff | 31 to 42 | -104.0 | 7.2 % | 0.53 | 0.48 to 0.60 |
+
+The gate-to-well peak at ff is then 1.80 V. At ss the new core swings less (1.52 V differential against 1.69 V), which narrows the curve further. Kvco now rises by about 10 % from code 0 to code 56 at tt and ff, so the band units can be trimmed by a few percent once the cap bank is final.
 
 The spread over the codes in use is set mostly by the three binary LSBs of the cap bank. Within one band Kvco falls by about 9 % as their seven steps lower the frequency by 3.6 %, and the band units only restore it at the next band, so the spread cannot fall much below 4.5 % with compensation at band steps. Kvco also moves with the corner, from -90 MHz/V at ss to -108 MHz/V at ff, because at ss the gates swing less and the knee sits below the window centre.
 
