@@ -83,7 +83,8 @@ LINE_RESISTANCE = 2e3                 # output resistance of the decoder's kit g
 def thermometer_lines(vdd):
     lines = []
     for unit in range(1, 8):
-        lines += [f"bline{unit} line{unit} vss v={vdd:g}*u((v(band3)+2*v(band4)+4*v(band5))/{vdd:g}-{unit - 0.5:g})",
+        # A smooth step, because a hard one breaks the source stepping of the operating point
+        lines += [f"bline{unit} line{unit} vss v={vdd / 2:g}*(1+tanh(20*((v(band3)+2*v(band4)+4*v(band5))/{vdd:g}-{unit - 0.5:g})))",
                   f"rline{unit} line{unit} t{unit} {LINE_RESISTANCE:g}"]
     return "\n".join(lines)
 
