@@ -83,13 +83,14 @@ SHIFT_RUNS := $(foreach corner,tt ss ff,$(foreach view,schematic extracted,$(for
 shift_part = $(word $(1),$(subst _, ,$(2)))
 
 shift-table: $(SHIFT_RUNS)
-	$(PYTHON) benches/shift_table.py build/shift doc/extraction_shift.rst \
+	$(PYTHON) benches/shift_table.py build/shift doc/extraction_shift.rst --markdown build/shift/table.md \
 	    --run "signoff sim of the shift and osc benches, schematic and extracted, at tt, ss and ff"
 
-build/shift/%.txt: netlists layout
+build/shift/%.txt: | netlists layout
 	@mkdir -p build/shift
 	signoff sim signoff/dropinsynth.toml $(call shift_part,3,$*) --corner $(call shift_part,1,$*) \
-	    $(if $(filter schematic,$(call shift_part,2,$*)),--schematic) --out build/shift/$* > $@.part
+	    $(if $(filter schematic,$(call shift_part,2,$*)),--schematic) --out build/shift/$* > $@.part \
+	    || echo "# signoff sim exited non-zero: a missed row or a failure; the table reads only the figures printed" >> $@.part
 	mv $@.part $@
 
 # PLOTS

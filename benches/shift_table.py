@@ -11,8 +11,11 @@ VIEWS = ["schematic", "extracted"]
 
 
 def printed(text, name, source):
-    """The last value printed as "name = number"; a missing or garbled one is fatal."""
-    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+    """The last value printed as "name = number", or as name=number in signoff sim's summary line.
+
+    A missing or garbled one is fatal.
+    """
+    found = re.findall(rf"(?:^|[\s,:]){re.escape(name)}\s*=\s*([^\s,]+)", text, re.M)
     if not found:
         raise ValueError(f"{source}: no value of {name}")
     try:
@@ -67,11 +70,30 @@ def table(runs, run_name):
     return "\n".join(lines) + "\n"
 
 
+def markdown(runs):
+    """The same table for the README."""
+    lines = ["| Code | " + " | ".join(f"{corner} schematic | {corner} extracted | shift" for corner in CORNERS) + " |",
+             "|---" * (1 + 3 * len(CORNERS)) + "|"]
+    for code in CODES:
+        cells = []
+        for corner in CORNERS:
+            schematic = runs[corner, "schematic"]["centre_ghz"][code]
+            extracted = runs[corner, "extracted"]["centre_ghz"][code]
+            cells += [f"{schematic:.3f} GHz", f"{extracted:.3f} GHz", f"{shift_pct(schematic, extracted):+.1f} %"]
+        lines.append(f"| {code} | " + " | ".join(cells) + " |")
+    cells = []
+    for corner in CORNERS:
+        cells += [f"{runs[corner, 'schematic']['kvco_spread_pct']:.1f} %", f"{runs[corner, 'extracted']['kvco_spread_pct']:.1f} %", ""]
+    lines.append("| Kvco spread | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser(description="Write the extraction shift table")
     parser.add_argument("folder", type=Path)
     parser.add_argument("output", type=Path)
     parser.add_argument("--run", required=True, help="what made the outputs, for the table's first line")
+    parser.add_argument("--markdown", type=Path, help="also write the table in Markdown, for the README")
     arguments = parser.parse_args()
     try:
         runs = read_runs(arguments.folder)
@@ -79,6 +101,8 @@ def main():
         print(f"shift_table: {error}", file=sys.stderr)
         return 1
     arguments.output.write_text(table(runs, arguments.run))
+    if arguments.markdown:
+        arguments.markdown.write_text(markdown(runs))
     return 0
 
 

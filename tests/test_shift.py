@@ -55,3 +55,18 @@ def test_garbled_value_fails(tmp_path):
     (tmp_path / "ff_schematic_shift.txt").write_text("centre_code0_ghz = fast\n")
     with pytest.raises(ValueError, match="not a number"):
         shift_table.read_runs(tmp_path)
+
+
+def test_markdown_has_every_code(tmp_path):
+    write_runs(tmp_path)
+    text = shift_table.markdown(shift_table.read_runs(tmp_path))
+    assert all(f"| {code} |" in text for code in shift_table.CODES)
+    assert "-2.0 %" in text
+
+
+def test_summary_line_of_signoff_sim():
+    text = "shift tt: centre_code0_ghz=4.0434, centre_code8_ghz=3.8039\nNot a sign-off.\n"
+    assert shift_table.printed(text, "centre_code8_ghz", "run") == pytest.approx(3.8039)
+    assert shift_table.printed(text, "centre_code0_ghz", "run") == pytest.approx(4.0434)
+    with pytest.raises(ValueError, match="no value"):
+        shift_table.printed(text, "centre_code16_ghz", "run")
