@@ -104,7 +104,7 @@ meas tran t_last when vdiff=0 rise=31 from=8n
 print 30/(t_last-t_first)
 .endc
 """
-    text = run_deck(corner, f"osc_{tag}", body, minutes=10)
+    text = run_deck(corner, f"osc_{tag}", body, minutes=30)
     match = re.search(r"^30/\(t_last-t_first\)\s*=\s*(\S+)", text, re.M)
     if not match:
         raise BenchError(f"osc_{tag}: no frequency in the log")
@@ -139,7 +139,7 @@ def varactor_load(corner, code, frequency):
     state = model_osc.calibration(corner)
     band = code // 8
     text = run_deck(corner, "osc_varactor", model_osc.ideal_deck(corner, state, code, frequency, {band: code}),
-                    minutes=10)
+                    minutes=30)
     return model_osc.read_charges(text, [band])[band]
 
 

@@ -603,14 +603,16 @@ def measure_oscillator(corner, report=print):
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     state = calibration(corner)
 
-    # Two halves of the bank side by side, one thread each: at ff most operating points fall back to
-    # gmin stepping, and one run over all 64 codes then takes about 25 minutes.
-    halves = [range(0, CODES // 2), range(CODES // 2, CODES)]
-    runs = [start_deck(corner, f"osc_sweep_{index}", sweep_deck(corner, state, codes), minutes=40)
-            for index, codes in enumerate(halves)]
+    # Four quarters of the bank side by side, one thread each: on the extracted oscillator a point
+    # costs about 1.7 s at tt and several times that at ff, where the operating points need source
+    # stepping, so one run over all 64 codes would take most of an hour.
+    quarter = CODES // 4
+    parts = [range(start, start + quarter) for start in range(0, CODES, quarter)]
+    runs = [start_deck(corner, f"osc_sweep_{index}", sweep_deck(corner, state, codes), minutes=60)
+            for index, codes in enumerate(parts)]
     points = {}
     try:
-        for codes, run in zip(halves, runs):
+        for codes, run in zip(parts, runs):
             points.update(read_points(finish_deck(run), codes))
     finally:
         for _, process, _, _ in runs:

@@ -210,7 +210,7 @@ class Runner:
         self.corner, self.state, self.circuit = corner, state, circuit
         self.precharges = {(round(corner.centre, 6), corner.temp): state["precharge"]}
 
-    def start(self, name, points, saves=(), minutes=10):
+    def start(self, name, points, saves=(), minutes=30):
         body = point_deck(self.corner, self.state, self.circuit, points, dict(self.precharges), saves)
         return start_deck(self.corner, name, body, minutes=minutes), points
 
@@ -221,7 +221,7 @@ class Runner:
             self.precharges[point_key(self.corner, point)] = found[point.tag][2]
         return {tag: values[:2] for tag, values in found.items()}
 
-    def run(self, name, points, saves=(), minutes=10):
+    def run(self, name, points, saves=(), minutes=30):
         return self.finish(self.start(name, points, saves, minutes))
 
 

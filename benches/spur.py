@@ -231,7 +231,7 @@ def _tag(code, vctrl, supply):
 
 
 def start_oscillator(corner, code, vctrl, supply):
-    return start_deck(corner, _tag(code, vctrl, supply), oscillator_deck(corner, code, vctrl, supply), minutes=10)
+    return start_deck(corner, _tag(code, vctrl, supply), oscillator_deck(corner, code, vctrl, supply), minutes=30)
 
 
 def finish_oscillator(started):
