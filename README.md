@@ -28,47 +28,49 @@ that the logic bench closes its loops around.
 
 ## Results
 
-Every figure below is from a simulation of the schematic (no block is drawn yet) or from the model
-fed by simulations of the schematic at the same corner, and names the run that made it. Jitter and
-phase noise are estimates from simulated device noise and sensitivities, because ngspice has no
-periodic noise analysis. The tables give tt, ss and ff in that order.
-
-The figures come from `signoff run signoff/dropinsynth.toml` in `.ci/run` on a clean clone
-(schematic netlists, model fed by simulations at the same corner), unless a row names another run.
+Every figure below names the run that made it and says whether it comes from the model, the
+schematic or the extraction. "Extracted oscillator" means that the three drawn oscillator cells
+were simulated from their layout's extraction (capacitance only) and every other block from its
+schematic. Jitter and phase noise are estimates from simulated device noise and sensitivities,
+because ngspice has no periodic noise analysis. The tables give tt, ss and ff in that order. A run
+named only by its bench is the CI run of `signoff run signoff/dropinsynth.toml` on a clean clone of
+commit 9169d13, whose blocks other than the oscillator and the pump's calibration level are
+unchanged since.
 
 | Figure | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|
-| Lock on transistors (settling run settled with 256 cycles of the lock-window flag, ten transistor cycles of 30, correction sign +1) | 1 | 1 | 1 | loop bench | schematic |
-| Supply power of the transistor loop (logic not included) | 18.71 mW | 16.28 mW | 22.62 mW | loop bench, transistor run | schematic |
-| Model against transistors on the settling run's phase step, largest difference over 4 us | 12.9 % | 11.2 % | 6.0 % | loop bench | model and schematic |
-| Settling run at N = 30.25 from the window centre: start error, mean error over the last 2 us, drift | 296 / -11.1 / 2.5 ps | 274 / -12.0 / 7.8 ps | 283 / -11.5 / 0.5 ps | loop bench | schematic PFD, pump, filter, bias, lock window; fitted oscillator and dividers |
-| Varactor load at the preset code, used by the settling run | 0.69 pF | 0.61 pF | 0.75 pF | loop bench | schematic |
-| Pump charge in the transistor run against a 299 ps lag, and the error after ten cycles | -332 fC, 176 ps | -277 fC, 184 ps | -372 fC, 159 ps | loop bench | schematic |
-| Integrated jitter, 10 kHz to 20 MHz, fractional mode | 1.42 ps | 1.42 ps | 1.45 ps | model bench | model, estimate |
-| Jitter of the pump and PFD / MASH / oscillator / supply (20 nV/rtHz on vdd_osc) | 0.99 / 0.86 / 0.23 / 0.27 ps | 1.11 / 0.73 / 0.23 / 0.14 ps | 0.91 / 0.98 / 0.24 / 0.37 ps | model bench | model, estimate |
-| Least phase margin over the 64 codes at their lowest and highest slope | 58.3 deg | 63.6 deg | 35.3 deg (unmet) | model bench | model |
-| Crossover at the code nearest 3.0 GHz | 517 kHz | 489 kHz | 529 kHz | model bench | model |
-| Lock from reset, band search included (RTL around the plant model) | 10.5 us | 10.5 us | 10.7 us | model bench | model and RTL |
-| Worst fractional spur | -55.5 dBc | -56.1 dBc | -54.9 dBc | model bench | model |
-| Reference spur (Kvco of the schematic oscillator at the preset code) | -102.0 dBc | -104.7 dBc | -100.5 dBc | spur bench | schematic |
-| Ripple on vdd_osc at 100 MHz that reaches -45 dBc | 5.8 mV | 7.5 mV | 4.7 mV | spur bench | schematic |
+| Lock on transistors (settling run settled with 256 cycles of the lock-window flag, ten transistor cycles of 30, correction sign +1) | 1 | 1 | 1 | loop bench, CI run on 9169d13 | schematic oscillator |
+| Supply power of the transistor loop (logic not included) | 18.71 mW | 16.28 mW | 22.62 mW | loop bench, transistor run, CI run on 9169d13 | schematic oscillator |
+| Model against transistors on the settling run's phase step, largest difference over 4 us | 12.9 % | 11.2 % | 6.0 % | loop bench, CI run on 9169d13 | model and schematic oscillator |
+| Settling run at N = 30.25 from the window centre: start error, mean error over the last 2 us, drift | 296 / -11.1 / 2.5 ps | 274 / -12.0 / 7.8 ps | 283 / -11.5 / 0.5 ps | loop bench, CI run on 9169d13 | schematic PFD, pump, filter, bias, lock window; fitted oscillator and dividers |
+| Varactor load at the preset code, used by the settling run | 0.69 pF | 0.61 pF | 0.75 pF | loop bench, CI run on 9169d13 | schematic oscillator |
+| Pump charge in the transistor run against a 299 ps lag, and the error after ten cycles | -332 fC, 176 ps | -277 fC, 184 ps | -372 fC, 159 ps | loop bench, CI run on 9169d13 | schematic oscillator |
+| Integrated jitter, 10 kHz to 20 MHz, fractional mode | 1.43 ps | 1.36 ps | 1.45 ps | model bench, hand runs of `signoff sim` | model on the extracted oscillator, estimate |
+| Jitter of the pump and PFD / MASH / oscillator / supply (20 nV/rtHz on vdd_osc) | 0.99 / 0.84 / 0.29 / 0.30 ps | 1.08 / 0.62 / 0.27 / 0.25 ps | 0.90 / 0.96 / 0.32 / 0.35 ps | model bench, hand runs | model on the extracted oscillator, estimate |
+| Least phase margin over the 64 codes at their lowest and highest slope | 62.6 deg | 60.4 deg | 56.3 deg | model bench, hand runs | model on the extracted oscillator |
+| Crossover at the code nearest 3.0 GHz | 514 kHz | 428 kHz | 522 kHz | model bench, hand runs | model on the extracted oscillator |
+| Lock from reset, band search included (RTL around the plant model) | 10.5 us | 11.0 us | 10.7 us | model bench, hand runs | model and RTL |
+| Worst fractional spur | -55.6 dBc | -56.9 dBc | -54.9 dBc | model bench, hand runs | model on the extracted oscillator |
+| Reference spur (Kvco of the extracted oscillator at the preset code) | -102.6 dBc | -106.0 dBc | -99.6 dBc | spur bench, CI run | schematic pump, extracted oscillator |
+| Ripple on vdd_osc at 100 MHz that reaches -45 dBc | 6.2 mV | 7.1 mV | 5.9 mV | spur bench, CI run | extracted oscillator |
 | Static phase error, worst of 10 fixed-seed mismatch samples | 32.8 ps | 42.3 ps | 25.8 ps | offset bench | schematic |
 | Static phase offset with no mismatch, worst of the window's centre and edges | 9.9 ps | 11.0 ps | 12.9 ps | offset bench | schematic |
 | Pump current, up/down at the window centre; Icp x R2 against tt | 100.4 / 100.4 uA; 1.000 | 0.952 | 1.049 | pump bench | schematic |
 | Pump up/down match, worst over the window | 0.25 % | -1.01 % | 0.43 % | pump bench | schematic |
+| Calibration level (hold 1) at -40 / 125 C, and its slope | 1.183 / 0.594 V, -3.57 mV/C | 1.176 / 0.586 V, -3.58 mV/C | 1.189 / 0.601 V, -3.56 mV/C | pump bench, hand runs of `signoff sim` | schematic |
 | PFD reset pulse | 253 ps | 329 ps | 206 ps | pfd bench | schematic |
 | Loop filter zero, first and second pole | 82.9 kHz, 2.38, 15.2 MHz | 61.6 kHz, 1.81, 12.1 MHz | 112 kHz, 3.13, 19.0 MHz | filter bench | schematic |
 | Lock window, late and early fdiv | 0.97 / 0.97 ns | 1.33 / 1.33 ns | 0.75 / 0.73 ns | lock-window bench | schematic |
 | Prescaler range divided correctly | 2.3-4.3 GHz | 2.3-4.3 GHz | 2.3-4.3 GHz | prescaler bench | schematic |
 | Divider: counts for N = 28 to 32, 8-cycle calibration window at 3.00 GHz, mode-control loop | right, 60, 1.50 periods | right, 60, 2.07 periods | right, 60, 1.19 periods | divider bench | schematic |
-| Oscillator range over the window (no row reads it until the layout) | 2.614-3.622 GHz | 2.491-3.541 GHz | 2.731-3.667 GHz | model bench, hand runs of `signoff sim` | schematic |
+| Oscillator range over the window (osc bench, see below) | 2.627-3.544 GHz | 2.543-3.535 GHz | 2.703-3.514 GHz | osc bench, CI run | extracted oscillator |
 | Logic bench and reset test | 0 failures, 0 unknowns | | | logic bench | RTL |
 
 The logic bench's cases and figures are in `doc/logic.rst`, the crossings of the block benches in
-`doc/corners.rst`. The phase margin at ff is open: at the low end of the window the cold varactors'
-tuning curve is flat, so the loop gain of every code falls there (`doc/notes/model-ff-margin.md`).
-The rows that bind the drawn oscillator, the serializer and the logic's flow are open too, and
-`signoff/pending` lists them.
+`doc/corners.rst`. The phase margin at ff, open on the schematic oscillator, is met on the
+finalised and extracted one, whose tuning curve no longer flattens at the low end of the window
+when cold. The rows still open (device stress in the core, the serializer's duty cycle and the
+logic's flow) are in `signoff/pending`.
 
 ## The drawn oscillator
 
