@@ -32,25 +32,25 @@ Every figure below names the run that made it and says whether it comes from the
 schematic or the extraction. "Extracted oscillator" means that the three drawn oscillator cells
 were simulated from their layout's extraction (capacitance only) and every other block from its
 schematic. Jitter and phase noise are estimates from simulated device noise and sensitivities,
-because ngspice has no periodic noise analysis. The tables give tt, ss and ff in that order. A run
-named only by its bench is the CI run of `signoff run signoff/dropinsynth.toml` on a clean clone of
-commit 9169d13, whose blocks other than the oscillator and the pump's calibration level are
+because ngspice has no periodic noise analysis. The tables give tt, ss and ff in that order. "CI
+run" is `.ci/run` on a clean clone of commit d67c0a0. A run named only by its bench is the CI run
+of commit 9169d13, whose blocks other than the oscillator and the pump's calibration level are
 unchanged since.
 
 | Figure | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|
-| Lock on transistors (settling run settled with 256 cycles of the lock-window flag, ten transistor cycles of 30, correction sign +1) | 1 | 1 | 1 | loop bench, CI run on 9169d13 | schematic oscillator |
-| Supply power of the transistor loop (logic not included) | 18.71 mW | 16.28 mW | 22.62 mW | loop bench, transistor run, CI run on 9169d13 | schematic oscillator |
-| Model against transistors on the settling run's phase step, largest difference over 4 us | 12.9 % | 11.2 % | 6.0 % | loop bench, CI run on 9169d13 | model and schematic oscillator |
-| Settling run at N = 30.25 from the window centre: start error, mean error over the last 2 us, drift | 296 / -11.1 / 2.5 ps | 274 / -12.0 / 7.8 ps | 283 / -11.5 / 0.5 ps | loop bench, CI run on 9169d13 | schematic PFD, pump, filter, bias, lock window; fitted oscillator and dividers |
-| Varactor load at the preset code, used by the settling run | 0.69 pF | 0.61 pF | 0.75 pF | loop bench, CI run on 9169d13 | schematic oscillator |
-| Pump charge in the transistor run against a 299 ps lag, and the error after ten cycles | -332 fC, 176 ps | -277 fC, 184 ps | -372 fC, 159 ps | loop bench, CI run on 9169d13 | schematic oscillator |
-| Integrated jitter, 10 kHz to 20 MHz, fractional mode | 1.43 ps | 1.36 ps | 1.45 ps | model bench, hand runs of `signoff sim` | model on the extracted oscillator, estimate |
-| Jitter of the pump and PFD / MASH / oscillator / supply (20 nV/rtHz on vdd_osc) | 0.99 / 0.84 / 0.29 / 0.30 ps | 1.08 / 0.62 / 0.27 / 0.25 ps | 0.90 / 0.96 / 0.32 / 0.35 ps | model bench, hand runs | model on the extracted oscillator, estimate |
-| Least phase margin over the 64 codes at their lowest and highest slope | 62.6 deg | 60.4 deg | 56.3 deg | model bench, hand runs | model on the extracted oscillator |
-| Crossover at the code nearest 3.0 GHz | 514 kHz | 428 kHz | 522 kHz | model bench, hand runs | model on the extracted oscillator |
-| Lock from reset, band search included (RTL around the plant model) | 10.5 us | 11.0 us | 10.7 us | model bench, hand runs | model and RTL |
-| Worst fractional spur | -55.6 dBc | -56.9 dBc | -54.9 dBc | model bench, hand runs | model on the extracted oscillator |
+| Lock on transistors (settling run settled with 256 cycles of the lock-window flag, ten transistor cycles of 30, correction sign +1) | 1 | 1 | 1 | loop bench, CI run | extracted oscillator |
+| Supply power of the transistor loop (logic not included) | 19.49 mW | 16.27 mW | 24.39 mW | loop bench, transistor run, CI run | extracted oscillator |
+| Model against transistors on the settling run's phase step, largest difference over 4 us | 6.2 % | 12.0 % | 10.6 % | loop bench, CI run | model and extracted oscillator |
+| Settling run at N = 30.25 from the window centre: start error, mean error over the last 2 us, drift | 280 / -7.4 / 0.6 ps | 274 / -11.6 / 8.1 ps | 289 / -12.3 / 0.4 ps | loop bench, CI run | schematic PFD, pump, filter, bias, lock window; oscillator and dividers fitted to the extracted oscillator |
+| Preset code, its Kvco, and the varactor load used by the settling run | 29, -95.2 MHz/V, 0.76 pF | 24, -87.3 MHz/V, 0.79 pF | 33, -105.4 MHz/V, 0.81 pF | loop bench, CI run | extracted oscillator |
+| Pump charge in the transistor run against a 299 ps lag, and the error after ten cycles | -250 fC, 33 ps | -165 fC, -63 ps | -306 fC, 51 ps | loop bench, CI run | extracted oscillator |
+| Integrated jitter, 10 kHz to 20 MHz, fractional mode | 1.43 ps | 1.36 ps | 1.45 ps | model bench, CI run | model on the extracted oscillator, estimate |
+| Jitter of the pump and PFD / MASH / oscillator / supply (20 nV/rtHz on vdd_osc) | 0.99 / 0.84 / 0.29 / 0.30 ps | 1.08 / 0.62 / 0.27 / 0.25 ps | 0.90 / 0.96 / 0.32 / 0.35 ps | model bench, CI run | model on the extracted oscillator, estimate |
+| Least phase margin over the 64 codes at their lowest and highest slope | 62.6 deg | 60.4 deg | 56.3 deg | model bench, CI run | model on the extracted oscillator |
+| Crossover at the code nearest 3.0 GHz | 514 kHz | 428 kHz | 522 kHz | model bench, CI run | model on the extracted oscillator |
+| Lock from reset, band search included (RTL around the plant model) | 10.5 us | 11.0 us | 10.9 us | model bench, CI run | model and RTL |
+| Worst fractional spur | -55.6 dBc | -56.9 dBc | -54.9 dBc | model bench, CI run | model on the extracted oscillator |
 | Reference spur (Kvco of the extracted oscillator at the preset code) | -102.6 dBc | -106.0 dBc | -99.6 dBc | spur bench, CI run | schematic pump, extracted oscillator |
 | Ripple on vdd_osc at 100 MHz that reaches -45 dBc | 6.2 mV | 7.1 mV | 5.9 mV | spur bench, CI run | extracted oscillator |
 | Static phase error, worst of 10 fixed-seed mismatch samples | 32.8 ps | 42.3 ps | 25.8 ps | offset bench | schematic |
@@ -106,7 +106,7 @@ before they were drawn:
 - The fixed tank capacitance was trimmed on the extraction to bring 3.0 GHz near code 32 at tt.
 
 The osc bench (`benches/osc.py`) measures the extracted oscillator loaded by its next stages, with
-vctrl through the filter's R3 and C3:
+vctrl through the filter's R3 and C3. The figures below are from the CI run (the same in hand runs):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
