@@ -82,7 +82,7 @@ Findings of the first review
      - Rate the prescaler over the oscillator's whole range with 20 % margin at the top.
      - The prescaler bench divides by 4 and 5 from 2.3 GHz to 4.3 GHz at every corner (rows of the
        project's own). The extracted oscillator spans 2.54 to 3.54 GHz at ss and 2.63 to 3.54 GHz
-       at tt in hand runs of the osc bench, so 4.3 GHz is 1.21 times its highest.
+       at tt in the CI run of commit d67c0a0, so 4.3 GHz is 1.21 times its highest.
    * - R8
      - minor
      - The sequencer held pd through the wait and the search, so every count was 0.
@@ -184,8 +184,8 @@ Review of the first cut
        (project rows pump_cal_*, and pump_hold_cal with the fault ``pump_cal_centre_tap``). The osc
        bench chooses a code at each end of the temperature range at that level with the search's
        worst error and finds its lock point at the other end (stretch row temperature_hold, both
-       ways, at every corner, on the extraction). In hand runs of the osc bench on the extraction
-       the least margin was +153 mV at tt and +496 mV at ff, and -61.5 mV at ss, where the curve
+       ways, at every corner, on the extraction). In the CI run of commit d67c0a0 the least margin
+       was +153 mV at tt and +496 mV at ff, and -61.5 mV at ss, where the curve
        flattens below about 0.5 V when hot. The ss case stays open in ``signoff/pending``.
    * - D3
      - serious
@@ -254,8 +254,8 @@ Review of the first cut
        (``doc/notes/core-slow-cold-startup.md``), 6.9 mA at tt.
      - The osc bench prints the start-up loop gain at code 63 and the high window edge at every
        corner and at the corner's process and supply at -40 C (project rows osc_startup_gain and
-       osc_startup_gain_cold, at least 3). Hand runs on the extraction gave 3.57 at ss and 4.04 at
-       ss and -40 C. The fault ``core_pmos_standard_vt`` (the pair back on pfet_01v8) gave 0.21 at
+       osc_startup_gain_cold, at least 3). The CI run of commit d67c0a0 on the extraction gave
+       3.57 at ss and 4.04 at ss and -40 C. The fault ``core_pmos_standard_vt`` (the pair back on pfet_01v8) gave 0.21 at
        the slow-cold crossing in a run outside CI.
    * - D12
      - minor
@@ -307,7 +307,7 @@ Review of the revised plan
        0.6 of the tank's, and the varactors grew by about 1.1 times instead of five. The trials,
        the five-times route among them, are in ``doc/notes/varactor-gate-swing.md``.
      - The osc bench's device stress (see D3) and Kvco per code at every corner on the extraction
-       (row kvco_flatness). Hand runs gave a Kvco of -100, -91 and -102 MHz/V with a spread of 5.7,
+       (row kvco_flatness). The CI run of commit d67c0a0 gave a Kvco of -100, -91 and -102 MHz/V with a spread of 5.7,
        6.4 and 7.9 % at tt, ss and ff.
    * - P5
      - serious
