@@ -603,11 +603,11 @@ def measure_oscillator(corner, report=print):
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     state = calibration(corner)
 
-    # Four quarters of the bank side by side, one thread each: on the extracted oscillator a point
+    # Eight parts of the bank side by side, one thread each: on the extracted oscillator a point
     # costs about 1.7 s at tt and several times that at ff, where the operating points need source
     # stepping, so one run over all 64 codes would take most of an hour.
-    quarter = CODES // 4
-    parts = [range(start, start + quarter) for start in range(0, CODES, quarter)]
+    part = CODES // 8
+    parts = [range(start, start + part) for start in range(0, CODES, part)]
     runs = [start_deck(corner, f"osc_sweep_{index}", sweep_deck(corner, state, codes), minutes=60)
             for index, codes in enumerate(parts)]
     points = {}

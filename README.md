@@ -163,10 +163,12 @@ runs the tests:
 `.ci/run` builds everything from source, runs the tests and then `signoff run` on each
 configuration in `signoff/`, and prints each bench's time and the open items.
 
-On a clean clone with 8 cores the last whole run took 3437 s: 2120 s for the benches (the loop bench
-about 31 minutes a corner, the model bench 27 minutes at ff) and 1271 s for the faults, which rerun
-the model bench at every corner. Its verdict was SIGNOFF FAIL only because the pump-mirror fault's
-row, phase_margin, is already open at ff; the pending list now names that fault.
+On a clean clone with 8 cores the last run (commit d67c0a0) passed the oscillator's configuration
+(SIGNOFF PASS) and the specification rows of `signoff/dropinsynth.toml` (54 of 60 items, every
+failing one on the pending list) in 3566 s, with the model bench's sweep in four parts. Its faults
+were still running after a further 25 minutes, because the pump-mirror fault reruns the model bench
+at each corner in turn, so that run's verdict and total time are not recorded here. The sweep now
+runs in eight parts, which no whole run has timed yet.
 
 | Target | What it does |
 |---|---|
