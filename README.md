@@ -163,12 +163,11 @@ runs the tests:
 `.ci/run` builds everything from source, runs the tests and then `signoff run` on each
 configuration in `signoff/`, and prints each bench's time and the open items.
 
-On a clean clone with 8 cores the last run (commit d67c0a0) passed the oscillator's configuration
-(SIGNOFF PASS) and the specification rows of `signoff/dropinsynth.toml` (54 of 60 items, every
-failing one on the pending list) in 3566 s, with the model bench's sweep in four parts. Its faults
-were still running after a further 25 minutes, because the pump-mirror fault reruns the model bench
-at each corner in turn, so that run's verdict and total time are not recorded here. The sweep now
-runs in eight parts, which no whole run has timed yet.
+On a clean clone with 8 cores the last whole run (commit d67c0a0) took 6725 s and exited 0: the
+oscillator's configuration SIGNOFF PASS, and `signoff/dropinsynth.toml` SIGNOFF OPEN with every
+failing item on the pending list and all five faults caught. The specification rows took 3566 s
+and the faults 3110 s, because the pump-mirror fault reruns the model bench at each corner in
+turn. The model sweep now runs in eight parts instead of four, which no whole run has timed yet.
 
 | Target | What it does |
 |---|---|
