@@ -1,5 +1,7 @@
 import os
 import re
+import resource
+import signal
 import subprocess
 from pathlib import Path
 
@@ -54,25 +56,50 @@ class Corner:
         return self.vdd / 2
 
 
+# NEXT STAGES OF THE TANK
+# The prescaler hangs off the divider buffer's output, so in the oscillator's own runs it stands as its
+# small-signal clock input (21 fF at ck, 1.06 V, tt). At ff code 16 the frequency came out the same to
+# six digits with and without it, and a point costs less than half.
+PRESCALER_INPUT = 21e-15
+SERIALIZER_LOAD = 30e-15               # serializer clock input per side, estimate until it is built
+
+
+def tank_loads():
+    """Bias, divider buffer with the prescaler's input, output buffer with the serializer's input."""
+    return "\n".join(["xbias vss vdd iref_cml vdd vss bias",
+                      "xdivbuffer tp tn ck vdd vss div_buffer",
+                      f"cprescaler_input ck vss {PRESCALER_INPUT}",
+                      "xbuffer tp tn iref_cml clk_out clk_outb vdd vss out_buffer",
+                      f"cserializer clk_out vss {SERIALIZER_LOAD}",
+                      f"cserializerb clk_outb vss {SERIALIZER_LOAD}"]) + "\n"
+
+
 # NGSPICE
+def _cpu_limit(minutes):
+    """Run in the child: ngspice is stopped by SIGXCPU once it has used this much processor time."""
+    seconds = int(minutes * 60)
+    return lambda: resource.setrlimit(resource.RLIMIT_CPU, (seconds, seconds + 30))
+
+
 def start_deck(corner, name, body, minutes=20):
-    """Write one deck in the corner's folder and start ngspice on it."""
+    """Write one deck in the corner's folder and start ngspice on it, limited to minutes of CPU time.
+
+    The limit counts the run's own processor time, so a loaded machine slows the run without failing it.
+    """
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     deck.write_text(f"{name}\n.include {corner.header}\n.include {corner.netlist}\n{body}\n.end\n")
     process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=corner.folder, stdin=subprocess.DEVNULL,
-                               stdout=log.open("w"), stderr=subprocess.STDOUT)
+                               stdout=log.open("w"), stderr=subprocess.STDOUT, preexec_fn=_cpu_limit(minutes))
     return name, process, log, minutes
 
 
 def finish_deck(started):
     """Wait for a deck and return its log; any simulator failure is fatal."""
     name, process, log, minutes = started
-    try:
-        process.wait(timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        process.kill()
-        raise BenchError(f"{name}: ngspice ran over {minutes} minutes")
+    process.wait()
+    if process.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
+        raise BenchError(f"{name}: ngspice used over {minutes} minutes of CPU time and was stopped")
     text = log.read_text(errors="replace")
     fatal = re.findall(r"(?im)^.*(?:error|fatal|singular matrix|timestep too small|aborted).*$", text)
     fatal = [line for line in fatal if not re.search(r"(?i)reltol|warning", line)]

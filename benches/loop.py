@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from dropinsynth import measure, model  # noqa: E402
-from corner import CELLS, BenchError, Corner, finish_deck, run_deck, start_deck  # noqa: E402
+from corner import CELLS, SERIALIZER_LOAD, BenchError, Corner, finish_deck, run_deck, start_deck, tank_loads  # noqa: E402
 
 FREF = 100e6
 
@@ -30,7 +30,6 @@ WINDOW_SAMPLE = 5e-9                  # after a reference edge, where in_window 
 DRIFT_LIMIT = 20e-12                  # mean error moves less than this between the last two 2 us spans
 CODE_STEP = 12.5e6                    # frequency step of one LSB at 3 GHz, first guess of the search
 FIT_SPAN = 0.2                        # fit points either side of the window centre (V)
-SERIALIZER_LOAD = 30e-15               # serializer clock input per side, estimate until it is built
 # Drain currents of the pump's output switches. ngspice gives an nfet's id as the current into its
 # drain and a pfet's as the current out of its drain, so the current into the filter is the DN
 # source's id less the UP sink's.
@@ -75,8 +74,8 @@ TOP_PORTS = ("vdd vdd_osc vss ref clk_out clk_outb fdiv vctrl band0 band1 band2 
 
 
 # OSCILLATOR AT THE PRESET CODE
-def oscillator_frequency(corner, code, vctrl, tag):
-    """Transistor oscillator loaded by its real next stages: the divider buffer and prescaler, and the output buffer."""
+def start_oscillator(corner, code, vctrl, tag):
+    """Transistor oscillator loaded by its real next stages: the divider buffer and the output buffer."""
     body = f"""
 .include {ROOT}/spice/coil.spice
 .include {ROOT}/spice/oscillator.spice
@@ -85,14 +84,7 @@ vground vss 0 0
 vforce vctrl 0 {vctrl}
 {band_lines(code, corner.vdd)}
 xosc tp tn vctrl band0 band1 band2 band3 band4 band5 vdd vss oscillator
-xbias vss vdd iref_cml vdd vss bias
-xdivbuffer tp tn ck vdd vss div_buffer
-xprescaler ck vss po vdd vss prescaler
-cprescaler_load po vss 15f
-xbuffer tp tn iref_cml clk_out clk_outb vdd vss out_buffer
-cserializer clk_out vss {SERIALIZER_LOAD}
-cserializerb clk_outb vss {SERIALIZER_LOAD}
-"""
+{tank_loads()}"""
     body += f""".ic v(tp)={corner.centre + START_KICK} v(tn)={corner.centre - START_KICK}
 .options method=trap
 .control
@@ -104,11 +96,19 @@ meas tran t_last when vdiff=0 rise=31 from=8n
 print 30/(t_last-t_first)
 .endc
 """
-    text = run_deck(corner, f"osc_{tag}", body, minutes=30)
+    return start_deck(corner, f"osc_{tag}", body, minutes=30)
+
+
+def finish_oscillator(started):
+    text = finish_deck(started)
     match = re.search(r"^30/\(t_last-t_first\)\s*=\s*(\S+)", text, re.M)
     if not match:
-        raise BenchError(f"osc_{tag}: no frequency in the log")
+        raise BenchError(f"{started[0]}: no frequency in the log")
     return float(match[1])
+
+
+def oscillator_frequency(corner, code, vctrl, tag):
+    return finish_oscillator(start_oscillator(corner, code, vctrl, tag))
 
 
 def preset(corner):
@@ -126,9 +126,9 @@ def preset(corner):
         code = following
     code = min(tried, key=lambda known: abs(tried[known] - target))
     volts = [corner.centre - FIT_SPAN, corner.centre, corner.centre + FIT_SPAN]
-    freqs = [tried[code] if vctrl == corner.centre else oscillator_frequency(corner, code, vctrl, f"code{code}_{vctrl:.3f}")
-             for vctrl in volts]
-    k2, k1, f0 = np.polyfit(np.array(volts) - corner.centre, freqs, 2)
+    runs = [start_oscillator(corner, code, vctrl, f"code{code}_{vctrl:.3f}") for vctrl in (volts[0], volts[2])]
+    low, high = [finish_oscillator(run) for run in runs]
+    k2, k1, f0 = np.polyfit(np.array(volts) - corner.centre, [low, tried[code], high], 2)
     return code, f0, k1, k2
 
 
@@ -435,26 +435,28 @@ def loop_bench(corner, only=None, ideal=False):
     print(f"f_centre_ghz = {f0 / 1e9:.5f}")
     print(f"kvco_mhz_v = {k1 / 1e6:.2f}")
 
-    step_inputs = None
-    varactor = None
-    if only != "transistor":
-        varactor = varactor_load(corner, code, f0)
-        print(f"varactor_pf = {varactor * 1e12:.4f}")
-        volts = [corner.centre - FIT_SPAN, corner.centre, corner.centre + FIT_SPAN]
-        step_inputs = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
-                       "oscillator": {"code": code, "vctrl_v": volts,
-                                      "frequency_hz": [f0 + k1 * (v - corner.centre) + k2 * (v - corner.centre) ** 2
-                                                       for v in volts]},
-                       "pump": model_pump.measure_pump(corner), "filter": model_pump.measure_filter(corner)}
-
-    # The two runs share nothing, so they run side by side, one thread each.
-    settling = start_settling(corner, fit, varactor, ideal) if only != "transistor" else None
-    try:
-        transistor = transistor_run(corner, fit) if only != "settling" else None
-    except BaseException:
-        if settling:
-            settling[1].kill()
-        raise
+    # The transistor run needs only the preset, so it starts at once, one thread beside the rest.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        transistor_job = pool.submit(transistor_run, corner, fit) if only != "settling" else None
+        step_inputs = None
+        varactor = None
+        settling = None
+        if only != "transistor":
+            varactor = varactor_load(corner, code, f0)
+            print(f"varactor_pf = {varactor * 1e12:.4f}")
+            volts = [corner.centre - FIT_SPAN, corner.centre, corner.centre + FIT_SPAN]
+            step_inputs = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
+                           "oscillator": {"code": code, "vctrl_v": volts,
+                                          "frequency_hz": [f0 + k1 * (v - corner.centre) + k2 * (v - corner.centre) ** 2
+                                                           for v in volts]},
+                           "pump": model_pump.measure_pump(corner), "filter": model_pump.measure_filter(corner)}
+            settling = start_settling(corner, fit, varactor, ideal)
+        try:
+            transistor = transistor_job.result() if transistor_job else None
+        except BaseException:
+            if settling:
+                settling[1].kill()
+            raise
 
     settled = None
     if settling:

@@ -15,7 +15,7 @@ from scipy.interpolate import CubicSpline
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from corner import BenchError, Corner, finish_deck, run_deck, start_deck  # noqa: E402
+from corner import BenchError, Corner, finish_deck, run_deck, start_deck, tank_loads  # noqa: E402
 from dropinsynth import isf, measure  # noqa: E402
 
 CODES = 64
@@ -23,7 +23,6 @@ TARGET = 3.0e9                       # preset frequency for pushing and phase no
 BAND = (2.92e9, 3.06e9)
 FIT_SPAN = 0.31                      # slopes are taken over the centre +- this (V)
 EDGE = 0.40                          # window edge from each rail (V)
-SERIALIZER_LOAD = 30e-15             # serializer clock input per side, estimate until it is built
 STEPS_PER_CYCLE = 50
 SETTLE_CYCLES = 0.5
 WINDOW_CYCLES = 3
@@ -80,7 +79,7 @@ def spice_number(token):
 
 # RIG
 def rig(corner, drive="filter"):
-    """The oscillator on vdd_osc, loaded by the divider buffer, prescaler and output buffer.
+    """The oscillator on vdd_osc, loaded by the divider buffer and the output buffer.
 
     With drive="filter" the source feeds the loop filter's pump node, so vctrl sees R3 and C3 as in the
     loop; with drive="ideal" it feeds the vctrl pin directly. vpin only measures the pin's current.
@@ -96,16 +95,8 @@ def rig(corner, drive="filter"):
         raise ValueError(f"drive must be filter or ideal, got {drive!r}")
     lines += ["vpin vctrl vctrl_pin 0"]
     lines += [f"vband{bit} band{bit} 0 0" for bit in range(6)]
-    lines += ["xosc tp tn vctrl_pin band0 band1 band2 band3 band4 band5 vdd_osc vss oscillator",
-              "xbias vss vdd iref_cml vdd vss bias",
-              "xdivbuffer tp tn ck vdd vss div_buffer",
-              "xprescaler ck vss po vdd vss prescaler",
-              "cprescaler_load po vss 15f",
-              "xbuffer tp tn iref_cml clk_out clk_outb vdd vss out_buffer",
-              f"cserializer clk_out vss {SERIALIZER_LOAD}",
-              f"cserializerb clk_outb vss {SERIALIZER_LOAD}",
-              ".options method=trap"]
-    return "\n".join(lines) + "\n"
+    lines += ["xosc tp tn vctrl_pin band0 band1 band2 band3 band4 band5 vdd_osc vss oscillator"]
+    return "\n".join(lines) + "\n" + tank_loads() + ".options method=trap\n"
 
 
 def initial_conditions(state):
@@ -136,7 +127,7 @@ def calibration(corner, circuit=None):
     """One long run at the middle code: the tank's common mode and swing, and the start-up jumps of the slow nodes.
 
     circuit replaces the loaded rig (it must keep the rig's source names); its log is not searched for the
-    bias and prescaler nodes.
+    bias and divider buffer nodes.
     """
     inductance, resistance = coil_values()
     guess = {"common": 0.457 * corner.vdd, "kick": 0.09, "gate_ratio": 0.95, "park": corner.vdd / 2}
@@ -186,23 +177,23 @@ print cal_frequency
 
 
 def stage_state(text):
-    """The operating point of the bias and of the prescaler and divider buffer, from a log's initial transient solution.
+    """The operating point of the bias and of the divider buffer, from a log's initial transient solution.
 
     Given as .nodeset, it spares every later operating point the gmin stepping (about 1.7 s against 0.12 s)
-    that the bias's start-up and the prescaler's latches otherwise need.
+    that the bias's start-up otherwise needs.
     """
     start = text.find("Initial Transient Solution")
     if start < 0:
         raise BenchError("no initial transient solution in the calibration log")
     chosen = {}
     for name, value in re.findall(r"^(\S+)\s+(\S+)\s*$", text[start:start + 400000], re.M):
-        if re.match(r"(xbias\.|xprescaler\.|xdivbuffer\.|iref_cml$|ck$|po$)", name) and "#" not in name:
+        if re.match(r"(xbias\.|xdivbuffer\.|iref_cml$|ck$)", name) and "#" not in name:
             try:
                 chosen[name] = float(value)
             except ValueError:
                 continue
-    if not any(name.startswith("xbias.") for name in chosen) or not any(name.startswith("xprescaler.") for name in chosen):
-        raise BenchError("no bias or prescaler nodes in the calibration log")
+    if not any(name.startswith("xbias.") for name in chosen) or not any(name.startswith("xdivbuffer.") for name in chosen):
+        raise BenchError("no bias or divider buffer nodes in the calibration log")
     return chosen
 
 

@@ -15,7 +15,7 @@ from dropinsynth import measure  # noqa: E402
 from corner import BenchError, Corner, finish_deck, start_deck  # noqa: E402
 
 WINDOW_EDGE = 0.40                    # control window is WINDOW_EDGE .. VDD - WINDOW_EDGE
-SWEEP_POINTS = 91
+SWEEP_POINTS = 21                      # 50 mV steps at 1.8 V; a DC point costs about 1 s under signoff
 NOISE_BAND = (1e3, 100e6)
 FILTER_BAND = (10e3, 100e6)
 EDGE = 100e-12                        # 0-100 % ramp of the bench's clock sources

@@ -13,8 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from dropinsynth import measure  # noqa: E402
-from corner import BenchError, Corner, finish_deck, start_deck  # noqa: E402
-from loop import CODE_STEP, FREF, SERIALIZER_LOAD, SETTLING_RATIO, START_KICK, band_lines  # noqa: E402
+from corner import BenchError, Corner, finish_deck, start_deck, tank_loads  # noqa: E402
+from loop import CODE_STEP, FREF, SETTLING_RATIO, START_KICK, band_lines  # noqa: E402
 
 SPUR_LIMIT = -45.0                    # dBc, the specification's
 PHASE = 20e-12                        # divided clock leads, then lags, by this while the offset is found
@@ -198,14 +198,7 @@ vforce pump 0 {vctrl}
 xfilter pump vctrl vss loop_filter
 {band_lines(code, corner.vdd)}
 xosc tp tn vctrl band0 band1 band2 band3 band4 band5 vdd_osc vss oscillator
-xbias vss vdd iref_cml vdd vss bias
-xdivbuffer tp tn ck vdd vss div_buffer
-xprescaler ck vss po vdd vss prescaler
-cprescaler_load po vss 15f
-xbuffer tp tn iref_cml clk_out clk_outb vdd vss out_buffer
-cserializer clk_out vss {SERIALIZER_LOAD}
-cserializerb clk_outb vss {SERIALIZER_LOAD}
-.ic v(tp)={centre + START_KICK} v(tn)={centre - START_KICK}
+{tank_loads()}.ic v(tp)={centre + START_KICK} v(tn)={centre - START_KICK}
 .options method=trap
 .control
 set num_threads=1

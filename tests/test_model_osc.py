@@ -217,12 +217,14 @@ def test_plot_reads_either_file_and_rejects_a_short_one(tmp_path):
         plot_tuning.read_oscillator(alone)
 
 
-def test_stage_state_takes_the_bias_and_prescaler_nodes():
+def test_stage_state_takes_the_bias_and_divider_buffer_nodes():
     log = ("Initial Transient Solution\n--------------------------\nNode Voltage\n---- -------\n"
-           "tp 0.9\nxbias.n1 0.61\nxprescaler.q 1.8\nxprescaler.xm1.msky#dbody 0.2\niref_cml 0.7\n")
+           "tp 0.9\nxbias.n1 0.61\nxdivbuffer.op 0.87\nxdivbuffer.xm1.msky#dbody 0.2\niref_cml 0.7\n")
     state = model_osc.stage_state(log)
-    assert state == {"xbias.n1": 0.61, "xprescaler.q": 1.8, "iref_cml": 0.7}
+    assert state == {"xbias.n1": 0.61, "xdivbuffer.op": 0.87, "iref_cml": 0.7}
     with pytest.raises(BenchError):
         model_osc.stage_state(log.replace("xbias.n1", "xother.n1"))
+    with pytest.raises(BenchError):
+        model_osc.stage_state(log.replace("xdivbuffer.op", "xother.op"))
     with pytest.raises(BenchError):
         model_osc.stage_state("no solution here")
