@@ -96,15 +96,16 @@ build/shift/%.txt: | netlists layout
 # PLOTS
 # From the last signoff run: loop plots at tt, tuning curves at the three corners, and phase noise
 # by source at the corner named by NOISE_CORNER.
-RUNS := build/signoff/dropinsynth/spec
+RUNS ?= build/signoff/dropinsynth/spec
+RUN_NAME ?= signoff run
 NOISE_CORNER ?= ss
 
 plots:
-	$(PYTHON) benches/plot_loop.py $(RUNS)/loop/tt --label "loop bench at tt in signoff run, schematic"
+	$(PYTHON) benches/plot_loop.py $(RUNS)/loop/tt --label "loop bench at tt in $(RUN_NAME), extracted oscillator"
 	$(PYTHON) benches/plot_tuning.py $(RUNS)/model/tt/measured.json $(RUNS)/model/ss/measured.json \
-	    $(RUNS)/model/ff/measured.json --run "model bench in signoff run, schematic" --output doc/tuning_corners.png
+	    $(RUNS)/model/ff/measured.json --run "model bench in $(RUN_NAME), extracted oscillator" --output doc/tuning_corners.png
 	$(PYTHON) benches/plot_noise.py $(RUNS)/model/$(NOISE_CORNER)/measured.json doc/phase_noise.png \
-	    --run "model bench at $(NOISE_CORNER) in signoff run, schematic; estimate"
+	    --run "model bench at $(NOISE_CORNER) in $(RUN_NAME), extracted oscillator; estimate"
 
 test: build/rtl/mash11_tb.vvp
 	vvp -n build/rtl/mash11_tb.vvp

@@ -9,7 +9,7 @@ across bands. The three LSBs are a plain binary bank. The oscillator has its own
 `vdd_osc`, because the tail-less core pushes at more than Kvco.
 
 ```
- ref 100 MHz -> PFD -+-> pump -> 3rd-order filter -> vctrl -> oscillator --+--> CML buffer -> CML-to-CMOS -> clk_out
+ ref 100 MHz -> PFD -+-> pump -> 3rd-order filter -> vctrl -> oscillator --+--> CML buffer -> CML-to-CMOS -> clk_out -> serializer
                 ^    +-> lock window -> in_window         band[5:0] -----+  |
                 |                                                           v
                fdiv <---- main counter P, swallow counter S <---- TSPC 4/5 prescaler <---- divider buffer
@@ -17,14 +17,8 @@ across bands. The three LSBs are a plain binary bank. The oscillator has its own
       logic (rtl/synth_ctrl.sv): sequencer, band search, lock detector, registers, MASH 1-1
 ```
 
-Every analog block is a transistor-level xschem leaf cell in `xschem/`, drawn by hand and
-netlisted to SPICE by the Makefile. The oscillator's three cells (core, capacitor bank and varactor
-bank) are also drawn in Magic, one short script each in `layout/`, and every bench simulates their
-extraction. The levels above the leaves are hand-written SPICE in `spice/`:
-the oscillator (core, bank, decoder, varactors and the coil's pi model), the divider and the top.
-The control logic is SystemVerilog in `rtl/` (`doc/logic.rst`). The phase-domain model is
-`dropinsynth/model.py`, and `dropinsynth/plant.py` is the cycle-by-cycle model of the analog side
-that the logic bench closes its loops around.
+The datasheet, `doc/datasheet.rst`, gives the pins, the registers, the operating conditions
+(including what the `vdd_osc` domain must provide) and every row of the specification at each corner.
 
 ## Results
 
@@ -71,6 +65,17 @@ The logic bench's cases and figures are in `doc/logic.rst`, the crossings of the
 finalised and extracted one, whose tuning curve no longer flattens at the low end of the window
 when cold. The rows still open (device stress in the core, the serializer's duty cycle and the
 logic's flow) are in `signoff/pending`.
+
+## Design
+
+Every analog block is a transistor-level xschem leaf cell in `xschem/`, drawn by hand and
+netlisted to SPICE by the Makefile. The oscillator's three cells (core, capacitor bank and varactor
+bank) are also drawn in Magic, one short script each in `layout/`, and every bench simulates their
+extraction. The levels above the leaves are hand-written SPICE in `spice/`:
+the oscillator (core, bank, decoder, varactors and the coil's pi model), the divider and the top.
+The control logic is SystemVerilog in `rtl/` (`doc/logic.rst`). The phase-domain model is
+`dropinsynth/model.py`, and `dropinsynth/plant.py` is the cycle-by-cycle model of the analog side
+that the logic bench closes its loops around.
 
 ## The drawn oscillator
 
@@ -194,8 +199,10 @@ turn. The model sweep now runs in eight parts instead of four, which no whole ru
 - `doc/layout_vco_core.png`, `doc/layout_cap_bank.png`, `doc/layout_varactor_bank.png`: the drawn
   cells, from `layout/plot_layout.py` (`make layout-plots`).
 
-Each names its run on the plot. `benches/plot_loop.py`, `benches/plot_tuning.py` and
-`benches/plot_noise.py` generate them (`make plots`).
+Each names its run on the plot: the loop, tuning and phase-noise plots come from the CI run of
+d67c0a0 on the extracted oscillator (phase noise at ff, the corner with the most jitter).
+`benches/plot_loop.py`, `benches/plot_tuning.py` and `benches/plot_noise.py` generate them
+(`make plots RUNS=... RUN_NAME=...`).
 
 ## Documents
 
