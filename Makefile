@@ -1,5 +1,5 @@
 CELLS := pfd charge_pump loop_filter bias lock_window vco_core cap_bank band_decoder varactor_bank \
-         div_buffer prescaler main_counter swallow_counter cal_counter out_buffer
+         div_buffer prescaler main_counter swallow_counter cal_counter out_buffer serializer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3

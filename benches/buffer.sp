@@ -19,11 +19,22 @@ rtn tnsource tn 190
 
 xbuffer tp tn iref_cml clk_out clk_outb vdd 0 out_buffer
 
-* SERIALIZER CLOCK INPUT
-* Estimate, as the serializer is not built yet: 20 fF of latch clock gates and
-* 10 fF of wire on each phase.
-cserializer clk_out 0 30f
-cserializerb clk_outb 0 30f
+* SERIALIZER
+* The real serializer loads clk_out and clk_outb, on its own supply so that
+* supply_ma stays the buffer's. Its inputs toggle, d0 every bit and d1 every
+* second bit, so that every latch and both mux gates switch as in use and the
+* mux sees all four pairs of inputs. The data edges are 200 ps after a rising
+* zero crossing of tp, as in the serializer bench. With both inputs tied low or
+* high instead, the duty cycle moved by less than 0.2 % at tt and ff.
+vserializer vserializer 0 {vdd}
+xserializer d0 d1 clk_out clk_outb dout vserializer 0 serializer
+vd0 d0source 0 pulse(0 {vdd} 180p 40p 40p 293.3p 666.7p)
+vd1 d1source 0 pulse(0 {vdd} 180p 40p 40p 626.7p 1333.3p)
+rd0 d0source d0 50
+rd1 d1source d1 50
+
+* Estimate of the next driver's input
+cload dout 0 10f
 
 .options method=trap
 

@@ -61,7 +61,7 @@ class Corner:
 # small-signal clock input (21 fF at ck, 1.06 V, tt). At ff code 16 the frequency came out the same to
 # six digits with and without it, and a point costs less than half.
 PRESCALER_INPUT = 21e-15
-SERIALIZER_LOAD = 30e-15               # serializer clock input per side, estimate until it is built
+SERIALIZER_LOAD = 25e-15               # serializer clock input per side, 24.7 and 24.0 fF on its own bench at tt
 
 
 def tank_loads():

@@ -43,7 +43,7 @@ TERMINALS = ("d", "g", "s", "b")
 TERMINAL_NAMES = {"d": "drain", "g": "gate", "s": "source", "b": "body"}
 
 # Next stages of the oscillator alone, as capacitance on each side: the small-signal input of
-# div_buffer (with prescaler) and of out_buffer (with the serializer estimate), driven differentially
+# div_buffer (with prescaler) and of out_buffer (13.6 fF with the serializer as its load, buffer bench), driven differentially
 # at 3 GHz from the tank's common mode of 0.76 V at tt. Their conductance (under 0.1 mS) is left out.
 DIV_BUFFER_INPUT = 3.5e-15
 OUT_BUFFER_INPUT = 13.6e-15
