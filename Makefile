@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all netlists layout loop test rtl mash logic model plots layout-plots shift-table clean
+.PHONY: all netlists layout loop test rtl mash logic flow model plots layout-plots shift-table clean
 
 all: netlists rtl layout
 
@@ -65,6 +65,11 @@ mash: build/rtl/mash11_tb.vvp
 # The logic bench: the RTL in Icarus around the Python model of the analog side.
 logic:
 	$(PYTHON) benches/logic_bench.py
+
+# LOGIC FLOW
+# The stock OpenROAD flow on rtl/synth_ctrl.sv for sky130hd, into build/flow.
+flow:
+	bash flow/run.sh
 
 # LOOP
 # The transistor run at N = 30, started in lock, at one corner outside signoff.

@@ -41,8 +41,9 @@ module mash11_tb;
           $sformatf("%s: outputs %b_%b in reset, expected N = 30", label, div_p, div_s));
   endtask
 
-  // Windows start at the first edge after reset, where the first accumulator
-  // leaves zero. Only a window aligned to its wrap sums exactly.
+  // Windows start one edge after the first accumulator leaves zero, because the
+  // carries are registered before the ratio. Only a window aligned to its wrap
+  // sums exactly.
   task automatic run_windows(input string label, input int windows);
     longint expected;
     int     low, high, out_of_range;
@@ -54,6 +55,7 @@ module mash11_tb;
     window_sum[0] = 0;
     window_sum[1] = 0;
 
+    @(posedge clk);
     for (int cycle = 0; cycle < windows * PERIOD; cycle++) begin
       @(posedge clk);
       #1;

@@ -153,7 +153,7 @@ to the pins of the same name above.
      - clk_ref
    * - ``cal_count[10:0]``
      - in
-     - Calibration count, read two cycles after ``cal_gate`` has closed
+     - Calibration count, read three cycles after ``cal_gate`` has closed
      - static when read
    * - ``band[5:0]``, ``hold[1:0]``, ``cal_gate``, ``pump_en``, ``pd``
      - out

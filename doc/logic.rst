@@ -29,7 +29,7 @@ Port                                                                   Direction
 ``in_window``                                                          in         Lock-window flag, synchronised inside
 ``psel``, ``penable``, ``pwrite``, ``paddr[3:0]``, ``pwdata[15:0]``    in         APB bus in the ``clk_ref`` domain
 ``prdata[15:0]``, ``pready``                                           out        APB read data (``pready`` is always high)
-``cal_count[10:0]``                                                    in         Calibration counter, read two cycles after the gate closes
+``cal_count[10:0]``                                                    in         Calibration counter, read three cycles after the gate closes
 ``band[5:0]``                                                          out        Bank code
 ``div_p[3:0]``, ``div_s[1:0]``                                         out        Divider moduli, N = 4P + S
 ``hold[1:0]``                                                          out        0 loop closed, 1 centre, 2 low edge, 3 high edge
@@ -116,7 +116,9 @@ bit.
   (hold 2, the low edge, at code 0, hold 3 at code 63). Only a count still on the wrong side sets
   calibration failed and out of reach, and the code stays at that end.
 - A window is preceded by 4 cycles of settling after a code change (32 after a change of hold level),
-  and ``cal_count`` is read after the gate has been closed for two cycles.
+  and ``cal_count`` is read after the gate has been closed for three cycles: two for the count to
+  settle and one for the registered comparisons, which keep the search within the reference period
+  at the flow's slow corner.
 
 A search takes about 690 reference cycles, and about 850 with the reach window.
 
@@ -133,7 +135,9 @@ Modulator
 
 A MASH 1-1 with a 17-bit first accumulator fed with {NFRAC, 1} and a 17-bit second accumulator. Its
 output c is in -1 to +2, and the divider gets N = NINT + c as P = N / 4 and S = N mod 4, which it
-loads at the start of its next count. The mean fraction is (2 NFRAC + 1) / 2^17, which gives
+loads at the start of its next count. The two carries are registered before the ratio adder, so
+the sequence comes one fdiv cycle later and the path to P and S starts from flops. The mean
+fraction is (2 NFRAC + 1) / 2^17, which gives
 1.53 kHz steps and a fixed 0.76 kHz offset. Its registers reset to the constant ratio 30 (P 7, S 2).
 The fdiv domain leaves reset through a two-flop reset synchroniser, and the modulator runs
 fractional only while the loop is closed and fractional enable is set (synchronised to fdiv).

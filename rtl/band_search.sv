@@ -3,7 +3,7 @@
 module band_search #(
   parameter int SHORT_WINDOW = 64,     // SAR windows, reference cycles
   parameter int LONG_WINDOW  = 128,    // neighbour and reach windows
-  parameter int READ_DELAY   = 2,      // gate closed this long before cal_count is read
+  parameter int READ_DELAY   = 3,      // gate closed this long before cal_count is read
   parameter int CODE_SETTLE  = 4,      // after a code change
   parameter int HOLD_SETTLE  = 32      // after a change of hold level
 ) (
@@ -36,22 +36,38 @@ module band_search #(
   logic [11:0]            self_count;
 
   // COMPARISONS
+  // The comparisons are registered, so they follow cal_count by one cycle; READ_DELAY
+  // leaves room for it.
   logic [11:0] count, target, self_error, other_error;
-  logic        above, below;
+  logic        above_now, below_now, closer_now, self_above_now, self_below_now;
+  logic        above, below, closer, self_above, self_below;
 
-  assign count       = {1'b0, cal_count};
-  assign target      = long_window ? target_long : target_short;
-  assign above       = count > target;
-  assign below       = count < target;
-  assign self_error  = self_count > target ? self_count - target : target - self_count;
-  assign other_error = above ? count - target : target - count;
+  assign count          = {1'b0, cal_count};
+  assign target         = long_window ? target_long : target_short;
+  assign above_now      = count > target;
+  assign below_now      = count < target;
+  assign self_above_now = self_count > target;
+  assign self_below_now = self_count < target;
+  assign self_error     = self_above_now ? self_count - target : target - self_count;
+  assign other_error    = above_now ? count - target : target - count;
+  assign closer_now     = other_error < self_error;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      {above, below, closer, self_above, self_below} <= '0;
+    end else begin
+      {above, below, closer, self_above, self_below} <=
+        {above_now, below_now, closer_now, self_above_now, self_below_now};
+    end
+  end
 
   logic [5:0] sar_code, chosen_code;
-  logic [11:0] chosen_count;
+  logic       chosen_above, chosen_below;
 
   assign sar_code     = above ? band : code;
-  assign chosen_code  = other_error < self_error ? band : code;
-  assign chosen_count = other_error < self_error ? count : self_count;
+  assign chosen_code  = closer ? band : code;
+  assign chosen_above = closer ? above : self_above;
+  assign chosen_below = closer ? below : self_below;
 
   // SEQUENCE
   task automatic open_window(input logic [5:0] next_band, input logic long_next,
@@ -64,12 +80,12 @@ module band_search #(
 
   // Code 0 is the highest frequency and code 63 the lowest. Reach is judged at
   // the hold level that moves the end code furthest towards the request.
-  task automatic finish(input logic [5:0] final_code, input logic [11:0] final_count);
-    if (final_code == 6'd0 && final_count < target) begin
+  task automatic finish(input logic [5:0] final_code, input logic final_below, input logic final_above);
+    if (final_code == 6'd0 && final_below) begin
       phase <= REACH;
       hold  <= 2'd2;
       open_window(final_code, 1'b1, HOLD_SETTLE);
-    end else if (final_code == 6'd63 && final_count > target) begin
+    end else if (final_code == 6'd63 && final_above) begin
       phase <= REACH;
       hold  <= 2'd3;
       open_window(final_code, 1'b1, HOLD_SETTLE);
@@ -161,12 +177,12 @@ module band_search #(
                     phase <= NEAR_OTHER;
                     open_window(code - 1'b1, 1'b1, CODE_SETTLE);
                   end else begin
-                    finish(code, count);
+                    finish(code, below, above);
                   end
                 end
 
                 NEAR_OTHER: begin
-                  finish(chosen_code, chosen_count);
+                  finish(chosen_code, chosen_below, chosen_above);
                 end
 
                 REACH: begin

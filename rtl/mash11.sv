@@ -27,11 +27,14 @@ module mash11 (
 
   // OUTPUT RATIO
   // The correction runs from -1 to +2. Modulo-64 arithmetic gives the right
-  // ratio for any nint from 1 to 61, so no signed type is needed.
+  // ratio for any nint from 1 to 61, so no signed type is needed. The carries
+  // are registered first, which delays the sequence by one fdiv cycle and keeps
+  // the adders out of the path to div_p at the slow corner.
   logic [5:0] ratio;
+  logic       carry1_q, carry2_q, frac_q;
 
-  assign ratio = frac_en ? nint + 6'(carry1) + 6'(carry2) - 6'(carry2_delayed)
-                         : nint;
+  assign ratio = frac_q ? nint + 6'(carry1_q) + 6'(carry2_q) - 6'(carry2_delayed)
+                        : nint;
 
   // REGISTERS
   // The outputs reset to the constant ratio 30 (P 7, S 2), so the divider never
@@ -41,18 +44,24 @@ module mash11 (
       acc1           <= '0;
       acc2           <= '0;
       carry2_delayed <= 1'b0;
+      carry1_q       <= 1'b0;
+      carry2_q       <= 1'b0;
+      frac_q         <= 1'b0;
       div_p          <= 4'd7;
       div_s          <= 2'd2;
     end else begin
       if (frac_en) begin
         acc1           <= sum1[16:0];
         acc2           <= sum2[16:0];
-        carry2_delayed <= carry2;
+        carry2_delayed <= carry2_q;
       end else begin
         acc1           <= '0;
         acc2           <= '0;
         carry2_delayed <= 1'b0;
       end
+      carry1_q <= frac_en && carry1;
+      carry2_q <= frac_en && carry2;
+      frac_q   <= frac_en;
       div_p <= ratio[5:2];
       div_s <= ratio[1:0];
     end

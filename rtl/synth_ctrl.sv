@@ -103,8 +103,15 @@ module synth_ctrl (
 
   assign fraction_short = 5'(({1'b0, nfrac} + 17'd2048) >> 12);
   assign fraction_long  = 6'(({1'b0, nfrac} + 17'd1024) >> 11);
-  assign target_short   = {2'b0, nint, 4'b0} + (frac_en ? {7'd0, fraction_short} : 12'd0);
-  assign target_long    = {1'b0, nint, 5'b0} + (frac_en ? {6'd0, fraction_long} : 12'd0);
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      target_short <= 12'd480;
+      target_long  <= 12'd960;
+    end else begin
+      target_short <= {2'b0, nint, 4'b0} + (frac_en ? {7'd0, fraction_short} : 12'd0);
+      target_long  <= {1'b0, nint, 5'b0} + (frac_en ? {6'd0, fraction_long} : 12'd0);
+    end
+  end
 
   band_search band_search (
     .clk          (clk_ref),

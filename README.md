@@ -152,8 +152,9 @@ schematic runs high.
 
 ## Running
 
-The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem, Icarus Verilog, Verilator and
-`signoff`, the project's sign-off command. Only a `signoff run` whose last line reads
+The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem, Icarus Verilog, Verilator,
+Magic, Netgen, KLayout, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and `signoff`,
+the project's sign-off command. Only a `signoff run` whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of
 open items, `signoff/pending`. Python packages (NumPy, SciPy, Matplotlib, pytest and cocotb) are
 in `requirements.txt`.
@@ -181,6 +182,7 @@ turn. The model sweep now runs in eight parts instead of four, which no whole ru
 | `make mash` | runs the modulator's self-checking testbench |
 | `make logic` | runs the logic bench (the RTL in Icarus under cocotb, closed around the plant model) and the reset test |
 | `make model` | the model bench at tt: every block measured, then the model's figures |
+| `make flow` | the stock OpenROAD flow on the logic into `build/flow/` (`doc/logic_flow.rst`) |
 | `make loop` | the transistor run at N = 30 at tt, outside signoff |
 | `make test` | the modulator's testbench, lint of all RTL, and the pytest tests |
 | `make layout` | runs the three Magic scripts into `build/layout/` |
