@@ -30,8 +30,10 @@ Block diagram
                                      ^
         logic (rtl/synth_ctrl.sv): sequencer, band search, lock detector, registers, MASH 1-1
 
-The serializer is the transmitter's half-rate 2:1 serializer, which ``clk_out`` drives. It is not
-built yet, and the duty-cycle row waits for it.
+The serializer is the transmitter's half-rate 2:1 serializer of CMOS latches and a mux
+(``xschem/serializer.sch``), which ``clk_out`` and ``clk_outb`` clock. Each clock phase sees about
+24 fF of its gates and wiring. It is part of the IP's verification, as the load the buffer is
+designed for, and retimes two 3 Gb/s streams into 6 Gb/s.
 
 The output frequency is N times the reference, with N = 4P + S (P of 7 or 8, S of 0 to 3, through
 the 4/5 prescaler). In integer mode N is NINT, from 28 to 32. In fractional mode the modulator adds
@@ -563,10 +565,10 @@ stretch row is printed and gates nothing. Rows that run at one corner show n/a a
      - Schematic, offset bench, CI run of d67c0a0
    * - duty_cycle at the serializer's clock input, 10 fixed-seed mismatch samples, no trim
      - 45 to 55 %
-     - pending
-     - pending
-     - pending
-     - The serializer that loads the buffer is not built.
+     - 49.35 to 49.97 %
+     - 49.44 to 50.15 %
+     - 47.62 to 48.19 %
+     - Schematic buffer loaded by the schematic serializer, buffer bench, CI run of abffd2a
    * - jitter, integrated from 10 kHz to 20 MHz in fractional mode
      - at most 1.7 ps
      - 1.43 ps
@@ -632,28 +634,28 @@ stretch row is printed and gates nothing. Rows that run at one corner show n/a a
      - RTL, logic bench, CI run of d67c0a0
    * - logic_setup_slack, worst setup slack of the routed logic at slow and fast corners
      - at least 0 ns
-     - pending
+     - 0.11 ns
      - n/a
      - n/a
-     - The logic has not been through the OpenROAD flow.
+     - Routed sky130hd logic, flow bench, hand run of ``signoff sim`` on 6f6c4f1
    * - logic_hold_slack, worst hold slack of the routed logic at slow and fast corners
      - at least 0 ns
-     - pending
+     - 0.07 ns
      - n/a
      - n/a
-     - The logic has not been through the OpenROAD flow.
+     - Routed sky130hd logic, flow bench, hand run of ``signoff sim`` on 6f6c4f1
    * - logic_routing, routing violations after detailed routing
      - 0
-     - pending
+     - 0
      - n/a
      - n/a
-     - The logic has not been through the OpenROAD flow.
+     - Routed sky130hd logic, flow bench, hand run of ``signoff sim`` on 6f6c4f1
    * - logic_antenna, antenna violations of the routed logic
      - 0
-     - pending
+     - 0
      - n/a
      - n/a
-     - The logic has not been through the OpenROAD flow.
+     - Routed sky130hd logic, flow bench, hand run of ``signoff sim`` on 6f6c4f1
 
 The rows below are the project's own and matter to an integrator. Power at ss and ff has no row
 and is given for supply planning.
@@ -674,6 +676,24 @@ and is given for supply planning.
      - 16.27 mW
      - 24.39 mW
      - Extracted oscillator, ten-cycle transistor run, loop bench, CI run of d67c0a0
+   * - serializer_bit_errors, output bits of 40 at 6 Gb/s that differ from the two PRBS7 streams
+     - 0
+     - 0
+     - 0
+     - 0
+     - Schematic serializer clocked by the schematic buffer, serializer bench, CI run of abffd2a
+   * - serializer_eye_margin, least distance from a crossing of dout to a bit centre
+     - at least 50 ps
+     - 81.0 ps
+     - 76.6 ps
+     - 79.8 ps
+     - Schematic serializer clocked by the schematic buffer, serializer bench, CI run of abffd2a
+   * - Logic power from the flow's final report (no row), against the plan's 1 mA
+     - 1 mA in the plan's budget
+     - 0.97 mA slow, 1.43 mA fast
+     - n/a
+     - n/a
+     - Routed sky130hd logic, flow bench, hand run of ``signoff sim`` on 6f6c4f1
    * - osc_device_stress, largest voltage across a terminal pair of a 1.8 V device in the
        oscillator, codes 0 and 63 at both window edges
      - at most 1.95 V
@@ -784,8 +804,9 @@ d67c0a0.
      - 66 devices and 12 ports match
 
 The other blocks are schematic only. These are the coil (a pi model outside the cells), the band
-decoder, the PFD, pump, filter, bias, lock window, divider, output buffer and the top level. The
-logic has not been placed or routed.
+decoder, the PFD, pump, filter, bias, lock window, divider, output buffer, serializer and the top
+level. The logic is placed and routed by the stock OpenROAD flow for sky130hd (1,813 cells,
+``doc/logic_flow.rst``), and its layout is not part of the analog simulations.
 
 Known limits
 ------------
@@ -794,9 +815,8 @@ The open items below are those of ``signoff/pending``.
 
 - At ff the core's PMOS sees 2.06 V against the 1.95 V limit, which a ``vdd_osc`` of 1.78 V or
   less would clear (osc_device_stress).
-- The duty cycle at the serializer's clock input is not measured, because the serializer is not
-  built.
-- The logic has not been through the OpenROAD flow, so its slack, routing and antenna rows are open.
+- The logic draws 1.43 mA at the flow's fast corner against the plan's 1 mA line, mostly in its
+  clocks and flip-flops. No row reads it, and the synthesizer's power row is met.
 - At ss a code chosen at -40 C and run at 125 C lands 61.5 mV outside the window (stretch row
   temperature_hold).
 - The oscillator's crossings at fast and hot with low supply, and with passives against
