@@ -180,6 +180,11 @@ faults caught. The specification rows took 3034 s, set by the loop bench (41 to 
 corner), and the faults 1777 s, because the pump-mirror fault reruns the model bench at each corner
 in turn. That is over the 60-minute aim, and the row `ci_time` in `signoff/pending` says so.
 
+A release check of the drawn oscillator, `signoff run signoff/oscillator.toml --release` on a
+clean clone of f27a975, gave SIGNOFF PASS (DRC, LVS, extraction, band coverage and the layout
+fault). The release check of `signoff/dropinsynth.toml` has not been run, and `release_run` in
+`signoff/pending` says so.
+
 | Target | What it does |
 |---|---|
 | `make netlists` | netlists every leaf cell from its schematic into `build/xschem/` |
