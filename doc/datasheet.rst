@@ -16,7 +16,12 @@ cells (core, capacitor bank, varactor bank) are simulated from their layout's ex
 (capacitance only) and every other block from its schematic. Jitter and phase noise are estimates
 from simulated device noise and sensitivities, because ngspice has no periodic noise analysis. "CI
 run of d67c0a0" is ``.ci/run`` on a clean clone of commit d67c0a0, whose corners are tt (1.80 V,
-25 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C).
+25 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C). "CI run of f27a975"
+is the same on the final design, with the serializer, the logic's flow and the register stages
+that the flow needed. The product's analog blocks did not change between the two runs. The
+analog rows they share differ by a few per cent at most (model agreement at tt 6.2 and 6.02 %,
+temperature_hold at ss -61.5 and -61.3 mV), because the oscillator's own benches now load the
+divider buffer with the prescaler's input capacitance and the output buffer with 25 fF a side.
 
 Block diagram
 -------------
@@ -446,7 +451,7 @@ CTRL enable resets to 1, so the sequence runs from reset without a register writ
 in reset and falls at the first ``clk_ref`` edge after it, with hold at 1 (the calibration level).
 The sequencer then waits 100 reference cycles, searches the band, releases hold,
 enables the pump and the modulator and waits for lock. The model's lock time from reset, search
-included, is 10.5 us at tt (table below).
+included, is 10.9 us at tt (table below).
 
 The core has no power-down, because a series switch would act as the tail that the technique
 leaves out. It stops only with ``vdd_osc``. ``pd`` powers down the bias and with it the pump, the
@@ -568,7 +573,7 @@ stretch row is printed and gates nothing. Rows that run at one corner show n/a a
      - 49.35 to 49.97 %
      - 49.44 to 50.15 %
      - 47.62 to 48.19 %
-     - Schematic buffer loaded by the schematic serializer, buffer bench, CI run of abffd2a
+     - Schematic buffer loaded by the schematic serializer, buffer bench, CI run of f27a975
    * - jitter, integrated from 10 kHz to 20 MHz in fractional mode
      - at most 1.7 ps
      - 1.43 ps
@@ -583,10 +588,10 @@ stretch row is printed and gates nothing. Rows that run at one corner show n/a a
      - Model on the extracted oscillator, model bench, CI run of d67c0a0
    * - lock_time (stretch), from reset with the band search
      - at most 25 us
-     - 10.5 us
-     - 11.0 us
      - 10.9 us
-     - Model and RTL, model bench, CI run of d67c0a0
+     - 10.6 us
+     - 11.0 us
+     - Model and RTL, model bench, CI run of f27a975
    * - fractional_spur (stretch), worst over the fractional range
      - at most -45 dBc
      - -55.6 dBc
@@ -625,37 +630,37 @@ stretch row is printed and gates nothing. Rows that run at one corner show n/a a
      - 0
      - n/a
      - n/a
-     - RTL around the plant model, logic bench, CI run of d67c0a0
+     - RTL around the plant model, logic bench, CI run of f27a975
    * - logic_reset, unknown outputs after reset in Icarus
      - 0
      - 0
      - n/a
      - n/a
-     - RTL, logic bench, CI run of d67c0a0
+     - RTL, logic bench, CI run of f27a975
    * - logic_setup_slack, worst setup slack of the routed logic at slow and fast corners
      - at least 0 ns
      - 0.11 ns
      - n/a
      - n/a
-     - Routed sky130hd logic, flow bench, hand run of ``signoff sim`` on 6f6c4f1
+     - Routed sky130hd logic, flow bench, CI run of f27a975
    * - logic_hold_slack, worst hold slack of the routed logic at slow and fast corners
      - at least 0 ns
      - 0.07 ns
      - n/a
      - n/a
-     - Routed sky130hd logic, flow bench, hand run of ``signoff sim`` on 6f6c4f1
+     - Routed sky130hd logic, flow bench, CI run of f27a975
    * - logic_routing, routing violations after detailed routing
      - 0
      - 0
      - n/a
      - n/a
-     - Routed sky130hd logic, flow bench, hand run of ``signoff sim`` on 6f6c4f1
+     - Routed sky130hd logic, flow bench, CI run of f27a975
    * - logic_antenna, antenna violations of the routed logic
      - 0
      - 0
      - n/a
      - n/a
-     - Routed sky130hd logic, flow bench, hand run of ``signoff sim`` on 6f6c4f1
+     - Routed sky130hd logic, flow bench, CI run of f27a975
 
 The rows below are the project's own and matter to an integrator. Power at ss and ff has no row
 and is given for supply planning.
@@ -681,19 +686,19 @@ and is given for supply planning.
      - 0
      - 0
      - 0
-     - Schematic serializer clocked by the schematic buffer, serializer bench, CI run of abffd2a
+     - Schematic serializer clocked by the schematic buffer, serializer bench, CI run of f27a975
    * - serializer_eye_margin, least distance from a crossing of dout to a bit centre
      - at least 50 ps
      - 81.0 ps
      - 76.6 ps
      - 79.8 ps
-     - Schematic serializer clocked by the schematic buffer, serializer bench, CI run of abffd2a
+     - Schematic serializer clocked by the schematic buffer, serializer bench, CI run of f27a975
    * - Logic power from the flow's final report (no row), against the plan's 1 mA
      - 1 mA in the plan's budget
      - 0.97 mA slow, 1.43 mA fast
      - n/a
      - n/a
-     - Routed sky130hd logic, flow bench, hand run of ``signoff sim`` on 6f6c4f1
+     - Routed sky130hd logic, flow bench, CI run of f27a975
    * - osc_device_stress, largest voltage across a terminal pair of a 1.8 V device in the
        oscillator, codes 0 and 63 at both window edges
      - at most 1.95 V

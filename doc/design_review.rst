@@ -64,9 +64,9 @@ Findings of the first review
      - The loop bench measures only its preset code, sweeps run as one job a corner, the settling
        run's oscillator is a phase accumulator that steps on 100 MHz edges, and faults aim at short
        benches.
-     - ``.ci/run`` prints its own wall time and each bench run's time. The CI run of abffd2a took
-       4868 s on 8 cores and used 27,130 s of user CPU in all (measured with ``/usr/bin/time``
-       around ``.ci/run``), so a run with ``-j 2`` would need at least 3.8 hours. That run is not
+     - ``.ci/run`` prints its own wall time and each bench run's time. The CI run of f27a975 took
+       4991 s on 8 cores and used 29,654 s of user CPU in all (measured with ``/usr/bin/time``
+       around ``.ci/run``), so a run with ``-j 2`` would need at least 4.1 hours. That run is not
        timed, and ``timed_two_core_run`` and ``ci_time`` stay in ``signoff/pending``. The deck
        limits count CPU time, not wall time, since a loaded CI machine stopped a deck in an
        earlier run. The model sweep runs in eight parts rather than as one job a corner, and the

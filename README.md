@@ -59,10 +59,10 @@ unchanged since.
 | Divider: counts for N = 28 to 32, 8-cycle calibration window at 3.00 GHz, mode-control loop | right, 60, 1.50 periods | right, 60, 2.07 periods | right, 60, 1.19 periods | divider bench | schematic |
 | Oscillator range over the window (osc bench, see below) | 2.627-3.544 GHz | 2.543-3.535 GHz | 2.703-3.514 GHz | osc bench, CI run | extracted oscillator |
 | Logic bench and reset test | 0 failures, 0 unknowns | | | logic bench | RTL |
-| Duty cycle at the serializer's clock input, 10 fixed-seed mismatch samples | 49.35-49.97 % | 49.44-50.15 % | 47.62-48.19 % | buffer bench, CI run of abffd2a | schematic buffer and serializer |
-| Serializer at 6 Gb/s: bit errors in 40, least distance from a crossing to a bit centre | 0, 81.0 ps | 0, 76.6 ps | 0, 79.8 ps | serializer bench, CI run of abffd2a | schematic |
-| Routed logic: worst setup and hold slack at the flow's slow and fast corners, routing and antenna violations | 0.11 ns, 0.07 ns, 0, 0 | | | flow bench, hand run of `signoff sim` on 6f6c4f1 | routed sky130hd logic |
-| Logic power, slow and fast corner of the flow (plan's line 1 mA) | 0.97 mA, 1.43 mA | | | flow bench, hand run of `signoff sim` on 6f6c4f1 | routed sky130hd logic |
+| Duty cycle at the serializer's clock input, 10 fixed-seed mismatch samples | 49.35-49.97 % | 49.44-50.15 % | 47.62-48.19 % | buffer bench, CI run of f27a975 | schematic buffer and serializer |
+| Serializer at 6 Gb/s: bit errors in 40, least distance from a crossing to a bit centre | 0, 81.0 ps | 0, 76.6 ps | 0, 79.8 ps | serializer bench, CI run of f27a975 | schematic |
+| Routed logic: worst setup and hold slack at the flow's slow and fast corners, routing and antenna violations | 0.11 ns, 0.07 ns, 0, 0 | | | flow bench, CI run of f27a975 | routed sky130hd logic |
+| Logic power, slow and fast corner of the flow (plan's line 1 mA) | 0.97 mA, 1.43 mA | | | flow bench, CI run of f27a975 | routed sky130hd logic |
 
 The logic bench's cases and figures are in `doc/logic.rst`, the crossings of the block benches in
 `doc/corners.rst`. The phase margin at ff, open on the schematic oscillator, is met on the
@@ -173,12 +173,13 @@ runs the tests:
 `.ci/run` builds everything from source, runs the tests and then `signoff run` on each
 configuration in `signoff/`, and prints each bench's time and the open items.
 
-On a clean clone with 8 cores the last whole run (commit abffd2a, before the logic flow and its
-register stages) took 4868 s and exited 0: the oscillator's configuration SIGNOFF PASS, and
-`signoff/dropinsynth.toml` SIGNOFF OPEN with every failing item on the pending list and all seven
-faults caught. The specification rows took 3034 s, set by the loop bench (41 to 44 minutes a
-corner), and the faults 1777 s, because the pump-mirror fault reruns the model bench at each corner
-in turn. That is over the 60-minute aim, and the row `ci_time` in `signoff/pending` says so.
+On a clean clone with 8 cores the last whole run (commit f27a975) took 4991 s and exited 0: the
+oscillator's configuration SIGNOFF PASS, and `signoff/dropinsynth.toml` SIGNOFF OPEN with one
+failing row, osc_device_stress at ff, which is on the pending list, and all seven faults caught.
+The specification rows took 3452 s, set by the loop bench (48 to 49 minutes a corner, with other
+simulations of ours running on the same machine), and the faults 1492 s, because the pump-mirror
+fault reruns the model bench at each corner in turn. That is over the 60-minute aim, and the row
+`ci_time` in `signoff/pending` says so. The run used 29,654 s of user CPU in all.
 
 A release check of the drawn oscillator, `signoff run signoff/oscillator.toml --release` on a
 clean clone of f27a975, gave SIGNOFF PASS (DRC, LVS, extraction, band coverage and the layout
