@@ -28,8 +28,8 @@ were simulated from their layout's extraction (capacitance only) and every other
 schematic. Jitter and phase noise are estimates from simulated device noise and sensitivities,
 because ngspice has no periodic noise analysis. The tables give tt, ss and ff in that order. "CI
 run" is `.ci/run` on a clean clone of commit d67c0a0. A run named only by its bench is the CI run
-of commit 9169d13, whose blocks other than the oscillator and the pump's calibration level are
-unchanged since.
+of commit f27a975, the last whole run, which printed the same values at this rounding as the CI run
+of 9169d13 where they were first recorded.
 
 | Figure | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|
