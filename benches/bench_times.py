@@ -1,22 +1,65 @@
 #!/usr/bin/env python3
-"""Print each check's time from a signoff report, and each bench run's time from its run folder."""
+"""Print the CPU time of every bench run in a signoff report's folder, by bench and corner, and each check's time."""
 import json
+import re
 import sys
+from collections import defaultdict
 from pathlib import Path
+
+# A command bench prints its own and its children's CPU as its last figure; a deck prints ngspice's.
+COMMAND_CPU = re.compile(r"^cpu_minutes\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+DECK_CPU = re.compile(r"^Total analysis time \(seconds\)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+LOGS = ("command.log", "run.log")
+
+
+class TimeError(Exception):
+    pass
 
 
 def check_times(report):
     return {name: check["seconds"] for name, check in report["checks"].items()}
 
 
-def run_times(folder):
-    """Seconds from the first file written in each bench run's folder to the last."""
-    times = {}
-    for run in sorted(path for path in folder.glob("spec/*/*") if path.is_dir()):
-        stamps = [path.stat().st_mtime for path in run.rglob("*") if path.is_file()]
-        if stamps:
-            times[f"{run.parent.name}/{run.name}"] = max(stamps) - min(stamps)
-    return times
+def run_cpu_minutes(run):
+    """CPU minutes of one bench run, from the figure its own log gives."""
+    for name in LOGS:
+        log = run / name
+        if not log.is_file():
+            continue
+        text = log.read_text(errors="replace")
+        if name == "command.log":
+            found = COMMAND_CPU.findall(text)
+            if not found:
+                raise TimeError(f"{log}: no cpu_minutes line")
+            return float(found[-1])
+        found = DECK_CPU.findall(text)
+        if not found:
+            raise TimeError(f"{log}: no ngspice CPU line (Total analysis time)")
+        return float(found[-1]) / 60
+    raise TimeError(f"{run}: no command.log or run.log")
+
+
+def corner_of(run_name):
+    """tt, or tt for tt_sample_3: samples add up under their corner."""
+    return run_name.split("_sample_")[0]
+
+
+def bench_cpu(spec_folder):
+    """{bench: {corner: minutes}} over every run under a spec folder, samples added."""
+    table = defaultdict(lambda: defaultdict(float))
+    for run in sorted(path for path in spec_folder.glob("*/*") if path.is_dir()):
+        table[run.parent.name][corner_of(run.name)] += run_cpu_minutes(run)
+    return table
+
+
+def print_table(table, out=print):
+    corners = sorted({corner for row in table.values() for corner in row},
+                     key=lambda name: (["tt", "ss", "ff"] + [name]).index(name))
+    out(f"{'bench':<16}" + "".join(f"{corner:>9}" for corner in corners) + f"{'all':>9}   (CPU minutes)")
+    for bench, row in sorted(table.items()):
+        out(f"{bench:<16}" + "".join(f"{row[corner]:9.2f}" if corner in row else f"{'-':>9}" for corner in corners)
+            + f"{sum(row.values()):9.2f}")
+    return sum(sum(row.values()) for row in table.values())
 
 
 def main(path):
@@ -26,11 +69,26 @@ def main(path):
         checks = check_times(report)
     except (OSError, ValueError, KeyError) as error:
         sys.exit(f"no readable signoff report at {path}: {error}")
-    print(f"== times of {report.get('name', path.parent.name)} ({report.get('verdict', 'no verdict')})")
+    folder = path.parent
+    print(f"== times of {report.get('name', folder.name)} ({report.get('verdict', 'no verdict')})")
     for name, seconds in checks.items():
-        print(f"check {name:<12} {seconds:8.1f} s")
-    for name, seconds in run_times(path.parent).items():
-        print(f"bench {name:<20} {seconds:8.1f} s")
+        print(f"check {name:<12} {seconds:8.1f} s wall")
+
+    try:
+        spec_total = 0.0
+        if (folder / "spec").is_dir():
+            print("specification benches:")
+            spec_total = print_table(bench_cpu(folder / "spec"))
+        faults = {}
+        for fault in sorted(path for path in folder.glob("faults/*") if path.is_dir()):
+            spec = fault / "run" / "spec"
+            faults[fault.name] = sum(sum(row.values()) for row in bench_cpu(spec).values()) if spec.is_dir() else 0.0
+    except TimeError as error:
+        sys.exit(f"bench CPU unknown: {error}")
+    for name, minutes in faults.items():
+        print(f"fault {name:<32} {minutes:8.2f} CPU minutes")
+    print(f"bench CPU: specification {spec_total:.1f} min, faults {sum(faults.values()):.1f} min, "
+          f"in all {spec_total + sum(faults.values()):.1f} min")
 
 
 if __name__ == "__main__":

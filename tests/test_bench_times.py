@@ -1,23 +1,63 @@
 import json
-import os
 
 import pytest
 
 import bench_times
 
 
-def test_check_times_are_read(tmp_path):
+def write_run(folder, bench, run, name, text):
+    path = folder / bench / run
+    path.mkdir(parents=True)
+    (path / name).write_text(text)
+
+
+def test_check_times_are_read():
     report = {"name": "x", "checks": {"lock": {"seconds": 0.5}, "spec": {"seconds": 612.0}}}
     assert bench_times.check_times(report) == {"lock": 0.5, "spec": 612.0}
 
 
-def test_run_time_spans_first_to_last_file(tmp_path):
-    run = tmp_path / "spec" / "loop" / "tt"
-    run.mkdir(parents=True)
-    for name, stamp in (("header.spice", 1000.0), ("settling.txt", 1500.0), ("command.log", 1700.0)):
-        (run / name).write_text("x")
-        os.utime(run / name, (stamp, stamp))
-    assert bench_times.run_times(tmp_path) == {"loop/tt": 700.0}
+def test_command_and_deck_cpu_by_corner(tmp_path):
+    write_run(tmp_path, "loop", "tt", "command.log", "locked = 1\ncpu_minutes = 2.5\n")
+    write_run(tmp_path, "loop", "ss", "command.log", "cpu_minutes = 9.9\nlocked = 1\ncpu_minutes = 4.0\n")
+    write_run(tmp_path, "pump", "ff", "run.log", "x = 1\nTotal analysis time (seconds) = 90\n")
+    table = bench_times.bench_cpu(tmp_path)
+    assert table["loop"] == {"tt": 2.5, "ss": 4.0}
+    assert table["pump"] == {"ff": 1.5}
+
+
+def test_samples_add_under_their_corner(tmp_path):
+    write_run(tmp_path, "offset", "tt_sample_1", "run.log", "Total analysis time (seconds) = 30\n")
+    write_run(tmp_path, "offset", "tt_sample_2", "run.log", "Total analysis time (seconds) = 90\n")
+    write_run(tmp_path, "offset", "ss_sample_1", "run.log", "Total analysis time (seconds) = 6\n")
+    table = bench_times.bench_cpu(tmp_path)
+    assert table["offset"] == {"tt": 2.0, "ss": 0.1}
+
+
+@pytest.mark.parametrize("name, text", [("command.log", "locked = 1\n"), ("run.log", "x = 1\n"),
+                                        ("command.log", "cpu_minutes = fast\n"), ("other.log", "cpu_minutes = 1\n")])
+def test_run_without_cpu_figure_fails(tmp_path, name, text):
+    write_run(tmp_path, "loop", "tt", name, text)
+    with pytest.raises(bench_times.TimeError):
+        bench_times.bench_cpu(tmp_path)
+
+
+def test_report_with_faults_totals(tmp_path, capsys):
+    (tmp_path / "report.json").write_text(json.dumps({"name": "x", "verdict": "SIGNOFF OPEN",
+                                                      "checks": {"spec": {"seconds": 10.0}}}))
+    write_run(tmp_path / "spec", "osc", "tt", "command.log", "cpu_minutes = 3\n")
+    write_run(tmp_path / "faults" / "core" / "run" / "spec", "osc", "ss", "command.log", "cpu_minutes = 4\n")
+    (tmp_path / "faults" / "lvs_only").mkdir(parents=True)
+    bench_times.main(tmp_path / "report.json")
+    out = capsys.readouterr().out
+    assert "fault core" in out and "4.00 CPU minutes" in out
+    assert "specification 3.0 min, faults 4.0 min, in all 7.0 min" in out
+
+
+def test_report_with_a_run_lacking_cpu_fails(tmp_path):
+    (tmp_path / "report.json").write_text(json.dumps({"name": "x", "checks": {}}))
+    write_run(tmp_path / "spec", "osc", "tt", "command.log", "low_ghz = 2.6\n")
+    with pytest.raises(SystemExit):
+        bench_times.main(tmp_path / "report.json")
 
 
 @pytest.mark.parametrize("text", ["", "{not json", json.dumps({"name": "x"})])
