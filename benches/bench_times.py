@@ -8,7 +8,7 @@ from pathlib import Path
 
 # A command bench prints its own and its children's CPU as its last figure; a deck prints ngspice's.
 COMMAND_CPU = re.compile(r"^cpu_minutes\s*=\s*([-+0-9.eE]+)\s*$", re.M)
-DECK_CPU = re.compile(r"^Total analysis time \(seconds\)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+DECK_CPU = re.compile(r"^ngspice CPU time \(seconds\):\s*([-+0-9.eE]+)\s*$", re.M)
 LOGS = ("command.log", "run.log")
 
 
@@ -34,7 +34,7 @@ def run_cpu_minutes(run):
             return float(found[-1])
         found = DECK_CPU.findall(text)
         if not found:
-            raise TimeError(f"{log}: no ngspice CPU line (Total analysis time)")
+            raise TimeError(f"{log}: no ngspice CPU time line")
         return float(found[-1]) / 60
     raise TimeError(f"{run}: no command.log or run.log")
 

@@ -19,16 +19,16 @@ def test_check_times_are_read():
 def test_command_and_deck_cpu_by_corner(tmp_path):
     write_run(tmp_path, "loop", "tt", "command.log", "locked = 1\ncpu_minutes = 2.5\n")
     write_run(tmp_path, "loop", "ss", "command.log", "cpu_minutes = 9.9\nlocked = 1\ncpu_minutes = 4.0\n")
-    write_run(tmp_path, "pump", "ff", "run.log", "x = 1\nTotal analysis time (seconds) = 90\n")
+    write_run(tmp_path, "pump", "ff", "run.log", "x = 1\nngspice CPU time (seconds): 90\n")
     table = bench_times.bench_cpu(tmp_path)
     assert table["loop"] == {"tt": 2.5, "ss": 4.0}
     assert table["pump"] == {"ff": 1.5}
 
 
 def test_samples_add_under_their_corner(tmp_path):
-    write_run(tmp_path, "offset", "tt_sample_1", "run.log", "Total analysis time (seconds) = 30\n")
-    write_run(tmp_path, "offset", "tt_sample_2", "run.log", "Total analysis time (seconds) = 90\n")
-    write_run(tmp_path, "offset", "ss_sample_1", "run.log", "Total analysis time (seconds) = 6\n")
+    write_run(tmp_path, "offset", "tt_sample_1", "run.log", "ngspice CPU time (seconds): 30\n")
+    write_run(tmp_path, "offset", "tt_sample_2", "run.log", "ngspice CPU time (seconds): 90\n")
+    write_run(tmp_path, "offset", "ss_sample_1", "run.log", "ngspice CPU time (seconds): 6\n")
     table = bench_times.bench_cpu(tmp_path)
     assert table["offset"] == {"tt": 2.0, "ss": 0.1}
 
