@@ -2,6 +2,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -140,6 +141,12 @@ def cell_count(report_log):
 
 
 # RUN
+def cpu_minutes():
+    """CPU of this process and its children, user and system."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
 def run_flow(folder):
     print(f"flow: running {FLOW_SCRIPT.relative_to(ROOT)} in {folder}", flush=True)
     result = subprocess.run(["bash", str(FLOW_SCRIPT), str(folder)], cwd=ROOT)
@@ -196,6 +203,7 @@ def main():
 
     for name, value in values.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0
 
 

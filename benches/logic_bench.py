@@ -4,6 +4,7 @@ import argparse
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
@@ -16,8 +17,9 @@ BENCH = ROOT / "benches/logic"
 RTL = [ROOT / "rtl" / f"{name}.sv" for name in
        ("synchronizer", "lock_detector", "band_search", "registers", "sequencer", "mash11", "synth_ctrl")]
 DEFAULT_PLANT = ROOT / "tests/cases/measured_tt.json"
-CASES = ["r1_p2_search_error", "c1_s_forced_zero", "r8_start_up", "p1_integer_start_ups", "c2_fractional_hold",
-         "c5_attempts", "r4_reach", "out_of_reach", "register_writes", "lock_time"]
+CASES = ["r1_p2_search_error", "s9_fraction_targets", "c1_s_forced_zero", "r8_start_up", "p1_integer_start_ups",
+         "c2_fractional_hold", "c5_attempts", "r4_reach", "out_of_reach", "register_writes", "closed_loop_writes",
+         "next_calibration_ratio", "lock_time"]
 
 
 class BenchError(RuntimeError):
@@ -84,13 +86,28 @@ def run_icarus(folder, name, sources, top):
     return result.returncode, result.stdout
 
 
-def reset_test(folder):
-    """Figures that the reset test prints."""
-    _, output = run_icarus(folder, "reset_tb", RTL + [ROOT / "benches/reset_tb.sv"], "reset_tb")
-    figures = dict(re.findall(r"^(reset_\w+) = (\d+)$", output, re.M))
-    if "reset_unknowns" not in figures:
-        raise BenchError(f"the reset test printed no count:\n{output}")
+RESET_FIGURES = ("reset_unknowns", "reset_ratio", "reset_pd", "reset_wait_min", "reset_wait_max", "reset_exit_ns_min",
+                 "reset_wait_errors")
+
+
+def reset_figures(output):
+    """Figures that the reset test printed, every one of them present."""
+    figures = dict(re.findall(r"^(reset_\w+) = (\d+(?:\.\d+)?)$", output, re.M))
+    missing = [name for name in RESET_FIGURES if name not in figures]
+    if missing:
+        raise BenchError(f"the reset test printed no {', '.join(missing)}:\n{output}")
     return figures
+
+
+def reset_test(folder):
+    _, output = run_icarus(folder, "reset_tb", RTL + [ROOT / "benches/reset_tb.sv"], "reset_tb")
+    return reset_figures(output)
+
+
+def cpu_minutes():
+    """CPU of this process and its children, user and system."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def modulator_mean(folder):
@@ -120,18 +137,22 @@ def main():
             if not outcome["lock_time"] or "lock_us" not in values:
                 raise BenchError(f"no lock from reset with {plant}")
             print(f"lock_us = {values['lock_us']}")
+            print(f"cpu_minutes = {cpu_minutes():.2f}")
             return 0
 
         cases = args.case or CASES
         outcome, figures = run_cocotb(folder / "cases", cases, DEFAULT_PLANT)
         outcome["r9_modulator_mean"] = modulator_mean(folder)
+        reset = reset_test(folder)
+        outcome["r10_reset_release"] = reset["reset_wait_errors"] == "0"
         for case, passed in outcome.items():
             print(f"{case}: {'pass' if passed else 'FAIL'}")
         for entry in figures:
             print(f"{entry['name']} = {entry['value']}")
+        for name in RESET_FIGURES:
+            print(f"{name} = {reset[name]}")
         print(f"failures = {sum(not passed for passed in outcome.values())}")
-        for name, value in reset_test(folder).items():
-            print(f"{name} = {value}")
+        print(f"cpu_minutes = {cpu_minutes():.2f}")
     except (BenchError, PlantError, subprocess.CalledProcessError, subprocess.TimeoutExpired, OSError) as error:
         print(f"logic bench cannot run: {error}", file=sys.stderr)
         return 1

@@ -140,7 +140,8 @@ to the pins of the same name above.
      - clk_ref
    * - ``rst_n``
      - in
-     - Reset, asynchronous, active low
+     - Reset, asynchronous, active low. It is released through a two-flop synchroniser on
+       ``clk_ref``, and the fdiv domain's reset follows the reference domain's.
      - asynchronous
    * - ``fdiv``
      - in
@@ -157,6 +158,10 @@ to the pins of the same name above.
    * - ``prdata[15:0]``, ``pready``
      - out
      - APB read data. ``pready`` is always high and ``prdata`` is 0 outside a read.
+     - clk_ref
+   * - ``pslverr``
+     - out
+     - APB error, high in the access phase of a refused write
      - clk_ref
    * - ``cal_count[10:0]``
      - in
@@ -180,13 +185,16 @@ Registers
 
 The registers are 16 bits wide at word addresses 0x0 to 0x6 on the APB bus, in the ``clk_ref``
 domain. Reads have no side effects. Bits not listed read 0. A write is refused when it would leave
-a ratio that the divider cannot take or when it cannot be stored. A refused write sets STATUS bit 6
+a ratio that the divider cannot take, when it would change the ratio of a closed loop, or when it
+cannot be stored. A refused write answers with ``pslverr`` in its access phase, sets STATUS bit 6
 and changes nothing else. Writes to BAND_RESULT, CAL_WINDOW and the unmapped addresses 0x7 to 0xF
 are refused, and the unmapped addresses read 0.
 
-NINT and NFRAC reach the modulator without a synchroniser, so they must be written while the loop
-is open (enable low, or during the start-up wait). A write while locked can give the divider one
-mixed ratio.
+NINT and NFRAC are refused while the loop is closed (states LOCK_WAIT and LOCKED), because the
+chosen code was aimed at the old ratio. Written while the loop is open, they and frac_en take
+effect at the next calibration: the logic takes the ratio during the start-up wait, and the search
+and the modulator keep it until the next one. A new ratio on a locked loop therefore needs a CTRL
+write with start, or enable cleared and set again, after the write.
 
 .. list-table:: CTRL
    :header-rows: 1
@@ -215,7 +223,8 @@ mixed ratio.
      - 2
      - 0
      - RW
-     - Fractional mode. The write is refused unless NINT suits the mode asked for.
+     - Fractional mode. The write is refused unless NINT suits the mode asked for. It takes
+       effect at the next calibration.
    * -
      - auto_recal
      - 3
@@ -245,7 +254,8 @@ mixed ratio.
      - 30
      - RW
      - Integer part of N. The write is refused unless the whole 16-bit value is 28 to 32 in integer
-       mode, or 29 or 30 in fractional mode.
+       mode, or 29 or 30 in fractional mode, and while the loop is closed. It takes effect at the
+       next calibration.
 
 .. list-table:: NFRAC
    :header-rows: 1
@@ -263,6 +273,7 @@ mixed ratio.
      - 0
      - RW
      - Fraction of N in units of 2^-16. The modulator's mean fraction is (2 NFRAC + 1) / 2^17.
+       The write is refused while the loop is closed and takes effect at the next calibration.
 
 .. list-table:: BAND
    :header-rows: 1
@@ -448,7 +459,9 @@ Start-up
 ~~~~~~~~
 
 CTRL enable resets to 1, so the sequence runs from reset without a register write. ``pd`` is high
-in reset and falls at the first ``clk_ref`` edge after it, with hold at 1 (the calibration level).
+in reset and falls at the third ``clk_ref`` edge after ``rst_n`` rises (two for the reset
+synchroniser), with hold at 1 (the calibration level). The registers take writes from the same
+edge.
 The sequencer then waits 100 reference cycles, searches the band, releases hold,
 enables the pump and the modulator and waits for lock. The model's lock time from reset, search
 included, is 10.9 us at tt (table below).
@@ -466,11 +479,11 @@ when hot, so that a code chosen at one end of the temperature range keeps room t
 other.
 
 - Six successive-approximation steps from code 32 each count the prescaler over 64 reference
-  cycles and compare the count with 16 NINT plus the rounded fraction (480 at N = 30). One count
-  is 6.25 MHz.
+  cycles and compare the count with 16 N, the fraction kept whole (480 at N = 30). One count is
+  6.25 MHz.
 - Two 128-cycle windows then count the result and its neighbour on the side of the request, and
-  the nearer code is kept. The chosen code is at most 10.6 MHz from the request at the calibration
-  level.
+  the code whose count is nearer 32 N is kept. The chosen code is at most 10.6 MHz from the
+  request at the calibration level, in integer and in fractional mode.
 - If the result is code 0 or 63 with the count still on the wrong side of the request, one more
   window is counted with vctrl held at the window edge that moves the frequency towards it. Only a
   count still on the wrong side then sets cal_failed and out_of_reach, parks the code at that end

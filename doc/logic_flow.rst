@@ -14,9 +14,10 @@ Yosys reads the SystemVerilog through its built-in slang front end. We leave out
 adder map and synthesise module by module, which gave the best setup slack at the slow corner of
 the settings we tried (see the note on setup at the slow corner).
 
-- Core utilisation 35 %, aspect ratio 1, 2 um margin. The die is about 209 um square.
+- Core utilisation 35 %, aspect ratio 1, 2 um margin. The die is about 217 um square.
 - Placement density 0.55.
-- 2,165 standard cells after routing, of which 192 are flip-flops and 561 are repair buffers.
+- 1,983 standard cells after routing (fill and tap cells left out), of which 242 are flip-flops
+  and 284 are timing repair buffers.
 - Fixed seed (``OR_SEED`` 17) and one thread, so a run repeats.
 
 Constraints
@@ -31,8 +32,9 @@ Ports                                  Clock           Budget
 ``clk_ref``                            clk_ref         10 ns period
 ``fdiv``                               fdiv            7.4 ns period
 APB inputs                             clk_ref         input delay 3.0 ns max, 0.5 ns min
-``prdata``, ``pready``                 clk_ref         output delay 3.0 ns max, 0 min
-``cal_count``, ``rst_n``               clk_ref         input delay 3.0 ns max, 0.5 ns min
+``prdata``, ``pready``, ``pslverr``    clk_ref         output delay 3.0 ns max, 0 min
+``cal_count``                          clk_ref         input delay 3.0 ns max, 0.5 ns min
+``rst_n``                              none            false path
 ``in_window``                          none            2 ns to the synchroniser, no hold
 ``band``, ``hold``, ``cal_gate``,      clk_ref         output delay 2.0 ns max, 0 min
 ``pump_en``, ``pd``, ``lock``
@@ -42,8 +44,9 @@ APB inputs                             clk_ref         input delay 3.0 ns max, 0
 
 - A read passes from ``paddr`` to ``prdata`` through the read multiplexer alone, so the APB budgets
   leave it 4 ns.
-- ``rst_n`` is taken as released on ``clk_ref`` by its source, so recovery and removal are timed.
-  The reference domain has no reset synchroniser of its own.
+- ``rst_n`` reaches only the reset synchroniser on ``clk_ref`` and is cut. Recovery and removal of
+  every other flop are timed from the synchroniser's second flop, in the reference domain, and
+  from the fdiv synchroniser's flop in the fdiv domain.
 - The divider loads P and S at the start of its next count, about one fdiv period after the
   modulator's edge. ``div_s`` is also forced to 0 from the reference domain, so it carries a second
   output delay on ``clk_ref``.
@@ -51,8 +54,8 @@ APB inputs                             clk_ref         input delay 3.0 ns max, 0
 - Clock uncertainty is 0.2 ns for setup and 0.05 ns for hold, and the clock transition 0.15 ns.
 
 The two clocks are unrelated. Every crossing ends either in a two-flop synchroniser (the window
-flag, the fdiv reset and the fractional enable) or on NINT and NFRAC, which are written only while
-the loop is open. We keep a bound rather than cutting the crossings with clock groups. Each
+flag, the fdiv reset and the fractional enable) or on the modulator's NINT and NFRAC, which change
+only while the sequencer waits with the loop open. We keep a bound rather than cutting the crossings with clock groups. Each
 crossing must arrive within one fdiv period, counted without clock latency, and hold is not checked
 across, so a bus that crosses lands within one edge of the capturing clock.
 
@@ -94,26 +97,35 @@ cell_count              Final cell usage, fill and tap cells left out
 Results
 -------
 
-The figures below are from ``signoff sim signoff/dropinsynth.toml flow`` on the RTL with the
-registered count targets, search comparisons and modulator carries (about 20 minutes on one thread
-beside other runs). The first runs, before those register stages, are described in the note on
-setup at the slow corner.
+The figures below are from ``python3 benches/flow.py`` on the RTL with the reset synchroniser, the
+calibrated ratio and the fractional targets, at a load of about 11 on the 8-core machine.
+The earlier RTL, run the same way, is in the second column.
 
-======================  =========  ==================
-Figure                  Value      Limit
-======================  =========  ==================
-setup_slack_ns          0.11       at least 0
-hold_slack_ns           0.07       at least 0
-drc_violations          0          at most 0
-antenna_violations      0          at most 0
-power_ma                1.43       plan's budget 1.0
-cell_count              1813
-======================  =========  ==================
+======================  =========  =========  ==================
+Figure                  Value      Earlier    Limit
+======================  =========  =========  ==================
+setup_slack_ns          0.16       0.11       at least 0
+hold_slack_ns           0.09       0.07       at least 0
+drc_violations          0          0          at most 0
+antenna_violations      0          0          at most 0
+power_ma                1.49       1.43       plan's budget 1.0
+cell_count              1983       1813
+cpu_minutes             16.9       25.0       plan's budget 15
+======================  =========  =========  ==================
 
 Routing and antennas are clean, and setup and hold are met at both corners. The modulator's two
-chained accumulators now set the worst setup path. The power is 0.97 mA at the slow corner and
-1.43 mA at the fast one, over the plan's 1 mA at the fast corner, and is discussed in the note on
-the power budget.
+chained accumulators still set the worst setup path (slow corner). The worst reference-domain path
+runs from ``cal_count`` to the search's neighbour comparison, now 24 bits wide, with 0.49 ns. The
+worst min path is the removal check from the reset synchroniser to the sequencer at the fast
+corner. The wider search comparison, the calibrated ratio and the reset tree add about 170 cells,
+and the power at the fast corner rises from 1.43 to 1.49 mA (0.97 to 1.02 mA at the slow one),
+which the note on the power budget discusses.
+
+The flow does not meet its CPU budget. Pin access runs twice, once before global routing and
+again in the detailed router, at about 4 minutes each, and the detailed router's iterations take
+about 5 minutes more. The CPU time also grows with the machine's load, so the earlier run, beside a
+heavier load, took 25 minutes for the same stages. Under ``signoff sim`` the same RTL gave the same
+figures in 16.7 minutes.
 
 Running
 -------

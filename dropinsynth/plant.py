@@ -12,6 +12,16 @@ FREF = 100e6
 EDGE_MARGIN = 0.40              # hold levels 2 and 3 sit this far inside the rails (V)
 RESET_RATIO = (7, 2)            # the modulator's reset value, P and S
 
+# HOLD AMPLIFIER
+# Fitted to the pump node of the bias, pump and filter at tt released from pd with
+# the filter at 0 V (5.6 mV rms over 16 us): the bias and amplifier start 0.51 us
+# after pd falls, the held level then slews at 3.1 V/us, and the amplifier and its
+# transmission gate leave 1.36 kOhm in series with R2.
+HOLD_START_S = 0.51e-6
+HOLD_SLEW_V_PER_S = 3.1e6
+HOLD_OUTPUT_OHM = 1.36e3
+RIPPLE_CYCLES = 1               # cal_count settles this many reference cycles after its last edge
+
 
 class PlantError(ValueError):
     pass
@@ -99,7 +109,8 @@ class Plant:
     start), cal_count and in_window.
     """
 
-    def __init__(self, parameters, window=1e-9, fref=FREF, start_phase=0.0):
+    def __init__(self, parameters, window=1e-9, fref=FREF, start_phase=0.0, hold_start=HOLD_START_S,
+                 hold_slew=HOLD_SLEW_V_PER_S, hold_output=HOLD_OUTPUT_OHM, ripple_cycles=RIPPLE_CYCLES):
         self.parameters = load_parameters(parameters)
         self.vdd = self.parameters["vdd"]
         self.period = 1.0 / fref
@@ -114,6 +125,14 @@ class Plant:
         self.r3, self.c3 = filt["r3_ohm"], filt["c3_f"]
         self._matrices = {}
 
+        # hold amplifier: off until hold_start after pd falls, then its output slews
+        self.hold_start = hold_start
+        self.hold_step = hold_slew * self.half
+        self.hold_share = self.r2 / (self.r2 + hold_output)
+        self.hold_decay = math.exp(-self.half / ((self.r2 + hold_output) * self.c2))
+        self.powered_for = 0.0
+        self.driven = None             # the amplifier's output level while it drives the pump node
+
         # analog state: pump node, zero capacitor, vctrl
         self.node = [0.0, 0.0, 0.0]
         self.time = 0.0
@@ -127,6 +146,7 @@ class Plant:
         self.gate_open = False
         self.gate_start = 0
         self.cal_count = 0
+        self.ripple = [0] * (ripple_cycles + 1)    # counter values, oldest first
 
         # PFD: +1 UP, -1 DN, 0 idle, and when the present pulse began
         self.pfd_state = 0
@@ -178,11 +198,18 @@ class Plant:
         transition, average, decay2, decay3, mean3 = self._filter(code)
         a, m, b = self.node
         if hold_level is not None:
-            # The amplifier holds the pump node, C2 charges through R2, vctrl through R3.
-            mean = hold_level + (b - hold_level) * mean3
-            self.node = [hold_level, hold_level + (m - hold_level) * decay2,
-                         hold_level + (b - hold_level) * decay3]
+            # The amplifier's output slews to the level, C2 charges through R2 and the
+            # amplifier's own resistance, and vctrl follows the pump node through R3.
+            if self.driven is None:
+                self.driven = a
+            self.driven += min(max(hold_level - self.driven, -self.hold_step), self.hold_step)
+            driven = self.driven
+            m = driven + (m - driven) * self.hold_decay
+            a = m + (driven - m) * self.hold_share
+            mean = a + (b - a) * mean3
+            self.node = [a, m, a + (b - a) * decay3]
             return mean
+        self.driven = None
         mean = average[0] * a + average[1] * m + average[2] * b
         t = transition
         self.node = [t[0] * a + t[1] * m + t[2] * b, t[3] * a + t[4] * m + t[5] * b,
@@ -251,7 +278,9 @@ class Plant:
         moduli = (div_p, div_s)
         if div_p < 1 or div_s > div_p:
             raise PlantError(f"the divider cannot count with P = {div_p}, S = {div_s}")
-        hold_level = None if hold == 0 or pd else self.hold_level(hold)
+        self.powered_for = 0.0 if pd else self.powered_for + self.period
+        amplifier_on = self.powered_for > self.hold_start
+        hold_level = self.hold_level(hold) if hold and amplifier_on else None
         closed = hold == 0 and pump_en and not pd
         counting = not pd
 
@@ -285,7 +314,11 @@ class Plant:
         self.phase_errors.append(self.nearest_error(edges, reference))
         self.time = start + self.period
         if self.gate_open:
-            self.cal_count = (self.prescaler_total - self.gate_start) & 0x7FF
+            self.ripple.append((self.prescaler_total - self.gate_start) & 0x7FF)
+        else:
+            self.ripple.append(self.ripple[-1])
+        self.ripple.pop(0)
+        self.cal_count = self.ripple[0]
         in_window = longest < self.window
         return [time - start for time in edges], self.cal_count, in_window
 

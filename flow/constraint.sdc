@@ -18,9 +18,9 @@ set_timing_derate -late 1.05
 
 # CROSSINGS
 # The clocks are unrelated. Every crossing ends in a two-flop synchroniser or
-# on the modulator's NINT and NFRAC, which are written only while the loop is
-# open. One fdiv period bounds each crossing so that a bus arrives within one
-# edge of the capturing clock, and hold is not checked across.
+# on the modulator's ratio, which changes only while the sequencer waits with
+# the loop open. One fdiv period bounds each crossing so that a bus arrives
+# within one edge of the capturing clock, and hold is not checked across.
 set_max_delay $fdiv_period -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks fdiv]
 set_max_delay $fdiv_period -ignore_clock_latency -from [get_clocks fdiv] -to [get_clocks clk_ref]
 set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks fdiv]
@@ -34,18 +34,23 @@ set_load 0.02 [all_outputs]
 # The bus master launches and samples on clk_ref. A read passes from paddr to
 # prdata through the read multiplexer alone, so the two budgets leave it 4 ns.
 set apb_inputs [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
-set apb_outputs [get_ports {prdata[*] pready}]
+set apb_outputs [get_ports {prdata[*] pready pslverr}]
 
 set_input_delay -clock clk_ref -max 3.0 $apb_inputs
 set_input_delay -clock clk_ref -min 0.5 $apb_inputs
 set_output_delay -clock clk_ref -max 3.0 $apb_outputs
 set_output_delay -clock clk_ref -min 0.0 $apb_outputs
 
+# RESET
+# rst_n is asynchronous and reaches only the reset synchroniser on clk_ref, so
+# it is cut. Recovery and removal of every other flop are timed from the
+# synchroniser's second flop.
+set_false_path -from [get_ports rst_n]
+
 # ANALOG TOP INPUTS
-# cal_count is static by the time it is read. rst_n is taken as released on
-# clk_ref by the reset source, so its recovery and removal are timed.
-set_input_delay -clock clk_ref -max 3.0 [get_ports {cal_count[*] rst_n}]
-set_input_delay -clock clk_ref -min 0.5 [get_ports {cal_count[*] rst_n}]
+# cal_count is static by the time it is read.
+set_input_delay -clock clk_ref -max 3.0 [get_ports {cal_count[*]}]
+set_input_delay -clock clk_ref -min 0.5 [get_ports {cal_count[*]}]
 
 # in_window comes from the lock-window cell with no clock and meets only the
 # first flop of its synchroniser. The input delay on clk_ref anchors a 2 ns

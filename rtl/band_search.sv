@@ -11,8 +11,7 @@ module band_search #(
   input  logic        rst_n,
   input  logic        start,
   input  logic        cancel,
-  input  logic [11:0] target_short,    // count of the request in a short window
-  input  logic [11:0] target_long,     // and in a long window
+  input  logic [22:0] ratio,           // requested N in units of 2^-17
   input  logic [10:0] cal_count,
   output logic [5:0]  band,
   output logic [1:0]  hold,
@@ -33,17 +32,18 @@ module band_search #(
   logic [5:0]             code;           // bits accepted so far, then the SAR result
   logic [2:0]             bit_index;
   logic                   long_window;
-  logic [11:0]            self_count;
+  logic [23:0]            self_count;     // long window, scaled as count
 
   // COMPARISONS
-  // The comparisons are registered, so they follow cal_count by one cycle; READ_DELAY
-  // leaves room for it.
-  logic [11:0] count, target, self_error, other_error;
+  // A count is scaled to N in units of 2^-17 (16 N counts in a short window, 32 N
+  // in a long one), so the targets keep the whole fraction. The comparisons are
+  // registered, so they follow cal_count by one cycle; READ_DELAY leaves room for it.
+  logic [23:0] count, target, self_error, other_error;
   logic        above_now, below_now, closer_now, self_above_now, self_below_now;
   logic        above, below, closer, self_above, self_below;
 
-  assign count          = {1'b0, cal_count};
-  assign target         = long_window ? target_long : target_short;
+  assign count          = long_window ? {1'b0, cal_count, 12'd0} : {cal_count, 13'd0};
+  assign target         = {1'b0, ratio};
   assign above_now      = count > target;
   assign below_now      = count < target;
   assign self_above_now = self_count > target;

@@ -12,6 +12,7 @@ module registers (
   input  logic [15:0] pwdata,
   output logic [15:0] prdata,
   output logic        pready,
+  output logic        pslverr,         // with the access phase of a refused write
 
   // CONTROL
   output logic        enable,
@@ -24,6 +25,7 @@ module registers (
   output logic [5:0]  band_manual,
 
   // STATUS
+  input  logic        loop_closed,
   input  logic        lock,
   input  logic        lost,            // one-cycle pulse
   input  logic        cal_done,
@@ -60,11 +62,13 @@ module registers (
   assign fraction_request = pwdata[2];
   assign band_too_high    = |pwdata[15:6];
 
+  // The ratio is refused while the loop is closed, because the search that chose
+  // the code aimed at the old one.
   always_comb begin
     case (paddr)
       CTRL:    accepted = ratio_ok({10'd0, nint}, fraction_request);
-      NINT:    accepted = ratio_ok(pwdata, frac_en);
-      NFRAC:   accepted = 1'b1;
+      NINT:    accepted = ratio_ok(pwdata, frac_en) && !loop_closed;
+      NFRAC:   accepted = !loop_closed;
       BAND:    accepted = !band_too_high;
       STATUS:  accepted = 1'b1;
       default: accepted = 1'b0;
@@ -115,8 +119,9 @@ module registers (
     end
   end
 
-  // READ
-  assign pready = 1'b1;
+  // READ AND RESPONSE
+  assign pready  = 1'b1;
+  assign pslverr = write && !accepted;
 
   always_comb begin
     prdata = '0;

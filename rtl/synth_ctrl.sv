@@ -14,6 +14,7 @@ module synth_ctrl (
   input  logic [15:0] pwdata,
   output logic [15:0] prdata,
   output logic        pready,
+  output logic        pslverr,
 
   // ANALOG TOP
   input  logic [10:0] cal_count,
@@ -37,11 +38,30 @@ module synth_ctrl (
   logic [10:0] last_count;
   logic        loop_closed, force_s0;
   logic        window_sync, detector_lock, detector_lost;
+  logic        ref_rst_n, fdiv_rst_n;
+
+  // RESETS
+  // rst_n clears the two synchroniser flops at once and is released through them,
+  // so every other flop leaves reset on a clock edge. The fdiv domain's reset is
+  // taken from the reference domain's, so it can never leave reset first.
+  synchronizer reference_reset (
+    .clk      (clk_ref),
+    .rst_n    (rst_n),
+    .async_in (1'b1),
+    .sync_out (ref_rst_n)
+  );
+
+  synchronizer fdiv_reset (
+    .clk      (fdiv),
+    .rst_n    (ref_rst_n),
+    .async_in (1'b1),
+    .sync_out (fdiv_rst_n)
+  );
 
   // REGISTERS
   registers registers (
     .clk               (clk_ref),
-    .rst_n             (rst_n),
+    .rst_n             (ref_rst_n),
     .psel              (psel),
     .penable           (penable),
     .pwrite            (pwrite),
@@ -49,6 +69,8 @@ module synth_ctrl (
     .pwdata            (pwdata),
     .prdata            (prdata),
     .pready            (pready),
+    .pslverr           (pslverr),
+    .loop_closed       (loop_closed),
     .enable            (enable),
     .frac_en           (frac_en),
     .auto_recal        (auto_recal),
@@ -71,7 +93,7 @@ module synth_ctrl (
   // SEQUENCER
   sequencer sequencer (
     .clk               (clk_ref),
-    .rst_n             (rst_n),
+    .rst_n             (ref_rst_n),
     .enable            (enable),
     .start             (start),
     .manual_band       (manual_band),
@@ -94,32 +116,38 @@ module synth_ctrl (
     .lock              (lock)
   );
 
-  // BAND SEARCH
-  // The count targets carry the fraction rounded to a whole count, NFRAC / 4096
-  // in a 64-cycle window and NFRAC / 2048 in a 128-cycle window.
-  logic [4:0]  fraction_short;
-  logic [5:0]  fraction_long;
-  logic [11:0] target_short, target_long;
+  // CALIBRATED RATIO
+  // NINT, NFRAC and the mode are taken while the sequencer waits, so a write
+  // reaches the search and the modulator at the next calibration. ratio is N in
+  // units of 2^-17, with the modulator's fixed half step in fractional mode.
+  localparam logic [2:0] WAIT = 3'd1;
 
-  assign fraction_short = 5'(({1'b0, nfrac} + 17'd2048) >> 12);
-  assign fraction_long  = 6'(({1'b0, nfrac} + 17'd1024) >> 11);
-  always_ff @(posedge clk_ref or negedge rst_n) begin
-    if (!rst_n) begin
-      target_short <= 12'd480;
-      target_long  <= 12'd960;
-    end else begin
-      target_short <= {2'b0, nint, 4'b0} + (frac_en ? {7'd0, fraction_short} : 12'd0);
-      target_long  <= {1'b0, nint, 5'b0} + (frac_en ? {6'd0, fraction_long} : 12'd0);
+  logic [5:0]  nint_used;
+  logic [15:0] nfrac_used;
+  logic        frac_used;
+  logic [22:0] ratio;
+
+  always_ff @(posedge clk_ref or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      nint_used  <= 6'd30;
+      nfrac_used <= '0;
+      frac_used  <= 1'b0;
+      ratio      <= {6'd30, 17'd0};
+    end else if (state == WAIT) begin
+      nint_used  <= nint;
+      nfrac_used <= nfrac;
+      frac_used  <= frac_en;
+      ratio      <= {nint, frac_en ? {nfrac, 1'b1} : 17'd0};
     end
   end
 
+  // BAND SEARCH
   band_search band_search (
     .clk          (clk_ref),
-    .rst_n        (rst_n),
+    .rst_n        (ref_rst_n),
     .start        (search_start),
     .cancel       (search_cancel),
-    .target_short (target_short),
-    .target_long  (target_long),
+    .ratio        (ratio),
     .cal_count    (cal_count),
     .band         (search_band),
     .hold         (search_hold),
@@ -135,14 +163,14 @@ module synth_ctrl (
   // LOCK DETECTOR
   synchronizer window_synchronizer (
     .clk      (clk_ref),
-    .rst_n    (rst_n),
+    .rst_n    (ref_rst_n),
     .async_in (in_window),
     .sync_out (window_sync)
   );
 
   lock_detector lock_detector (
     .clk       (clk_ref),
-    .rst_n     (rst_n),
+    .rst_n     (ref_rst_n),
     .enable    (loop_closed),
     .in_window (window_sync),
     .lock      (detector_lock),
@@ -150,22 +178,15 @@ module synth_ctrl (
   );
 
   // MODULATOR
-  // The fdiv domain leaves reset two fdiv edges after rst_n rises. NINT and
-  // NFRAC cross unsynchronised, so they are written while the loop is open.
-  logic fdiv_rst_n, modulator_frac;
+  // NINT and NFRAC cross into fdiv unsynchronised. They change only in WAIT,
+  // while S is forced to 0 and the modulator runs in integer mode.
+  logic       modulator_frac;
   logic [1:0] mash_s;
-
-  synchronizer fdiv_reset (
-    .clk      (fdiv),
-    .rst_n    (rst_n),
-    .async_in (1'b1),
-    .sync_out (fdiv_rst_n)
-  );
 
   synchronizer fraction_enable (
     .clk      (fdiv),
-    .rst_n    (rst_n),
-    .async_in (frac_en && loop_closed),
+    .rst_n    (fdiv_rst_n),
+    .async_in (frac_used && loop_closed),
     .sync_out (modulator_frac)
   );
 
@@ -173,8 +194,8 @@ module synth_ctrl (
     .clk     (fdiv),
     .rst_n   (fdiv_rst_n),
     .frac_en (modulator_frac),
-    .nint    (nint),
-    .nfrac   (nfrac),
+    .nint    (nint_used),
+    .nfrac   (nfrac_used),
     .div_p   (div_p),
     .div_s   (mash_s)
   );

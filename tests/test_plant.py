@@ -1,9 +1,12 @@
 import copy
 import json
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
+import logic_bench
 from dropinsynth.plant import Plant, PlantError, load_parameters, prescaler_edges
 
 VOLTS = [0.0, 0.4, 0.9, 1.4, 1.8]
@@ -20,7 +23,7 @@ def parameters(centre=3.0e9, kvco=KVCO, step=15e6):
 
 
 def count_window(plant, p, s, cycles=64, code=32, hold=1):
-    for _ in range(100):                     # hold settled, and the divider loads the moduli at its next count
+    for _ in range(1500):                    # hold settled, and the divider loads the moduli at its next count
         plant.step(code, hold, 0, 0, 0, p, s)
     for _ in range(cycles):
         plant.step(code, hold, 1, 0, 0, p, s)
@@ -61,6 +64,37 @@ def test_power_down_counts_nothing():
     assert plant.step(32, 1, 0, 0, 1, 7, 0)[1] == 0
 
 
+# HOLD START-UP AND COUNTER RIPPLE
+def vctrl_after(plant, seconds, pd=0):
+    for _ in range(round(seconds * 100e6)):
+        plant.step(32, 1, 0, 0, pd, 7, 0)
+    return plant.vctrl
+
+
+def test_hold_starts_from_zero():
+    plant = Plant(parameters())
+    assert vctrl_after(plant, 0.45e-6) < 1e-3                   # bias and amplifier still starting
+    assert 0.35 < vctrl_after(plant, 0.25e-6) < 0.7             # 0.7 us: slewing at 3.1 V/us
+    assert 0.82 < vctrl_after(plant, 1.3e-6) < 0.86             # 2 us: C2 charging through R2 and 1.36 kOhm
+    assert abs(vctrl_after(plant, 8e-6) - 0.9) < 5e-3
+
+
+def test_hold_waits_for_power_up():
+    plant = Plant(parameters())
+    assert vctrl_after(plant, 5e-6, pd=1) < 1e-3
+    assert vctrl_after(plant, 0.45e-6) < 1e-3                   # the start counts from pd's fall
+
+
+def test_count_settles_a_cycle_after_the_gate():
+    plant = Plant(parameters(3.001e9))
+    vctrl_after(plant, 15e-6)
+    counts = [plant.step(32, 1, 1, 0, 0, 7, 0)[1] for _ in range(64)]
+    closed = [plant.step(32, 1, 0, 0, 0, 7, 0)[1] for _ in range(3)]
+    assert counts[0] == 0
+    assert 7 <= closed[0] - counts[-1] <= 8                     # the last cycle's 7.5 edges, a cycle late
+    assert closed[0] == closed[1] == closed[2] and closed[0] in (480, 481)
+
+
 # LOOP
 def settle(plant, phase, cycles, code=32):
     for _ in range(3000):                    # C2 charges through R2 in about 2 us
@@ -99,6 +133,8 @@ def test_step_settles():
 
 def test_divided_edges_follow_the_ratio():
     plant = Plant(parameters())
+    for _ in range(1500):
+        plant.step(32, 1, 0, 0, 0, 7, 0)
     edges = [len(plant.step(32, 1, 0, 0, 0, 7, 0)[0]) for _ in range(1000)]
     assert sum(edges) in range(1069, 1073)                        # 3.0 GHz / 28 for 10 us
 
@@ -136,3 +172,39 @@ def test_unreadable_file_raises(tmp_path):
     broken.write_text(json.dumps(parameters())[:-5])
     with pytest.raises(PlantError):
         load_parameters(broken)
+
+
+# BENCH FIGURES
+RESET_OUTPUT = """reset_ratio = 30
+reset_pd = 1
+reset_unknowns = 0
+reset_wait_min = 100
+reset_wait_max = 100
+reset_exit_ns_min = 20.003
+reset_wait_errors = 0
+"""
+
+
+def test_reset_figures_are_read():
+    figures = logic_bench.reset_figures(RESET_OUTPUT)
+    assert figures["reset_wait_min"] == "100" and figures["reset_exit_ns_min"] == "20.003"
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace("reset_wait_errors = 0\n", ""),
+    lambda text: text.replace("reset_wait_max = 100", "reset_wait_max = x"),
+    lambda text: "",
+])
+def test_a_missing_reset_figure_fails(garble):
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.reset_figures(garble(RESET_OUTPUT))
+
+
+def test_cpu_minutes_counts_children_and_not_their_sleep():
+    before = logic_bench.cpu_minutes()
+    subprocess.run([sys.executable, "-c", "import time; time.sleep(1.0)"], check=True)
+    idle = logic_bench.cpu_minutes() - before
+    subprocess.run([sys.executable, "-c", "sum(range(20_000_000))"], check=True)
+    busy = logic_bench.cpu_minutes() - before - idle
+    assert idle < 0.5 / 60
+    assert 0.1 / 60 < busy < 10 / 60

@@ -23,6 +23,7 @@ class ClosedLoop:
         self.cycle = 0
         self.serial = 0
         self.reset_cycle = None
+        self.pd_fall = None        # first cycle with pd low after the reset's release
         self.windows = []          # (cycle opened, band, hold, count, loaded S in every cycle)
         self.lock_rises = []
         self.lock_falls = []
@@ -48,7 +49,7 @@ class ClosedLoop:
         return {
             "div_s": word & 0x3, "div_p": (word >> 2) & 0xF, "band": (word >> 6) & 0x3F,
             "hold": (word >> 12) & 0x3, "cal_gate": (word >> 14) & 1, "pump_en": (word >> 15) & 1,
-            "pd": (word >> 16) & 1, "lock": (word >> 17) & 1,
+            "pd": (word >> 16) & 1, "lock": (word >> 17) & 1, "pslverr": (word >> 18) & 1,
         }
 
     @property
@@ -60,10 +61,13 @@ class ClosedLoop:
         return int(self._window_sync.value)
 
     async def reset(self, cycles=4):
+        """Assert rst_n, release it, and return once the reset synchroniser has let the registers go."""
         self.dut.rst_n.value = 0
         await self.run(cycles)
         self.dut.rst_n.value = 1
         self.reset_cycle = self.cycle
+        self.pd_fall = None
+        await self.run(3)
 
     # ONE CYCLE AT A TIME
     async def run(self, cycles, until=None):
@@ -93,6 +97,8 @@ class ClosedLoop:
         return False
 
     def _record(self, controls):
+        if self.pd_fall is None and self.reset_cycle is not None and not controls["pd"]:
+            self.pd_fall = self.cycle
         # A search's neighbour check can count code 32 too, so searches are counted by state.
         state = self.state
         if state == SEARCH and self._state_was != SEARCH:
@@ -125,13 +131,16 @@ class ClosedLoop:
 
     # APB
     async def write(self, address, data):
+        """One APB write; returns pslverr as the access phase ended."""
         dut = self.dut
         dut.psel.value, dut.pwrite.value, dut.penable.value = 1, 1, 0
         dut.paddr.value, dut.pwdata.value = address, data
         await self.run(1)
         dut.penable.value = 1
         await self.run(1)
+        error = self.controls["pslverr"]
         dut.psel.value, dut.penable.value, dut.pwrite.value = 0, 0, 0
+        return error
 
     async def read(self, address):
         dut = self.dut

@@ -12,7 +12,7 @@ module harness;
   logic [3:0]  paddr = '0;
   logic [15:0] pwdata = '0;
   logic [15:0] prdata;
-  logic        pready;
+  logic        pready, pslverr;
   logic [10:0] cal_count;
   logic        in_window;
   logic [5:0]  band;
@@ -24,13 +24,13 @@ module harness;
   // {serial, in_window, cal_count, second edge, first edge}; an edge field of
   // 16'hffff is no edge, otherwise picoseconds after the write
   logic [44:0] stimulus = {1'b0, 1'b0, 11'd0, 16'hffff, 16'hffff};
-  logic [17:0] observed;
+  logic [18:0] observed;
 
   always #5 clk_ref = ~clk_ref;
 
   assign in_window = stimulus[43];
   assign cal_count = stimulus[42:32];
-  assign observed  = {lock, pd, pump_en, cal_gate, hold, band, div_p, div_s};
+  assign observed  = {pslverr, lock, pd, pump_en, cal_gate, hold, band, div_p, div_s};
 
   // DIVIDED CLOCK
   // Each write may place up to two rising edges, each followed by a 3 ns pulse.

@@ -5,8 +5,8 @@ import os
 import cocotb
 
 from closed_loop import (AUTO_RECAL, BAND, BAND_RESULT, CAL_DONE, CAL_FAILED, CAL_WINDOW, CTRL, ENABLE, FAILED,
-                         FRACTIONAL, LOCK_WAIT, LOCKED, MANUAL_BAND, NFRAC, NINT, OUT_OF_REACH, RETRIES_EXHAUSTED, START, STATUS, WAIT,
-                         WRITE_REFUSED, ClosedLoop)
+                         FRACTIONAL, LOCK_WAIT, LOCKED, MANUAL_BAND, NFRAC, NINT, OFF, OUT_OF_REACH, RETRIES_EXHAUSTED,
+                         SEARCH, START, STATUS, WAIT, WRITE_REFUSED, ClosedLoop)
 from dropinsynth.plant import load_parameters
 
 PARAMETERS = load_parameters(os.environ["LOGIC_PLANT"])
@@ -131,25 +131,29 @@ async def c1_s_forced_zero(dut):
 
 @cocotb.test()
 async def r8_start_up(dut):
-    """pd is released at reset exit with hold 1, and the first count is nonzero."""
+    """pd falls on the third edge after rst_n rises, with hold 1; 100 cycles later the first count is nonzero."""
     failures = []
     loop = await start_up(dut)
-    seen = []
+    seen, opening_vctrl = [], None
     while not loop.windows and len(seen) < 400:
         await loop.run(1)
         seen.append(dict(loop.controls))
-    released = next((i for i, c in enumerate(seen) if c["pd"] == 0), None)
-    if released is None or released > 2:
-        failures.append(f"pd released {released} cycles after reset exit")
-    if any(c["hold"] != 1 for c in seen[(released or 0):]):
+        if opening_vctrl is None and loop.controls["cal_gate"]:
+            opening_vctrl = loop.plant.vctrl
+    first = loop.cycle - len(seen)
+    released = None if loop.pd_fall is None else loop.pd_fall - loop.reset_cycle
+    if released is None or released > 3:
+        failures.append(f"pd released {released} cycles after rst_n")
+    if any(c["hold"] != 1 for c in seen):
         failures.append("hold left 1 before the first window")
-    opened = next((i for i, c in enumerate(seen) if c["cal_gate"]), None)
-    if opened is None or released is None or opened - released < 100:
-        failures.append(f"first window opened {opened} cycles after reset exit, pd released at {released}")
+    opened = next((first + i for i, c in enumerate(seen) if c["cal_gate"]), None)
+    if opened is None or loop.pd_fall is None or opened - loop.pd_fall < 100:
+        failures.append(f"first window opened at cycle {opened}, pd released at {loop.pd_fall}")
     if not loop.windows or loop.windows[0]["count"] == 0 or loop.windows[0]["pd"] != {0}:
         failures.append(f"first window: {loop.windows[:1]}")
     else:
         figure("first_count", loop.windows[0]["count"])
+        figure("first_window_vctrl_v", round(opening_vctrl, 3))
     report(dut, failures, "R8")
 
 
@@ -334,28 +338,32 @@ async def out_of_reach(dut):
 
 @cocotb.test()
 async def register_writes(dut):
-    """Refused writes set write refused and change nothing else; good writes are taken."""
+    """With the loop open: refused writes answer pslverr, set write refused and change nothing else."""
     failures = []
     loop = await start_up(dut)
-    await loop.run(2000, until=lambda l: l.state == LOCK_WAIT)
+    await loop.write(CTRL, 0)
+    await loop.run(20)
+    if loop.state != OFF:
+        failures.append(f"enable cleared: state {loop.state}")
 
     async def snapshot():
-        values = {address: await loop.read(address) for address in (CTRL, NINT, NFRAC, BAND, BAND_RESULT)}
-        values["state"] = loop.state
-        return values
+        return {address: await loop.read(address) for address in (CTRL, NINT, NFRAC, BAND, BAND_RESULT)}
 
     async def attempt(address, data, refused, label):
         before = await snapshot()
-        await loop.write(address, data)
+        error = await loop.write(address, data)
         status = await loop.read(STATUS)
         after = await snapshot()
+        if error != refused:
+            failures.append(f"{label}: pslverr {error}")
         if refused:
             if not status & WRITE_REFUSED:
                 failures.append(f"{label}: not flagged")
-            changed = {key for key in before if before[key] != after[key] and key != "state"}
+            changed = sorted(key for key in before if before[key] != after[key])
             if changed:
-                failures.append(f"{label}: changed {sorted(changed)}")
-            await loop.write(STATUS, WRITE_REFUSED)
+                failures.append(f"{label}: changed {changed}")
+            if await loop.write(STATUS, WRITE_REFUSED):
+                failures.append(f"{label}: clearing the flag answered pslverr")
             if await loop.read(STATUS) & WRITE_REFUSED:
                 failures.append(f"{label}: flag did not clear")
         elif status & WRITE_REFUSED:
@@ -366,9 +374,9 @@ async def register_writes(dut):
     await attempt(NINT, 0x101E, True, "NINT with high bits")
     await attempt(NINT, 28, False, "integer NINT 28")
     await attempt(NINT, 32, False, "integer NINT 32")
-    await attempt(CTRL, ENABLE | FRACTIONAL, True, "fractional with NINT 32")
+    await attempt(CTRL, FRACTIONAL, True, "fractional with NINT 32")
     await attempt(NINT, 30, False, "integer NINT 30")
-    await attempt(CTRL, ENABLE | FRACTIONAL, False, "fractional with NINT 30")
+    await attempt(CTRL, FRACTIONAL, False, "fractional with NINT 30")
     for nint, refused in ((31, True), (28, True), (32, True), (29, False), (30, False)):
         await attempt(NINT, nint, refused, f"fractional NINT {nint}")
     await attempt(NFRAC, 0x4000, False, "NFRAC")
@@ -387,6 +395,92 @@ async def register_writes(dut):
         failures.append(f"manual band: code {loop.controls['band']}, {len(loop.windows) - windows} windows, "
                         f"state {loop.state}")
     report(dut, failures, "registers")
+
+
+async def mean_ratio(loop, cycles):
+    loop.moduli_sum, loop.moduli_counted, loop.count_moduli = 0, 0, True
+    await loop.run(cycles)
+    loop.count_moduli = False
+    return loop.moduli_sum / loop.moduli_counted
+
+
+@cocotb.test()
+async def closed_loop_writes(dut):
+    """NINT and NFRAC written while the loop is closed answer pslverr and leave the lock alone."""
+    failures = []
+    loop = await start_up(dut, 30, 16384, fractional=True)
+    if not await wait_lock(loop):
+        report(dut, ["no lock at N = 30.25"], "closed-loop writes")
+    for address, data, label in ((NINT, 29, "NINT 29"), (NINT, 30, "NINT at its own value"),
+                                 (NFRAC, 0x8000, "NFRAC 0x8000")):
+        error = await loop.write(address, data)
+        status = await loop.read(STATUS)
+        ratio = (await loop.read(NINT), await loop.read(NFRAC))
+        if not error or not status & WRITE_REFUSED or ratio != (30, 16384):
+            failures.append(f"{label}: pslverr {error}, STATUS {status:#06x}, NINT and NFRAC {ratio}")
+        await loop.write(STATUS, WRITE_REFUSED)
+    if await loop.write(BAND, 20):
+        failures.append("BAND written while locked answered pslverr")
+    mean = await mean_ratio(loop, 20_000)
+    if abs(mean - (30 + 32769 / 131072)) > 2e-4 or loop.lock_falls or loop.state != LOCKED:
+        failures.append(f"after the refused writes: mean ratio {mean:.6f}, lock lost at {loop.lock_falls}, "
+                        f"state {loop.state}")
+    report(dut, failures, "closed-loop writes")
+
+
+@cocotb.test()
+async def next_calibration_ratio(dut):
+    """A ratio written during the search is taken, but reaches the search and the loop at the next calibration."""
+    failures = []
+    loop = await start_up(dut)
+    await loop.run(SEARCH_LIMIT, until=lambda l: l.state == SEARCH)
+    errors = [await loop.write(NINT, 29), await loop.write(NFRAC, 32768),
+              await loop.write(CTRL, ENABLE | FRACTIONAL)]
+    if any(errors):
+        failures.append(f"writes during the search answered pslverr {errors}")
+
+    first = 3.0e9
+    if not await wait_lock(loop):
+        report(dut, failures + ["no lock after the search at N = 30"], "next calibration")
+    mean = await mean_ratio(loop, 5000)
+    code = loop.controls["band"]
+    if mean != 30 or abs(centre_frequency(loop, code) - first) > SEARCH_ERROR:
+        failures.append(f"first calibration: mean ratio {mean:.6f}, code {code}")
+
+    await loop.write(CTRL, ENABLE | FRACTIONAL | START)
+    if not await wait_lock(loop):
+        report(dut, failures + ["no lock after the restart at N = 29.5"], "next calibration")
+    second = FREF * (29 + 65537 / 131072)
+    mean = await mean_ratio(loop, 20_000)
+    code = loop.controls["band"]
+    if abs(mean - second / FREF) > 2e-4 or abs(centre_frequency(loop, code) - second) > SEARCH_ERROR:
+        failures.append(f"second calibration: mean ratio {mean:.6f}, code {code} at "
+                        f"{centre_frequency(loop, code) / 1e9:.4f} GHz")
+    report(dut, failures, "next calibration")
+
+
+@cocotb.test()
+async def s9_fraction_targets(dut):
+    """Every fractional request with NFRAC mod 2048 at 1023 or 1024 across codes 32 to 43."""
+    failures, worst = [], (0.0, None)
+    high, low = frequency_at(PARAMETERS, 32), frequency_at(PARAMETERS, 43)
+    requests = [(nint, 2048 * step + rest) for nint in (29, 30) for step in range(32) for rest in (1023, 1024)]
+    requests = [(nint, nfrac) for nint, nfrac in requests if low <= FREF * (nint + nfrac / 65536) <= high]
+    for index, (nint, nfrac) in enumerate(requests):
+        target = FREF * (nint + (2 * nfrac + 1) / 131072)
+        loop = await start_up(dut, nint, nfrac, fractional=True, start_phase=(index % 8) / 8)
+        state = await finish_search(loop)
+        code = loop.controls["band"]
+        error = abs(centre_frequency(loop, code) - target)
+        if error > worst[0]:
+            worst = (error, f"N {nint} + {nfrac}/65536, code {code}")
+        if state not in (LOCK_WAIT, LOCKED) or error > SEARCH_ERROR:
+            failures.append(f"N {nint} + {nfrac}/65536: code {code} is {error / 1e6:.2f} MHz off, state {state}")
+    dut._log.info(f"{len(requests)} requests, worst {worst[0] / 1e6:.2f} MHz at {worst[1]}")
+    if len(requests) < 40:
+        failures.append(f"only {len(requests)} requests between codes 32 and 43")
+    figure("search_error_fraction_mhz", round(worst[0] / 1e6, 3))
+    report(dut, failures, "S9")
 
 
 @cocotb.test()
