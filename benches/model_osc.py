@@ -6,7 +6,6 @@ import math
 import re
 import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +14,7 @@ from scipy.interpolate import CubicSpline
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from corner import BenchError, Corner, finish_deck, run_deck, start_deck, tank_loads  # noqa: E402
+from corner import BenchError, Corner, run_deck, tank_loads  # noqa: E402
 from dropinsynth import isf, measure  # noqa: E402
 
 CODES = 64
@@ -28,6 +27,16 @@ SETTLE_CYCLES = 0.5
 WINDOW_CYCLES = 3
 MARGIN_CYCLES = 0.8
 CALIBRATION_CODE = 32
+BAND_LSBS = 4                        # LSB pattern of the code measured for its band
+WEIGHT_CODES = (5, 6, 0)             # LSB patterns a single unit from BAND_LSBS
+WEIGHT_BAND = 4                      # band whose LSB units are measured
+CHECK_CODES = 6                      # codes measured directly against the derivation
+CHECK_LEVELS = (2, 3, 4)             # their level indices, the centre and one either side
+DERIVATION_MHZ = 2.0                 # largest derived-against-measured frequency difference
+DERIVATION_KVCO_PCT = 3.0            # and centre slope difference
+RETRY_SHARE = 0.01                   # a point this far off its expected frequency runs again
+RETRY_VOLTS = 0.01                   # and one with its mean vctrl this far off its level
+RETRY_RUNS = 3                       # runs a point at most
 CALIBRATION_TIME = 16e-9
 PUSH_STEP = 0.05                     # vdd_osc either side of nominal (V)
 CHECK_STEP = 0.155                   # vctrl either side of the centre for the Kvco check (V)
@@ -212,24 +221,43 @@ def figures(text, names):
 
 
 # SWEEP
-def sweep_deck(corner, state, codes=range(CODES)):
-    """One ngspice run over every code and control level, vctrl driven through the filter's R3 and C3.
+def point_deck(corner, state, points, hints=None, precharge=None):
+    """One ngspice run over the (code, level index) points given, vctrl driven through the filter's R3 and C3.
 
     Each point is its own transient from the operating point, because a step of vctrl moves the gate
     buses, which then take tens of nanoseconds to return. The pump node is driven above the level for the
-    operating point only: the oscillation pulls vctrl down as it starts, and the precharge for each
-    level is corrected from the previous code's residual.
+    operating point only: the oscillation pulls vctrl down as it starts, and the precharge of each level
+    is corrected from the previous point's residual.
+
+    hints sets the frequency each point is expected at, which sets its time step and stop time. A hint
+    of 0 follows the previous point at the same level, scaled by the last step between codes, and -1
+    takes that previous point as it is. A level met for the first time starts from the previous point's
+    frequency and, unless precharge gives one a level, its corrected precharge. A point whose frequency
+    lands over RETRY_SHARE from its expectation, or whose mean vctrl lands over RETRY_VOLTS from its
+    level, is run again, up to RETRY_RUNS runs in all. The frequency at a given mean vctrl still depends
+    on how far the pump node had to move, by about 0.5 MHz at 25 mV off the level, so the points are held
+    close to their levels.
     """
     window = levels(corner.vdd)
-    codes = list(codes)
-
-    # The first code runs twice, so that it too starts from a corrected precharge.
-    codes = codes[:1] + codes
+    points = list(points)
+    hints = [0.0] * len(points) if hints is None else list(hints)
+    carry = 1 if precharge is None else 0
+    precharge = [state["precharge"]] * len(window) if precharge is None else list(precharge)
+    if len(hints) != len(points) or len(precharge) != len(window):
+        raise ValueError("need one hint a point and one precharge a level")
     lines = [f"let levels = vector({len(window)})*0"]
     lines += [f"let levels[{index}] = {level:.6f}" for index, level in enumerate(window)]
-    lines += [f"let codes = vector({len(codes)})*0"]
-    lines += [f"let codes[{index}] = {code}" for index, code in enumerate(codes)]
+    lines += [f"let precharge = vector({len(window)})*0"]
+    lines += [f"let precharge[{index}] = {volts:.5f}" for index, volts in enumerate(precharge)]
+    for name, values in (("codes", [code for code, _ in points]), ("indices", [index for _, index in points]),
+                         ("hints", hints)):
+        lines += [f"let {name} = vector({len(points)})*0"]
+        lines += [f"let {name}[{count}] = {value:.6e}" for count, value in enumerate(values)]
     setup = "\n".join(lines)
+
+    # Values that outlive a point are kept in the constant plot and set only by element, because a
+    # plain let after a transient makes a new vector in that transient's plot, which destroy removes.
+    # ngspice cannot index a one-element vector, so ratio and expected hold two and use the first.
     # At ff most operating points fail direct Newton; source stepping then needs about a third of the
     # iterations of gmin stepping, so gmin stepping is switched off.
     return rig(corner) + initial_conditions(state) + f"""
@@ -238,44 +266,100 @@ def sweep_deck(corner, state, codes=range(CODES)):
 .control
 set num_threads=1
 {setup}
-let precharge = vector({len(window)})*0 + {state['precharge']:.5f}
 let guess = vector({len(window)})*0 + {state['frequency']:.6e}
+let seen = vector({len(window)})*0
+let ratio = vector(2)*0 + 1
+let expected = vector(2)*0
+let found = vector(3)*0
 let count = 0
-while count < {len(codes)}
+while count < {len(points)}
   let code = codes[count]
 {code_alters(None, corner.vdd, 'code')}
-  let index = 0
-  while index < {len(window)}
-    let level = levels[index]
+  let index = indices[count]
+  let level = levels[index]
+  let hint = hints[count]
+  if seen[index] eq 0
+    if count gt 0
+      let guess[index] = found[0]
+      if {carry} gt 0
+        let precharge[index] = precharge[previous]
+      end
+    end
+  end
+  let expected[0] = guess[index]*ratio[0]
+  if hint lt 0
+    let expected[0] = guess[index]
+  end
+  if hint gt 0
+    let expected[0] = hint
+  end
+  let tries = 0
+  while tries < {RETRY_RUNS}
     let start = level + precharge[index]
     alter @vdrive[pwl] = [ 0 $&start 1p $&level ]
-    let step = 1/({STEPS_PER_CYCLE}*guess[index])
-    let settle = {SETTLE_CYCLES}/guess[index]
-    let stop = settle + {WINDOW_CYCLES + MARGIN_CYCLES}/guess[index]
+    let step = 1/({STEPS_PER_CYCLE}*expected[0])
+    let settle = {SETTLE_CYCLES}/expected[0]
+    let stop = settle + {WINDOW_CYCLES + MARGIN_CYCLES}/expected[0]
     tran $&step $&stop 0 $&step
     let vdiff = v(tp) - v(tn)
     meas tran t_first when vdiff=0 cross=1 from=$&settle
     meas tran t_last when vdiff=0 cross={2 * WINDOW_CYCLES + 1} from=$&settle
     meas tran vctrl_mean avg v(vctrl) from=$&t_first to=$&t_last
     meas tran supply_mean avg i(vsupply_osc) from=$&t_first to=$&t_last
-    let frequency = {WINDOW_CYCLES}/(t_last - t_first)
-    echo "point $&code $&index $&frequency $&vctrl_mean $&supply_mean"
-    let precharge[index] = precharge[index] - (vctrl_mean - level)
-    let guess[index] = frequency
+    let found[0] = {WINDOW_CYCLES}/(t_last - t_first)
+    let found[1] = vctrl_mean
+    let found[2] = supply_mean
     destroy all
-    let index = index + 1
+    let precharge[index] = precharge[index] - (found[1] - level)
+    let tries = tries + 1
+    if abs(found[0]/expected[0] - 1) lt {RETRY_SHARE}
+      if abs(found[1] - level) lt {RETRY_VOLTS}
+        let tries = {RETRY_RUNS}
+      end
+    end
+    let expected[0] = found[0]
   end
+  let frequency = found[0]
+  let vctrl_mean = found[1]
+  let supply_mean = found[2]
+  echo "point $&code $&index $&frequency $&vctrl_mean $&supply_mean"
+  if hint eq 0
+    if seen[index] gt 0
+      let ratio[0] = frequency/guess[index]
+    end
+    let guess[index] = frequency
+  end
+  let seen[index] = 1
+  let previous = index
   let count = count + 1
+end
+let index = 0
+while index < {len(window)}
+  let volts = precharge[index]
+  echo "precharge $&index $&volts"
+  let index = index + 1
 end
 .endc
 """
 
 
+def sweep_deck(corner, state, codes=range(CODES)):
+    """Every control level of each code given, code by code."""
+    return point_deck(corner, state, [(code, index) for code in codes for index in range(len(levels(corner.vdd)))])
+
+
 POINT = re.compile(r"^point\s+(\d+)\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
+PRECHARGE = re.compile(r"^precharge\s+(\d+)\s+(\S+)\s*$", re.M)
 
 
-def read_points(text, codes=range(CODES), count=len(levels(1.8))):
-    """Frequency, mean vctrl and supply current of every (code, level) point printed by the sweep."""
+def read_points(text, codes=range(CODES), count=len(levels(1.8)), pairs=None):
+    """Frequency, mean vctrl and supply current of every (code, level) point printed by a point deck.
+
+    pairs lists the points expected; by default every level of every code given.
+    """
+    failed = re.findall(r"(?im)^.*meas.*fail.*$", text)
+    if failed:
+        raise BenchError(f"a sweep measurement failed: {failed[0]}")
     points = {}
     for match in POINT.finditer(text):
         key = (int(match[1]), int(match[2]))
@@ -286,10 +370,19 @@ def read_points(text, codes=range(CODES), count=len(levels(1.8))):
         if not all(math.isfinite(value) for value in values) or values[0] <= 0:
             raise BenchError(f"sweep point {key} is not a measurement: {match[0]}")
         points[key] = values
-    missing = [(code, index) for code in codes for index in range(count) if (code, index) not in points]
+    expected = [(code, index) for code in codes for index in range(count)] if pairs is None else list(pairs)
+    missing = [pair for pair in expected if pair not in points]
     if missing:
         raise BenchError(f"the sweep printed no point for {len(missing)} of its (code, level) pairs, first {missing[0]}")
     return points
+
+
+def read_precharge(text, count=len(levels(1.8))):
+    """The precharge of each level that a point deck ended with."""
+    found = {int(match[1]): float(match[2]) for match in PRECHARGE.finditer(text)}
+    if sorted(found) != list(range(count)) or not all(math.isfinite(value) for value in found.values()):
+        raise BenchError(f"the sweep printed {len(found)} precharge levels of {count}")
+    return [found[index] for index in range(count)]
 
 
 # TUNING FIGURES
@@ -355,6 +448,128 @@ def tuning(points, vdd, codes=range(CODES)):
 
 def nearest_code(centre_frequencies, target=TARGET):
     return int(np.argmin(abs(np.asarray(centre_frequencies, dtype=float) - target)))
+
+
+# BANDS AND LSB WEIGHTS
+# Every code's tank is its band's tank plus or minus whole LSB units, and the units are fixed MIM
+# capacitors behind switches, so 1/f^2 = (2 pi)^2 L C moves by a constant for each unit at any vctrl.
+def band_code(band):
+    return 8 * band + BAND_LSBS
+
+
+def lsb_steps(code):
+    """LSB units switched on (+1) or off (-1) against the code that stands for the band."""
+    return np.array(band_bits(code)[:3], dtype=float) - np.array(band_bits(BAND_LSBS)[:3], dtype=float)
+
+
+def inverse_square(rows):
+    """Cubic spline of 1/f^2 against the mean vctrl of each (frequency, vctrl, current) row."""
+    return curve([volts for _, volts, _ in rows], [1 / hertz ** 2 for hertz, _, _ in rows])
+
+
+class DerivedCurve:
+    """Frequency against vctrl of a band's curve with a fixed step of 1/f^2; called as a spline is."""
+
+    def __init__(self, band_curve, offset):
+        self.band_curve = band_curve
+        self.offset = float(offset)
+
+    def __call__(self, volts, nu=0):
+        inverse = self.band_curve(volts) + self.offset
+        if np.any(inverse <= 0):
+            raise BenchError("the LSB weights take the tank's capacitance below zero")
+        if nu == 0:
+            return inverse ** -0.5
+        if nu == 1:
+            return -0.5 * inverse ** -1.5 * self.band_curve(volts, 1)
+        raise ValueError("only the curve and its first derivative are given")
+
+
+def band_curves(points, count=len(levels(1.8)), bands=range(CODES // 8)):
+    """1/f^2 against vctrl of each band, from its code's points at every level."""
+    return {band: inverse_square([points[(band_code(band), index)] for index in range(count)]) for band in bands}
+
+
+def lsb_weights(points, curves, band, centre_index=len(levels(1.8)) // 2, codes=None):
+    """Step of 1/f^2 (s^2) that each of the three LSB units adds, from single points in one band.
+
+    Each point is compared with its band's curve at the point's own mean vctrl. A weight that does not
+    lower the frequency means a swapped bit or a broken switch.
+    """
+    codes = [8 * band + pattern for pattern in WEIGHT_CODES] if codes is None else list(codes)
+    steps = np.array([lsb_steps(code) for code in codes])
+    if np.linalg.matrix_rank(steps) < 3:
+        raise ValueError(f"codes {codes} do not separate the three LSB units")
+    moved = []
+    for code in codes:
+        hertz, volts, _ = points[(code, centre_index)]
+        moved.append(1 / hertz ** 2 - float(curves[band](volts)))
+    weights = np.linalg.lstsq(steps, np.array(moved), rcond=None)[0]
+    if not np.all(weights > 0):
+        raise BenchError(f"an LSB unit does not lower the frequency: 1/f^2 steps {weights.tolist()}")
+    return weights
+
+
+def derived_curve(curves, weights, code):
+    return DerivedCurve(curves[code // 8], lsb_steps(code) @ np.asarray(weights, dtype=float))
+
+
+def derived_table(curves, weights, vdd, codes=range(CODES)):
+    """Frequencies at the nominal levels and the three slopes of every code, from the band curves and LSB weights."""
+    window = levels(vdd)
+    table = {"frequency_hz": [], "kvco_hz_per_v": [], "kvco_low_hz_per_v": [], "kvco_high_hz_per_v": []}
+    for code in codes:
+        tuning_curve = derived_curve(curves, weights, code)
+        centre, low, high = slopes(tuning_curve, vdd / 2)
+        table["frequency_hz"].append([float(value) for value in tuning_curve(np.array(window))])
+        table["kvco_hz_per_v"].append(centre)
+        table["kvco_low_hz_per_v"].append(low)
+        table["kvco_high_hz_per_v"].append(high)
+    return table
+
+
+def weights_farad(weights):
+    """LSB weights as tank capacitance, with the coil's inductance."""
+    inductance, _ = coil_values()
+    return np.asarray(weights, dtype=float) / ((2 * math.pi) ** 2 * inductance)
+
+
+def check_codes(centre_frequencies, preset, count=CHECK_CODES):
+    """Codes measured directly: both ends, the preset, the code in use furthest from its band's code, then the middle."""
+    used = [code for code in codes_in_use(centre_frequencies) if code != preset]
+    chosen = [0, CODES - 1, preset]
+    if used:
+        chosen.append(max(used, key=lambda code: (abs(code % 8 - BAND_LSBS), abs(code - preset))))
+    chosen += [CODES // 2 - 1, CODES // 2, CODES // 4, 3 * CODES // 4 - 1, CODES // 4 - 1, 3 * CODES // 4]
+    return sorted(list(dict.fromkeys(chosen))[:count])
+
+
+def derivation_error(points, curves, weights, codes, centre, indices=CHECK_LEVELS):
+    """Largest difference between derived and measured frequency (Hz) and centre slope (share) over the codes given.
+
+    Each measured point is compared at its own mean vctrl, and the slope on both sides is the parabola's
+    through the same three control voltages.
+    """
+    worst_hertz, worst_share = 0.0, 0.0
+    for code in codes:
+        rows = [points[(code, index)] for index in indices]
+        volts = [row[1] for row in rows]
+        measured = [row[0] for row in rows]
+        derived = derived_curve(curves, weights, code)(np.array(volts))
+        worst_hertz = max(worst_hertz, float(np.max(np.abs(derived - measured))))
+        measured_slope = quadratic_slope(volts, measured, centre)
+        derived_slope = quadratic_slope(volts, derived, centre)
+        worst_share = max(worst_share, abs(derived_slope - measured_slope) / abs(measured_slope))
+    return worst_hertz, worst_share
+
+
+def judge_derivation(error_hertz, error_share, codes):
+    if not (math.isfinite(error_hertz) and math.isfinite(error_share)):
+        raise BenchError("the derivation check gave no number")
+    if error_hertz > DERIVATION_MHZ * 1e6 or error_share > DERIVATION_KVCO_PCT / 100:
+        raise BenchError(f"the tuning derived from bands and LSB weights misses codes {codes} measured directly by "
+                         f"{error_hertz / 1e6:.2f} MHz and {error_share * 100:.2f} % of Kvco "
+                         f"(limits {DERIVATION_MHZ} MHz and {DERIVATION_KVCO_PCT} %)")
 
 
 # PUSHING, KVCO CHECK AND VARACTOR LOAD
@@ -588,64 +803,95 @@ def phase_noise_figures(folder, code, frequency, swing, report=print):
 
 
 # MEASUREMENT
+def child_cpu():
+    """User and system time of the finished child processes (s)."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def band_pairs(weight_band, count=len(levels(1.8))):
+    """Every level of each band's code, band by band, and the LSB points right after the weight band's."""
+    pairs, hints = [], []
+    for band in range(CODES // 8):
+        pairs += [(band_code(band), index) for index in range(count)]
+        hints += [0.0] * count
+        if band == weight_band:
+            pairs += [(8 * band + pattern, count // 2) for pattern in WEIGHT_CODES]
+            hints += [-1.0] * len(WEIGHT_CODES)
+    return pairs, hints
+
+
+def measure_tuning(corner, state, report=print):
+    """Tuning table of every code from the bands and the LSB weights, checked against codes measured directly."""
+    window = levels(corner.vdd)
+    centre_index = len(window) // 2
+
+    # BANDS AND WEIGHTS
+    pairs, hints = band_pairs(WEIGHT_BAND, len(window))
+    text = run_deck(corner, "osc_bands", point_deck(corner, state, pairs, hints), minutes=30)
+    points = read_points(text, pairs=pairs)
+    precharge = read_precharge(text, len(window))
+    curves = band_curves(points, len(window))
+    weights = lsb_weights(points, curves, WEIGHT_BAND, centre_index)
+    for bit, farad in enumerate(weights_farad(weights)):
+        report(f"lsb{bit}_ff = {farad * 1e15:.4g}")
+    table = derived_table(curves, weights, corner.vdd)
+    centre_frequencies = [row[centre_index] for row in table["frequency_hz"]]
+    preset = nearest_code(centre_frequencies)
+
+    # CODES MEASURED DIRECTLY
+    codes = check_codes(centre_frequencies, preset)
+    pairs = [(code, index) for code in codes for index in CHECK_LEVELS]
+    hints = [float(table["frequency_hz"][code][index]) for code, index in pairs]
+    text = run_deck(corner, "osc_check", point_deck(corner, state, pairs, hints, precharge), minutes=20)
+    direct = read_points(text, pairs=pairs)
+    error_hertz, error_share = derivation_error(direct, curves, weights, codes, corner.centre)
+    report(f"derivation_codes = {len(codes)}")
+    report(f"derivation_error_mhz = {error_hertz / 1e6:.4g}")
+    report(f"derivation_kvco_error_pct = {error_share * 100:.4g}")
+    judge_derivation(error_hertz, error_share, codes)
+    points.update(direct)
+    return table, points, preset
+
+
 def measure_oscillator(corner, report=print):
     """All oscillator figures at one corner, in the schema that the model reads."""
-    started = time.monotonic()
-    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    cpu_before = child_cpu()
     state = calibration(corner)
-
-    # Eight parts of the bank side by side, one thread each: on the extracted oscillator a point
-    # costs about 1.7 s at tt and several times that at ff, where the operating points need source
-    # stepping, so one run over all 64 codes would take most of an hour.
-    part = CODES // 8
-    parts = [range(start, start + part) for start in range(0, CODES, part)]
-    runs = [start_deck(corner, f"osc_sweep_{index}", sweep_deck(corner, state, codes), minutes=60)
-            for index, codes in enumerate(parts)]
-    points = {}
-    try:
-        for codes, run in zip(parts, runs):
-            points.update(read_points(finish_deck(run), codes))
-    finally:
-        for _, process, _, _ in runs:
-            if process.poll() is None:
-                process.kill()
-    sweep_minutes = (time.monotonic() - started) / 60
-    sweep_cpu_minutes = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_before) / 60
-    report(f"sweep_minutes = {sweep_minutes:.2f}")
-    report(f"sweep_cpu_minutes = {sweep_cpu_minutes:.2f}")
     report(f"calibration_swing_v = {state['swing']:.4g}")
 
     window = levels(corner.vdd)
-    table = tuning(points, corner.vdd)
     centre_index = len(window) // 2
-    centre_frequencies = [row[centre_index] for row in table["frequency_hz"]]
-    code = nearest_code(centre_frequencies)
-    frequency = centre_frequencies[code]
+    table, points, code = measure_tuning(corner, state, report)
+    frequency = table["frequency_hz"][code][centre_index]
     slope = table["kvco_hz_per_v"][code]
     report(f"preset_code = {code}")
     report(f"preset_ghz = {frequency / 1e9:.5f}")
 
-    # Pushing beside the phase-noise kicks, then the ideal-source checks beside device noise
-    pushing = start_deck(corner, "osc_pushing", pushing_deck(corner, state, code, frequency), minutes=10)
-    _, charge = kick_sizes(frequency, state["swing"])
-    run_deck(corner, "osc_kicks", kick_deck(corner, state, code, frequency, charge)[0], minutes=20)
-    found = read_checks(finish_deck(pushing), ["push_low", "push_high"])
+    # PUSHING
+    text = run_deck(corner, "osc_pushing", pushing_deck(corner, state, code, frequency), minutes=10)
+    found = read_checks(text, ["push_low", "push_high"])
     push = [corrected(*found[name][:2], corner.centre, slope) for name in ("push_low", "push_high")]
 
-    bands = {band: 8 * band + 4 for band in range(8)}
-    ideal_run = start_deck(corner, "osc_ideal", ideal_deck(corner, state, code, frequency, bands), minutes=10)
+    # PHASE NOISE
+    _, charge = kick_sizes(frequency, state["swing"])
+    run_deck(corner, "osc_kicks", kick_deck(corner, state, code, frequency, charge)[0], minutes=20)
     oscillation, points_of_cycle = bias_points(corner.folder)
     run_deck(corner, "osc_noise", noise_deck(corner, state, code, oscillation, points_of_cycle), minutes=20)
     noise = phase_noise_figures(corner.folder, code, frequency, state["swing"], report)
-    text = finish_deck(ideal_run)
+
+    # KVCO CHECK AND VARACTOR LOAD
+    bands = {band: band_code(band) for band in range(CODES // 8)}
+    text = run_deck(corner, "osc_ideal", ideal_deck(corner, state, code, frequency, bands), minutes=10)
     ideal = read_checks(text, ["ideal_low", "ideal_centre", "ideal_high"])
     loads = read_charges(text, bands)
     ideal_slope = quadratic_slope([ideal[name][1] for name in ("ideal_low", "ideal_centre", "ideal_high")],
                                   [ideal[name][0] for name in ("ideal_low", "ideal_centre", "ideal_high")], corner.centre)
-    filter_points = [points[(code, index)] for index in (centre_index - 1, centre_index, centre_index + 1)]
+    filter_points = [points[(code, index)] for index in CHECK_LEVELS]
     filter_slope = quadratic_slope([volts for _, volts, _ in filter_points], [hertz for hertz, _, _ in filter_points],
                                    corner.centre)
 
+    report(f"osc_cpu_minutes = {(child_cpu() - cpu_before) / 60:.2f}")
     return {"vctrl_v": window, **table,
             "varactor_farad": [loads[code_index // 8] for code_index in range(CODES)],
             "pushing_hz_per_v": (push[1] - push[0]) / (2 * PUSH_STEP),

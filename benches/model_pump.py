@@ -2,6 +2,7 @@
 """Pump and filter measurements for the phase-domain model at one corner."""
 import argparse
 import json
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -12,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from dropinsynth import measure  # noqa: E402
-from corner import BenchError, Corner, finish_deck, start_deck  # noqa: E402
+from corner import BenchError, Corner, run_deck  # noqa: E402
 
 WINDOW_EDGE = 0.40                    # control window is WINDOW_EDGE .. VDD - WINDOW_EDGE
 SWEEP_POINTS = 21                      # 50 mV steps at 1.8 V; a DC point costs about 1 s under signoff
@@ -273,13 +274,15 @@ def _read(corner, name, vectors):
     return measure.read_wrdata(corner.folder / name, vectors)
 
 
-def measure_pump(corner):
-    static = start_deck(corner, "model_pump_static", static_deck(corner), minutes=10)
-    pulse = start_deck(corner, "model_pump_pulse", pulse_deck(corner), minutes=10)
-    try:
-        finish_deck(static)
-    finally:
-        finish_deck(pulse)
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def measure_pump(corner, report=print):
+    cpu_before = child_cpu()
+    run_deck(corner, "model_pump_static", static_deck(corner), minutes=10)
+    run_deck(corner, "model_pump_pulse", pulse_deck(corner), minutes=10)
 
     data = _read(corner, "pump_dc.txt", ["i(vsense_up)", "i(vsense_dn)"])
     vctrl, out_up = data["i(vsense_up)"]
@@ -298,11 +301,14 @@ def measure_pump(corner):
     data = _read(corner, "pump_pulse.txt", ["v(up)", "v(dnb)"])
     time, up = data["v(up)"]
     figures["on_time_s"] = both_on_time(time, up, data["v(dnb)"][1], corner.vdd, start=10e-9)
+    report(f"pump_cpu_minutes = {(child_cpu() - cpu_before) / 60:.2f}")
     return figures
 
 
-def measure_filter(corner):
-    finish_deck(start_deck(corner, "model_filter", filter_deck(corner), minutes=5))
+def measure_filter(corner, report=print):
+    cpu_before = child_cpu()
+    run_deck(corner, "model_filter", filter_deck(corner), minutes=5)
+    report(f"filter_cpu_minutes = {(child_cpu() - cpu_before) / 60:.2f}")
     names = ["f", "ya_re", "ya_im", "ir3_re", "ir3_im", "yb_re", "yb_im"]
     data = _read(corner, "filter_y.txt", names)
     column = {name: data[name][1] for name in names}

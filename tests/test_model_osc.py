@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -228,3 +230,223 @@ def test_stage_state_takes_the_bias_and_divider_buffer_nodes():
         model_osc.stage_state(log.replace("xdivbuffer.op", "xother.op"))
     with pytest.raises(BenchError):
         model_osc.stage_state("no solution here")
+
+
+# DERIVATION FROM BANDS AND LSB WEIGHTS
+INDUCTANCE = 2.0e-9
+UNIT = 6e-15                                   # one LSB unit of the synthetic tank
+
+
+def tank_capacitance(code, volts):
+    """Synthetic tank: fixed part, eight units a band, LSB units, a varactor that grows with the band."""
+    band, lsbs = divmod(code, 8)
+    offset = np.asarray(volts, dtype=float) - VDD / 2
+    varactor = (1 + 0.1 * band) * (110e-15 - 40e-15 * offset + 15e-15 * offset ** 2)
+    return 1.0e-12 + 8 * UNIT * band + UNIT * lsbs + varactor
+
+
+def tank_frequency(code, volts):
+    return 1 / (2 * np.pi * np.sqrt(INDUCTANCE * tank_capacitance(code, volts)))
+
+
+def tank_points(codes, indices=range(7), shift=0.004):
+    """(code, level) points as a sweep prints them, each at a mean vctrl a little off its level."""
+    window = model_osc.levels(VDD)
+    points = {}
+    for code in codes:
+        for index in indices:
+            volts = window[index] + shift * ((code + index) % 3 - 1)
+            points[(code, index)] = (float(tank_frequency(code, volts)), volts, -0.0065)
+    return points
+
+
+def tank_derivation(band=4):
+    codes = [model_osc.band_code(number) for number in range(8)]
+    points = tank_points(codes)
+    points.update(tank_points([8 * band + pattern for pattern in model_osc.WEIGHT_CODES], indices=[3]))
+    curves = model_osc.band_curves(points)
+    return curves, model_osc.lsb_weights(points, curves, band)
+
+
+def test_weights_are_the_units_of_the_tank():
+    _, weights = tank_derivation()
+    farad = model_osc.weights_farad(weights)
+    assert farad == pytest.approx([UNIT, 2 * UNIT, 4 * UNIT], rel=1e-6)
+
+
+def test_derivation_reproduces_every_code_of_the_tank():
+    curves, weights = tank_derivation(band=2)
+    volts = np.linspace(0.4, 1.4, 11)
+    for code in range(64):
+        derived = model_osc.derived_curve(curves, weights, code)
+        assert derived(volts) == pytest.approx(tank_frequency(code, volts), rel=1e-9)
+
+
+def test_derived_slope_is_the_tank_slope():
+    curves, weights = tank_derivation()
+    table = model_osc.derived_table(curves, weights, VDD)
+    for code in (0, 29, 63):
+        # df/dv = -f^3 (2 pi)^2 L dC/dv / 2, and dC/dv = -40 fF/V (1 + 0.1 band) at the centre
+        frequency = tank_frequency(code, VDD / 2)
+        expected = 0.5 * frequency ** 3 * (2 * np.pi) ** 2 * INDUCTANCE * 40e-15 * (1 + 0.1 * (code // 8))
+        assert expected > 0
+        assert table["kvco_hz_per_v"][code] == pytest.approx(expected, rel=1e-6)
+        assert table["frequency_hz"][code][3] == pytest.approx(frequency, rel=1e-9)
+
+
+def test_derivation_check_passes_on_the_tank():
+    curves, weights = tank_derivation()
+    codes = [0, 31, 32, 37, 42, 63]
+    direct = tank_points(codes, indices=model_osc.CHECK_LEVELS, shift=0.006)
+    hertz, share = model_osc.derivation_error(direct, curves, weights, codes, VDD / 2)
+    assert hertz < 1e-3 and share < 1e-9
+    model_osc.judge_derivation(hertz, share, codes)
+
+
+@pytest.mark.parametrize("bit", [0, 1, 2])
+def test_derivation_check_catches_a_doubled_lsb_weight(bit):
+    curves, weights = tank_derivation()
+    doubled = weights.copy()
+    doubled[bit] *= 2
+    codes = [0, 31, 32, 37, 42, 63]
+    direct = tank_points(codes, indices=model_osc.CHECK_LEVELS)
+    hertz, share = model_osc.derivation_error(direct, curves, doubled, codes, VDD / 2)
+    assert hertz > model_osc.DERIVATION_MHZ * 1e6
+    with pytest.raises(BenchError, match="misses"):
+        model_osc.judge_derivation(hertz, share, codes)
+
+
+def test_derivation_error_is_the_worst_code_either_order():
+    curves, weights = tank_derivation()
+    direct = tank_points([0, 63], indices=model_osc.CHECK_LEVELS)
+    hertz, volts, current = direct[(63, 3)]
+    direct[(63, 3)] = (hertz + 1.5e6, volts, current)
+    hertz, volts, current = direct[(0, 2)]
+    direct[(0, 2)] = (hertz - 0.5e6, volts, current)
+    forward = model_osc.derivation_error(direct, curves, weights, [0, 63], VDD / 2)
+    backward = model_osc.derivation_error(direct, curves, weights, [63, 0], VDD / 2)
+    assert forward[0] == pytest.approx(1.5e6, rel=1e-6)
+    assert forward == pytest.approx(backward)
+
+
+def test_judge_derivation_limits():
+    model_osc.judge_derivation(1.99e6, 0.0299, [0, 63])
+    with pytest.raises(BenchError):
+        model_osc.judge_derivation(2.01e6, 0.01, [0, 63])
+    with pytest.raises(BenchError):
+        model_osc.judge_derivation(0.5e6, 0.0301, [0, 63])
+    with pytest.raises(BenchError, match="no number"):
+        model_osc.judge_derivation(float("nan"), 0.01, [0, 63])
+
+
+def test_a_weight_that_raises_the_frequency_fails():
+    codes = [model_osc.band_code(number) for number in range(8)]
+    points = tank_points(codes)
+    lsb = tank_points([37, 38, 32], indices=[3])
+    hertz, volts, current = lsb[(32, 3)]
+    lsb[(32, 3)] = (tank_frequency(36, volts) * 0.99, volts, current)
+    points.update(lsb)
+    with pytest.raises(BenchError, match="does not lower"):
+        model_osc.lsb_weights(points, model_osc.band_curves(points), 4)
+
+
+def test_weight_codes_must_separate_the_units():
+    points = tank_points([36, 37, 38, 39, 32], indices=range(7))
+    curves = model_osc.band_curves(points, bands=[4])
+    with pytest.raises(ValueError):
+        model_osc.lsb_weights(points, curves, 4, codes=[37, 39, 38])
+
+
+def test_check_codes_hold_the_ends_and_two_codes_in_use():
+    centre = 3.4e9 - 12.5e6 * np.arange(64)
+    preset = model_osc.nearest_code(centre)
+    codes = model_osc.check_codes(centre, preset)
+    used = model_osc.codes_in_use(centre)
+    assert len(codes) == 6 and codes == sorted(set(codes))
+    assert 0 in codes and 63 in codes and preset in codes
+    assert len([code for code in codes if code in used]) >= 2
+
+
+# POINT DECKS
+def test_band_pairs_put_the_weight_points_after_their_band():
+    pairs, hints = model_osc.band_pairs(4)
+    assert len(pairs) == 8 * 7 + 3 and len(hints) == len(pairs)
+    assert pairs[:7] == [(4, index) for index in range(7)]
+    assert pairs[5 * 7:5 * 7 + 3] == [(37, 3), (38, 3), (32, 3)]
+    assert hints[5 * 7:5 * 7 + 3] == [-1.0] * 3 and hints[5 * 7 + 3] == 0.0
+
+
+def test_points_named_by_pairs_and_the_precharge():
+    text = "point 36 3 3.2e9 0.9 -0.0065\npoint 37 3 3.19e9 0.901 -0.0066\n"
+    text += "".join(f"precharge {index} 0.08\n" for index in range(7))
+    points = model_osc.read_points(text, pairs=[(36, 3), (37, 3)])
+    assert points[(37, 3)] == (3.19e9, 0.901, -0.0066)
+    assert model_osc.read_precharge(text) == [0.08] * 7
+    with pytest.raises(BenchError, match="no point"):
+        model_osc.read_points(text, pairs=[(36, 3), (38, 3)])
+    with pytest.raises(BenchError):
+        model_osc.read_points(text.replace("3.19e9", "nan"), pairs=[(36, 3), (37, 3)])
+    with pytest.raises(BenchError, match="failed"):
+        model_osc.read_points(text + "meas tran t_last failed!\n", pairs=[(36, 3)])
+    with pytest.raises(BenchError, match="precharge"):
+        model_osc.read_precharge(text.replace("precharge 6 0.08\n", ""))
+
+
+class FakeCorner:
+    vdd = VDD
+    centre = VDD / 2
+
+
+STATE = {"common": 0.82, "kick": 0.09, "park": 0.9, "precharge": 0.1, "frequency": 3.0e9}
+
+
+def test_point_deck_lists_every_point_once():
+    deck = model_osc.point_deck(FakeCorner(), STATE, [(36, 3), (37, 3)], hints=[0, -1])
+    assert "let codes[1] = 3.700000e+01" in deck and "let hints[1] = -1.000000e+00" in deck
+    assert deck.count("tran $&step $&stop") == 1 and "echo \"precharge" in deck
+    sweep = model_osc.sweep_deck(FakeCorner(), STATE, [0, 63])
+    assert "let indices[13] = 6.000000e+00" in sweep and "let codes[13] = 6.300000e+01" in sweep
+    with pytest.raises(ValueError):
+        model_osc.point_deck(FakeCorner(), STATE, [(36, 3), (37, 3)], hints=[0])
+    with pytest.raises(ValueError):
+        model_osc.point_deck(FakeCorner(), STATE, [(36, 3)], precharge=[0.1] * 6)
+
+
+# THE EXTRACTED TANK AT TT
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def extracted_derivation():
+    pairs, _ = model_osc.band_pairs(model_osc.WEIGHT_BAND)
+    points = model_osc.read_points((CASES / "osc_bands_tt.txt").read_text(), pairs=pairs)
+    curves = model_osc.band_curves(points)
+    weights = model_osc.lsb_weights(points, curves, model_osc.WEIGHT_BAND)
+    codes = [0, 16, 31, 32, 39, 63]
+    direct = model_osc.read_points((CASES / "osc_check_tt.txt").read_text(),
+                                   pairs=[(code, index) for code in codes for index in model_osc.CHECK_LEVELS])
+    return curves, weights, codes, direct
+
+
+def test_extracted_tank_passes_its_check():
+    curves, weights, codes, direct = extracted_derivation()
+    assert model_osc.weights_farad(weights) * 1e15 == pytest.approx([11.04, 23.43, 48.05], abs=0.01)
+    hertz, share = model_osc.derivation_error(direct, curves, weights, codes, VDD / 2)
+    assert hertz == pytest.approx(0.564e6, abs=0.01e6) and share == pytest.approx(0.01004, abs=1e-4)
+    model_osc.judge_derivation(hertz, share, codes)
+    table = model_osc.derived_table(curves, weights, VDD)
+    assert model_osc.nearest_code([row[3] for row in table["frequency_hz"]]) == 32
+    assert all(kvco < 0 for kvco in table["kvco_hz_per_v"])
+
+
+@pytest.mark.parametrize("bit", [0, 1, 2])
+def test_extracted_tank_check_catches_a_halved_or_doubled_weight(bit):
+    curves, weights, codes, direct = extracted_derivation()
+    for scale in (0.5, 2.0):
+        wrong = weights.copy()
+        wrong[bit] *= scale
+        with pytest.raises(BenchError):
+            model_osc.judge_derivation(*model_osc.derivation_error(direct, curves, wrong, codes, VDD / 2), codes)
+
+
+def test_no_deck_is_started_beside_another():
+    assert not hasattr(model_osc, "start_deck") and not hasattr(model_osc, "finish_deck")

@@ -158,3 +158,23 @@ def test_noise_with_a_zero_fails():
     density[10] = 0
     with pytest.raises(ValueError, match="positive"):
         model_pump.spectrum_span(freq, density, (1e3, 1e8), "on-state noise")
+
+
+# DECKS ONE AFTER ANOTHER
+def test_pump_decks_run_in_turn(monkeypatch, tmp_path):
+    started = []
+
+    def run_deck(corner, name, body, minutes=20):
+        started.append(name)
+        if len(started) == 2:
+            raise model_pump.BenchError("stop")
+        return ""
+
+    class Corner:
+        vdd, centre, folder = 1.8, 0.9, tmp_path
+
+    monkeypatch.setattr(model_pump, "run_deck", run_deck)
+    with pytest.raises(model_pump.BenchError, match="stop"):
+        model_pump.measure_pump(Corner(), report=lambda line: None)
+    assert started == ["model_pump_static", "model_pump_pulse"]
+    assert not hasattr(model_pump, "start_deck")
