@@ -95,7 +95,7 @@ def start_deck(corner, name, body, minutes=20):
 
 
 def finish_deck(started):
-    """Wait for a deck and return its log; any simulator failure is fatal."""
+    """Wait for a deck and return its log; any simulator failure, or a measurement outside its run, is fatal."""
     name, process, log, minutes = started
     process.wait()
     if process.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
@@ -105,8 +105,139 @@ def finish_deck(started):
     fatal = [line for line in fatal if not re.search(r"(?i)reltol|warning", line)]
     if process.returncode != 0 or fatal:
         raise BenchError(f"{name}: ngspice failed (exit {process.returncode}): {'; '.join(fatal[:3])} (see {log})")
+    deck = log.with_suffix(".sp")
+    try:
+        problems = window_problems(deck.read_text(errors="replace"), text)
+    except OSError as error:
+        raise BenchError(f"{name}: cannot check its measurement windows: {error}") from None
+    if problems:
+        raise BenchError(f"{name}: {'; '.join(problems[:3])} (see {deck} and {log})")
     return text
 
 
 def run_deck(corner, name, body, minutes=20):
     return finish_deck(start_deck(corner, name, body, minutes))
+
+
+# MEASUREMENT WINDOWS
+# ngspice clips an avg or integ window that runs past the end of the run, or returns 0 for one
+# that starts after it, and says no more than "from = nan". A vector slice past its end is
+# clipped with a warning only. Every window is therefore checked against its analysis here.
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
+            "t": 1e12, "mil": 25.4e-6}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[fpnumkgt])?[a-z]*$", re.I)
+BOUNDS = ("from", "to", "at", "td")
+CROSSING = ("when", "trig", "targ")
+
+
+def spice_number(token):
+    """A SPICE number with its scale suffix (29n, 1.5meg, 2e-9), or None."""
+    found = NUMBER.match(token.strip())
+    if not found:
+        return None
+    return float(found.group(1)) * SUFFIXES.get((found.group(2) or "").lower(), 1.0)
+
+
+def _deck_lines(deck):
+    """Deck lines without comments, continuations joined, "key = value" closed up."""
+    lines = []
+    for line in deck.splitlines():
+        line = re.split(r"\s;|\$ |//", line)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return [re.sub(r"\s*=\s*", "=", line) for line in lines]
+
+
+def window_problems(deck, log):
+    """Measurement windows of a deck that do not lie inside their run, or cannot be checked, as messages."""
+    problems = []
+
+    # Window reports in the log
+    for found in re.finditer(r"(?im)^\s*(\w+)\s*=\s*\S+\s+from=\s*(\S+)\s+to=\s*(\S+)", log):
+        name, start, stop = found.group(1), spice_number(found.group(2)), spice_number(found.group(3))
+        if start is None or stop is None or start > stop:
+            problems.append(f"measurement {name} ran from {found.group(2)} to {found.group(3)}, outside its run")
+    for found in re.finditer(r"(?im)^.*(?:out of interval|(?:upper|lower) limit \S+ should be).*$", log):
+        problems.append(f"window outside its run: {found.group(0).strip()}")
+
+    # Values the log prints and the deck sets
+    known = {}
+    for found in re.finditer(r"(?m)^\s*(\w+)\s*=\s*(\S+)", log):
+        value = spice_number(found.group(2))
+        if value is not None:
+            known[found.group(1).lower()] = value
+    failed = {found.group(1).lower() for found in re.finditer(r"(?im)^\s*\.?meas\w*\s+\w+\s+(\w+).*failed", log)}
+
+    # Each measurement against the analysis before it
+    spans = {}
+    measured = set()
+    for line in _deck_lines(deck):
+        words = line.split()
+        command = words[0].lower().lstrip(".")
+        if command == "tran" and len(words) >= 3:
+            stop = _resolve(words[2], measured, known)
+            start = 0.0 if len(words) < 4 or words[3].lower() == "uic" else _resolve(words[3], measured, known)
+            spans["tran"] = tuple(value if isinstance(value, float) else None for value in (start, stop)) + (line,)
+        elif command == "set" and len(words) == 2 and "=" in words[1]:
+            key, _, text = words[1].partition("=")
+            value = spice_number(text.strip("'\""))
+            if value is not None:
+                known["$" + key.lower()] = value
+        elif command == "ac" and len(words) >= 5:
+            spans["ac"] = (spice_number(words[3]), spice_number(words[4]), line)
+        elif command in ("meas", "measure") and len(words) >= 3:
+            analysis, name = words[1].lower(), words[2].lower()
+            crossing = any(word.lower() in CROSSING for word in words[3:])
+            span = spans.get(analysis)
+            for word in words[3:]:
+                key, _, text = word.partition("=")
+                if key.lower() not in BOUNDS or not text:
+                    continue
+                value = _resolve(text, measured, known)
+                if value is True:
+                    continue
+                if value is None:
+                    if not crossing or name in failed:
+                        problems.append(f"measurement {name}: {key}={text} cannot be checked against its run")
+                    continue
+                if span is None or span[0] is None or span[1] is None:
+                    problems.append(f"measurement {name}: no {analysis} run of known length before it")
+                    continue
+                if not span[0] <= value <= span[1] * (1 + 1e-9):
+                    problems.append(f"measurement {name}: {key}={text} lies outside its run ({span[2]})")
+            measured.add(name)
+    return problems
+
+
+def _resolve(token, measured, known):
+    """A window bound as a number; True for another measurement's result, which lies in the run; None if unknown."""
+    token = token.strip("'\"")
+    value = spice_number(token)
+    if value is not None:
+        return value
+    if re.fullmatch(r"\$\w+", token):
+        return known.get(token.lower())
+    name = token[2:] if token.startswith("$&") else token
+    if not re.fullmatch(r"\w+", name):
+        return None
+    if name.lower() in measured:
+        return True
+    return known.get(name.lower())
+
+
+# CPU TIME OF A DECK
+# Each deck ends by printing the kernel's count of its ngspice process, because rusage gives
+# elapsed time in this ngspice build and reads high on a loaded machine.
+DECK_CPU = re.compile(r"^ngspice CPU time \(seconds\): ([0-9]+\.[0-9]+)$", re.M)
+
+
+def deck_cpu_seconds(log):
+    """User and system CPU seconds of one deck's run from its log; a missing or repeated line is an error."""
+    found = DECK_CPU.findall(log)
+    if len(found) != 1:
+        raise BenchError(f"expected one ngspice CPU time line, found {len(found)}")
+    return float(found[0])

@@ -70,6 +70,14 @@ let failures = 0
 * last period at N = 28, and the next four periods run at 29 to 32.
 meas tran seq_first when v(fdiv)=$&half fall=1 td=93n
 let t_from = seq_first - 2.5n
+
+* The five periods at N = 28 to 32 take 150 cycles at 3 GHz from t_from. A when measure
+* past the end of the run would keep its last value.
+let run_end = time[length(time) - 1]
+if run_end lt t_from + 150/3e9
+  echo "Error: the run ends at $&run_end s, before the five periods from $&t_from s end"
+  quit 1
+end
 let rise_time = vector(6)
 foreach k 1 2 3 4 5 6
   meas tran fdiv_rise when v(fdiv)=$&half rise=$k td=$&t_from
@@ -143,5 +151,10 @@ if cal_late ne cal_count
   echo calibration count moved after the window closed
 end
 print failures
+
+* CPU TIME
+* rusage reports elapsed time in this ngspice build, so the kernel's count for this
+* process is printed, in a form that is not read as a figure.
+shell exec python3 -c "import os; f = open('/proc/%d/stat' % os.getppid()).read().split(); print('ngspice CPU time (seconds): %.2f' % ((int(f[13]) + int(f[14])) / os.sysconf('SC_CLK_TCK')))"
 .endc
 .end

@@ -98,5 +98,10 @@ echo "phase_500khz_deg = $&phase_500khz_deg"
 ac lin 1 2meg 2meg
 let zt_2mhz_kohm = 1e-3*mag(v(vctrl))
 echo "zt_2mhz_kohm = $&zt_2mhz_kohm"
+
+* CPU TIME
+* rusage reports elapsed time in this ngspice build, so the kernel's count for this
+* process is printed, in a form that is not read as a figure.
+shell exec python3 -c "import os; f = open('/proc/%d/stat' % os.getppid()).read().split(); print('ngspice CPU time (seconds): %.2f' % ((int(f[13]) + int(f[14])) / os.sysconf('SC_CLK_TCK')))"
 .endc
 .end

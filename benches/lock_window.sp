@@ -41,6 +41,16 @@ cwire in_window 0 5f
 set num_threads=1
 tran $&tstep $&stop 0 50p
 
+* WINDOWS
+* The supply windows end at 40 ns and the last verdict is read 2 ns into the cycle after
+* the sweep's last pair. A sample past the end of the run would read a clipped vector.
+let last_sample = 2*(pairs + 3)*period + 2n
+let run_end = time[length(time) - 1]
+if run_end lt last_sample
+  echo "Error: the run ends at $&run_end s, before its last verdict at $&last_sample s"
+  quit 1
+end
+
 * SUPPLY
 * An aligned cycle stands for lock, the 2 ns pair for a loop far out of the window.
 meas tran supply_aligned avg i(vwindow) from=10n to=20n
@@ -107,6 +117,11 @@ print window_lead_ns
 print window_ns
 print flag_2ns
 print pass_035ns
+
+* CPU TIME
+* rusage reports elapsed time in this ngspice build, so the kernel's count for this
+* process is printed, in a form that is not read as a figure.
+shell exec python3 -c "import os; f = open('/proc/%d/stat' % os.getppid()).read().split(); print('ngspice CPU time (seconds): %.2f' % ((int(f[13]) + int(f[14])) / os.sysconf('SC_CLK_TCK')))"
 .endc
 
 .end

@@ -52,9 +52,17 @@ foreach fval 2.3e9 2.7e9 3.1e9 3.5e9 3.9e9 4.3e9
   alterparam fin = $fval
   alterparam tswitch = $&t_switch
   reset
-  let tstep_run = 1 / $fval / 40
+  let tstep_run = 1 / $fval / 32
   let tstop_run = 76 / $fval
   tran $&tstep_run $&tstop_run 0 $&tstep_run
+
+  * The seventh output period by 5 after the switch is the last one read.
+  let run_end = time[length(time) - 1]
+  if run_end lt t_switch + 35 / $fval
+    echo "Error: the run ends at $&run_end s, before the last output period read at $fval Hz"
+    quit 1
+  end
+
   let half = v(vdd)[0] / 2
   let npts = length(time)
   let time_all = time[1,npts-1]
@@ -62,7 +70,8 @@ foreach fval 2.3e9 2.7e9 3.1e9 3.5e9 3.9e9 4.3e9
   let c0_up = ((v(c0)[1,npts-1] gt half) - (v(c0)[0,npts-2] gt half)) gt 0.5
   let point_good = 1
 
-  * four output periods in each mode, to the nearest time step (1/40 of an input cycle)
+  * four output periods in each mode, to the nearest time step (1/32 of an input cycle; 1/40
+  * cost 20 % more and moved no count)
   * by 4: the last five po edges before the switch, with at least two edges before them
   * by 5: the third to seventh po edges after the switch
   foreach mval 0 1
@@ -148,5 +157,10 @@ print lowest_ghz
 print highest_ghz
 print period_error_cycles
 print tank_load_ff
+
+* CPU TIME
+* rusage reports elapsed time in this ngspice build, so the kernel's count for this
+* process is printed, in a form that is not read as a figure.
+shell exec python3 -c "import os; f = open('/proc/%d/stat' % os.getppid()).read().split(); print('ngspice CPU time (seconds): %.2f' % ((int(f[13]) + int(f[14])) / os.sysconf('SC_CLK_TCK')))"
 .endc
 .end

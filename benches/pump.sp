@@ -1,6 +1,7 @@
 charge pump bench
 
-.options method=trap num_threads=1
+* KLU nearly halves the cost of a step of the five rigs and moved no figure by more than 0.1 %.
+.options method=trap num_threads=1 klu
 
 * RIG
 * Bias, PFD and pump on one supply. The 50 uA cml output is loaded by an
@@ -75,6 +76,11 @@ set num_threads=1
 
 * CURRENTS AND OFFSET
 tran 20p 140n 0 0.2n
+let run_end = time[length(time) - 1]
+if run_end lt 125e-9
+  echo "Error: the run ends at $&run_end s, before its last window at 125 ns"
+  quit 1
+end
 let sink_c = -i(vwinc)
 let sink_l = -i(vwinl)
 let sink_h = -i(vwinh)
@@ -170,7 +176,15 @@ set cml_running = "$&cml_ua"
 set pump_running = "$&iref_ua"
 
 * START-UP AND HOLD LEVELS
+* Device bypass would cut this run by about 40 %, but it let the held node's last millivolts of
+* settling pass unevaluated, and a 50 ns step limit cut the settling time at -40 C from 7.9 to
+* 1.5 us, so neither is used.
 tran 20p 71u 0 20n
+let run_end = time[length(time) - 1]
+if run_end lt 70.9e-6
+  echo "Error: the run ends at $&run_end s, before its last sample at 70.9 us"
+  quit 1
+end
 meas tran iref_ramp avg i(vir) from=10.5e-6 to=11e-6
 meas tran icml_ramp avg i(vcr) from=10.5e-6 to=11e-6
 meas tran hold_c find v(pumpr) at=30.9e-6
@@ -239,6 +253,11 @@ echo "cal_hot_v = $&hot"
 echo "cal_cold_below_vdd_v = $&cold_room"
 echo "cal_slope_mv_per_c = $&cal_slope"
 echo "cal_line_error_mv = $&error_w"
+
+* CPU TIME
+* rusage reports elapsed time in this ngspice build, so the kernel's count for this
+* process is printed, in a form that is not read as a figure.
+shell exec python3 -c "import os; f = open('/proc/%d/stat' % os.getppid()).read().split(); print('ngspice CPU time (seconds): %.2f' % ((int(f[13]) + int(f[14])) / os.sysconf('SC_CLK_TCK')))"
 .endc
 
 .end

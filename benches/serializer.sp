@@ -80,6 +80,12 @@ let ui = 1/6g
 let first = floor(4n/step + 0.5)
 let last = floor(11n/step + 0.5)
 
+* The window reads one grid point past 11 ns; a slice past the end of the run is clipped.
+if last + 1 gt length(high) - 1
+  echo "Error: the read window's end at 11 ns lies past the run's last grid point"
+  quit 1
+end
+
 * CROSSINGS
 * Each crossing of vdd/2 is placed midway between the two grid points around it.
 let window = high[first, last]
@@ -171,5 +177,10 @@ echo "eye_margin_ps = $&eye_margin_ps"
 echo "supply_ma = $&supply_ma"
 echo "clock_load_ff = $&clock_load_ff"
 echo "clockb_load_ff = $&clockb_load_ff"
+
+* CPU TIME
+* rusage reports elapsed time in this ngspice build, so the kernel's count for this
+* process is printed, in a form that is not read as a figure.
+shell exec python3 -c "import os; f = open('/proc/%d/stat' % os.getppid()).read().split(); print('ngspice CPU time (seconds): %.2f' % ((int(f[13]) + int(f[14])) / os.sysconf('SC_CLK_TCK')))"
 .endc
 .end
