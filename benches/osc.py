@@ -5,7 +5,6 @@ import math
 import re
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -15,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import model_osc  # noqa: E402
-from corner import BenchError, Corner, finish_deck, run_deck, start_deck  # noqa: E402
+from corner import BenchError, Corner, run_deck  # noqa: E402
 from dropinsynth import measure  # noqa: E402
 
 CODES = 64
@@ -28,6 +27,7 @@ SETTLE_CYCLES = 0.5
 WINDOW_CYCLES = 3
 MARGIN_CYCLES = 0.8
 GUESS_ROOM = 0.9                      # runs are long enough for a frequency this far under its guess
+SWEEP_ROOM = 1.0                      # MARGIN_CYCLES covers the sweep, whose guesses lie within 3 % of every point
 EXTREME_GUESS = 0.85                  # codes 0 and 63 against the middle code
 STRESS_SETTLE_CYCLES = 4
 COLD = -40.0
@@ -63,6 +63,9 @@ class Point:
     temp: float | None = None         # None keeps the corner's temperature
     settle: float = SETTLE_CYCLES
     record: bool = False              # write the saved nets for the stress figure
+    window: int = WINDOW_CYCLES       # cycles measured
+    room: float = GUESS_ROOM
+    supply: float | None = None       # vdd_osc, None keeps the corner's supply
 
 
 # The drawn cells alone, without the band decoder, which stays a schematic of kit gates: the bench
@@ -133,7 +136,7 @@ def point_deck(corner, state, circuit, points, precharges, saves=()):
             names[key] = f"precharge_{len(names)}"
             lines.append(f"let {names[key]} = {nearest_precharge(precharges, key, state['precharge']):.6f}")
 
-    code, temp = None, None
+    code, temp, supply = None, None, corner.vdd
     for point in points:
         if point.code != code:
             lines.append(model_osc.code_alters(point.code, corner.vdd))
@@ -142,18 +145,22 @@ def point_deck(corner, state, circuit, points, precharges, saves=()):
         if wanted != temp:
             lines.append(f"option temp={wanted:g}")
             temp = wanted
+        wanted = corner.vdd if point.supply is None else point.supply
+        if wanted != supply:
+            lines.append(f"alter vsupply_osc dc = {wanted:.5f}")
+            supply = wanted
         step = 1 / (STEPS_PER_CYCLE * point.guess)
         settle = point.settle / point.guess
-        stop = settle + (WINDOW_CYCLES + MARGIN_CYCLES) / (GUESS_ROOM * point.guess)
+        stop = settle + (point.window + MARGIN_CYCLES) / (point.room * point.guess)
         precharge = names[point_key(corner, point)]
         lines += [f"let start = {point.level:.6f} + {precharge}",
                   f"alter @vdrive[pwl] = [ 0 $&start 1p {point.level:.6f} ]",
                   f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
                   "let vdiff = v(tp) - v(tn)",
                   f"meas tran t_first when vdiff=0 cross=1 from={settle:.4e}",
-                  f"meas tran t_last when vdiff=0 cross={2 * WINDOW_CYCLES + 1} from={settle:.4e}",
+                  f"meas tran t_last when vdiff=0 cross={2 * point.window + 1} from={settle:.4e}",
                   "meas tran vctrl_mean avg v(vctrl) from=$&t_first to=$&t_last",
-                  f"let frequency = {WINDOW_CYCLES}/(t_last - t_first)",
+                  f"let frequency = {point.window}/(t_last - t_first)",
                   f"let {precharge} = {precharge} - (vctrl_mean - {point.level:.6f})",
                   f'echo "point {point.tag} $&frequency $&vctrl_mean $&{precharge}"']
         if point.record:
@@ -204,25 +211,53 @@ def read_points(text, tags):
 
 
 class Runner:
-    """Point decks of one rig, sharing the precharge of each level from deck to deck."""
+    """Point decks of one rig, one after another, sharing the precharge of each level from deck to deck."""
 
-    def __init__(self, corner, state, circuit):
+    def __init__(self, corner, state, circuit, ledger=None):
         self.corner, self.state, self.circuit = corner, state, circuit
+        self.ledger = ledger if ledger is not None else Ledger()
         self.precharges = {(round(corner.centre, 6), corner.temp): state["precharge"]}
 
-    def start(self, name, points, saves=(), minutes=30):
-        body = point_deck(self.corner, self.state, self.circuit, points, dict(self.precharges), saves)
-        return start_deck(self.corner, name, body, minutes=minutes), points
-
-    def finish(self, started):
-        run, points = started
-        found = read_points(finish_deck(run), [point.tag for point in points])
+    def run(self, name, points, saves=(), minutes=30, precharges=None):
+        known = dict(self.precharges if precharges is None else precharges)
+        body = point_deck(self.corner, self.state, self.circuit, points, known, saves)
+        text = self.ledger.run(self.corner, name, body, minutes, len(points))
+        found = read_points(text, [point.tag for point in points])
         for point in points:
             self.precharges[point_key(self.corner, point)] = found[point.tag][2]
         return {tag: values[:2] for tag, values in found.items()}
 
-    def run(self, name, points, saves=(), minutes=30):
-        return self.finish(self.start(name, points, saves, minutes))
+
+class Ledger:
+    """Decks run in turn, with the CPU time of each taken from the children's usage around it."""
+
+    def __init__(self):
+        self.start = self.last = self._used()
+        self.decks = []
+
+    @staticmethod
+    def _used():
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
+
+    def run(self, corner, name, body, minutes, points=0):
+        return self.call(name, run_deck, corner, name, body, minutes=minutes, points=points)
+
+    def call(self, name, function, *arguments, points=0, **keywords):
+        result = function(*arguments, **keywords)
+        now = self._used()
+        self.decks.append((name, points, now - self.last))
+        self.last = now
+        return result
+
+    def lines(self):
+        return [f"# cpu {name}: {seconds:.1f} s" + (f", {points} points" if points else "")
+                for name, points, seconds in self.decks]
+
+    def minutes(self):
+        """Children's and own processor time since the ledger began, in minutes."""
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        return (self._used() - self.start + own.ru_utime + own.ru_stime) / 60
 
 
 # NETLIST AND DEVICES
@@ -428,6 +463,18 @@ def bracket_gaps(codes, centres, band=BAND):
     return below, above
 
 
+def reach(end, inner, band=BAND):
+    """Codes to add past a swept end that lies in the band: one, or two if the next code may lie in it too.
+
+    The next code's centre is taken one measured step past the end, and the band is widened by half a step.
+    """
+    step = end - inner
+    if step == 0:
+        raise ValueError("two adjacent codes give the same frequency")
+    following = end + step
+    return 2 if band[0] - abs(step) / 2 <= following <= band[1] + abs(step) / 2 else 1
+
+
 def code_range(spline, vdd, samples=41):
     grid = np.linspace(EDGE, vdd - EDGE, samples)
     values = spline(grid)
@@ -518,15 +565,15 @@ def window_margin(vctrl, vdd):
     return min(vctrl - EDGE, vdd - EDGE - vctrl)
 
 
-def hurting_request(chosen, elsewhere):
-    """Request a search error off the chosen code's frequency, on the side its drift to the other temperature widens.
+def worst_search_error(voltages, frequencies, chosen, vdd):
+    """Smaller window margin (V) of the two requests a search error either side of the chosen code's frequency.
 
-    chosen is the code's frequency at the calibration level where it was chosen, elsewhere its frequency at
-    that same vctrl at the other temperature.
+    The drift to the other temperature can be within the measurement's noise, so its sign does not pick
+    the side: both are judged. Returns the margin and the request that gives it.
     """
-    if elsewhere == chosen:
-        raise ValueError("no drift between the temperatures")
-    return chosen - math.copysign(SEARCH_ERROR, elsewhere - chosen)
+    margins = [(window_margin(lock_point(voltages, frequencies, request), vdd), request)
+               for request in (chosen - SEARCH_ERROR, chosen + SEARCH_ERROR)]
+    return min(margins)
 
 
 def nearest_code(code, frequency, step, target=TARGET):
@@ -550,7 +597,10 @@ set num_threads=1
 {model_osc.code_alters(CODES - 1, corner.vdd)}
 alter @vdrive[pwl] = [ 0 {high:.5f} 1p {high:.5f} ]
 """
-    for name, temp in (("startup_gain", corner.temp), ("startup_gain_cold", COLD)):
+    # At ff the corner is itself the cold end, so one run gives both figures.
+    runs = {corner.temp: ["startup_gain"]}
+    runs.setdefault(COLD, []).append("startup_gain_cold")
+    for temp, names in runs.items():
         body += f"""option temp={temp:g}
 op
 let common = (v(tp) + v(tn))/2
@@ -566,9 +616,12 @@ meas ac f_small when y_im=0 cross=1
 meas ac g_total find y_re at=f_small
 meas ac g_core find core_re at=f_small
 let loop_gain = -g_core/(g_total-g_core)
-echo "{name} = $&loop_gain"
+"""
+        for name in names:
+            body += f"""echo "{name} = $&loop_gain"
 echo "{name}_hz = $&f_small"
-destroy all
+"""
+        body += """destroy all
 """
     return body + ".endc\n"
 
@@ -631,12 +684,15 @@ def extremes(runner, saves=(), record=False):
 
 
 def code_points(codes, levels, predicted):
-    return [Point(f"k{code}l{index}", code, level, float(predicted[code]))
+    return [Point(f"k{code}l{index}", code, level, float(predicted[code]), room=SWEEP_ROOM)
             for code in codes for index, level in enumerate(levels)]
 
 
-def sweep_codes(runner, predicted, started=None):
-    """The codes predicted in use, and more until the swept codes bracket the codes in use."""
+def sweep_codes(runner, predicted, precharges=None):
+    """The codes predicted in use, and more until the swept codes bracket the codes in use.
+
+    precharges, if given, replace the runner's own for the first sweep.
+    """
     corner = runner.corner
     centre = corner.centre
     levels = sweep_levels(corner.vdd)
@@ -644,18 +700,20 @@ def sweep_codes(runner, predicted, started=None):
     measured = {}
     for attempt in range(3):
         wanted = [code for code in range(first, last + 1) if code not in measured]
-        if attempt == 0 and started is not None:
-            values = runner.finish(started)
-        else:
-            values = runner.run(f"osc_codes_{attempt}", code_points(wanted, levels, predicted))
+        values = runner.run(f"osc_codes_{attempt}", code_points(wanted, levels, predicted),
+                            precharges=precharges if attempt == 0 else None)
         for code in wanted:
             rows = [values[f"k{code}l{index}"] for index in range(len(levels))]
             measured[code] = model_osc.curve([volts for _, volts in rows], [hertz for hertz, _ in rows])
         codes = sorted(measured)
-        below, above = bracket_gaps(codes, [float(measured[code](centre)) for code in codes])
+        centres = [float(measured[code](centre)) for code in codes]
+        below, above = bracket_gaps(codes, centres)
         if not (below or above):
             return measured
-        first, last = max(first - 2 if below else first, 0), min(last + 2 if above else last, CODES - 1)
+        if below:
+            first = max(first - reach(centres[0], centres[1]), 0)
+        if above:
+            last = min(last + reach(centres[-1], centres[-2]), CODES - 1)
     raise BenchError("the codes in use still reach past the swept codes after three sweeps")
 
 
@@ -664,17 +722,13 @@ def sweep_levels(vdd):
     return [EDGE, centre - KVCO_SPAN, centre + KVCO_SPAN, vdd - EDGE]
 
 
-def first_sweep(runner, predicted):
-    first, last = span_to_measure(predicted)
-    return runner.start("osc_codes_0", code_points(range(first, last + 1), sweep_levels(runner.corner.vdd), predicted))
-
-
 def temperature_hold(runner, levels, code, step, report):
     """Code chosen at each end of the range at its calibration level, then its lock point at the other end."""
     corner = runner.corner
     level = {COLD: levels["level_cold"], HOT: levels["level_hot"]}
+    # The guess already lies under every frequency of these runs, so no further room is left.
     guess = GUESS_ROOM * TARGET
-    first = [Point(f"{name}{int(temp)}", code, level[temp], guess, temp=temp, settle=TEMPERATURE_SETTLE_CYCLES)
+    first = [Point(f"{name}{int(temp)}", code, level[temp], guess, temp=temp, settle=TEMPERATURE_SETTLE_CYCLES, room=1)
              for temp in (COLD, HOT) for name in ("w", "t")]
     found = runner.run("osc_temperature_0", first)
     chosen = {temp: nearest_code(code, found[f"t{int(temp)}"][0], step) for temp in (COLD, HOT)}
@@ -682,56 +736,55 @@ def temperature_hold(runner, levels, code, step, report):
     sweep = [corner.vdd - 0.30, corner.vdd - 0.50, corner.centre, 0.50, 0.30]
     points = []
     for temp, other in ((COLD, HOT), (HOT, COLD)):
-        points += [Point(f"s{int(temp)}", chosen[temp], level[temp], guess, temp=temp, settle=TEMPERATURE_SETTLE_CYCLES),
-                   Point(f"o{int(temp)}", chosen[temp], level[temp], guess, temp=other, settle=TEMPERATURE_SETTLE_CYCLES)]
-        points += [Point(f"r{int(temp)}l{index}", chosen[temp], value, guess, temp=other, settle=TEMPERATURE_SETTLE_CYCLES)
+        points += [Point(f"s{int(temp)}", chosen[temp], level[temp], guess, temp=temp, settle=TEMPERATURE_SETTLE_CYCLES,
+                         room=1),
+                   Point(f"o{int(temp)}", chosen[temp], level[temp], guess, temp=other, settle=TEMPERATURE_SETTLE_CYCLES,
+                         room=1)]
+        points += [Point(f"r{int(temp)}l{index}", chosen[temp], value, guess, temp=other, settle=TEMPERATURE_SETTLE_CYCLES,
+                         room=1)
                    for index, value in enumerate(sweep)]
     found = runner.run("osc_temperature_1", points)
 
     margins = {}
     for temp, other, name in ((COLD, HOT, "cold_to_hot"), (HOT, COLD, "hot_to_cold")):
         chosen_frequency = found[f"s{int(temp)}"][0]
-        request = hurting_request(chosen_frequency, found[f"o{int(temp)}"][0])
         rows = [found[f"r{int(temp)}l{index}"] for index in range(len(sweep))]
-        vctrl = lock_point([volts for _, volts in rows], [hertz for hertz, _ in rows], request)
-        margins[name] = window_margin(vctrl, corner.vdd) * 1e3
-        report(f"# {name}: code {chosen[temp]} gives {chosen_frequency / 1e9:.5f} GHz at {level[temp]:.4f} V and {temp:g} C, "
-               f"request {request / 1e9:.5f} GHz, lock point {vctrl:.4f} V at {other:g} C")
+        voltages, frequencies = [volts for _, volts in rows], [hertz for hertz, _ in rows]
+        margin, request = worst_search_error(voltages, frequencies, chosen_frequency, corner.vdd)
+        margins[name] = margin * 1e3
+        report(f"# {name}: code {chosen[temp]} gives {chosen_frequency / 1e9:.5f} GHz at {level[temp]:.4f} V and {temp:g} C "
+               f"({found[f'o{int(temp)}'][0] / 1e9:.5f} GHz at {other:g} C), worst request {request / 1e9:.5f} GHz, "
+               f"lock point {lock_point(voltages, frequencies, request):.4f} V at {other:g} C")
     return margins
 
 
-def cpu_minutes(before):
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
-
-
 def main_bench(corner):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    ledger = Ledger()
     circuit = loaded_rig(corner)
     device_list = oscillator_devices(corner)
     saves = sorted({net for _, nets in device_list for net in nets.values() if net != "0"})
     print(f"# oscillator at {corner.name}: {len(device_list)} 1.8 V MOSFETs on {len(saves)} nets, loaded by "
           "its next stages, vctrl through R3 and C3")
 
-    # Start-up and calibration levels beside the calibration run
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        side = pool.submit(lambda: (run_deck(corner, "osc_startup", startup_deck(corner), minutes=5),
-                                    run_deck(corner, "osc_level", level_deck(corner), minutes=5)))
-        state = model_osc.calibration(corner)
-        startup_text, level_text = side.result()
-    startup = model_osc.figures(startup_text, ["startup_gain", "startup_gain_cold"])
-    levels = calibration_levels(level_text)
+    # Start-up, calibration levels and the calibration run
+    startup = model_osc.figures(ledger.run(corner, "osc_startup", startup_deck(corner), minutes=5),
+                                ["startup_gain", "startup_gain_cold"])
+    levels = calibration_levels(ledger.run(corner, "osc_level", level_deck(corner), minutes=5))
+    state = ledger.call("osc_calibration", model_osc.calibration, corner)
 
-    runner = Runner(corner, state, circuit)
+    runner = Runner(corner, state, circuit, ledger)
     low, high, predicted, recorded = extremes(runner, saves, record=True)
 
-    # Code sweep beside the temperature runs, which start from the predicted code nearest the target
-    started = first_sweep(runner, predicted)
+    # Temperature runs from the predicted code nearest the target, then the code sweep. The sweep
+    # starts from the precharges that the extremes left: at ss and ff the corner's own temperature
+    # is one end of the temperature runs, and their precharges moved the first swept code's landing
+    # enough to shift kvco_spread_pct at ff by half a point.
     code = int(np.argmin(abs(predicted - TARGET)))
     step = float(predicted[min(code + 1, CODES - 1)] - predicted[max(code - 1, 0)]) / 2
+    after_extremes = dict(runner.precharges)
     notes = []
     margins = temperature_hold(runner, levels, code, step, notes.append)
-    curves = sweep_codes(runner, predicted, started)
+    curves = sweep_codes(runner, predicted, after_extremes)
     figures = tuning_figures(curves, corner.vdd)
 
     worst = (-1.0, None, None, None)
@@ -756,16 +809,18 @@ def main_bench(corner):
     print(f"drift_margin_cold_to_hot_mv = {margins['cold_to_hot']:.1f}")
     print(f"drift_margin_hot_to_cold_mv = {margins['hot_to_cold']:.1f}")
     print(f"drift_margin_mv = {min(margins.values()):.1f}")
-    print(f"cpu_minutes = {cpu_minutes(before):.2f}")
+    for line in ledger.lines():
+        print(line)
+    print(f"cpu_minutes = {ledger.minutes():.2f}")
 
 
 def coverage_bench(corner):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    ledger = Ledger()
     circuit = alone_rig(corner)
-    state = model_osc.calibration(corner, circuit)
-    runner = Runner(corner, state, circuit)
+    state = ledger.call("osc_calibration", model_osc.calibration, corner, circuit)
+    runner = Runner(corner, state, circuit, ledger)
     low, high, predicted, _ = extremes(runner)
-    figures = tuning_figures(sweep_codes(runner, predicted, first_sweep(runner, predicted)), corner.vdd)
+    figures = tuning_figures(sweep_codes(runner, predicted), corner.vdd)
 
     print(f"# oscillator alone at {corner.name}: next stages as {DIV_BUFFER_INPUT * 1e15:g} fF and "
           f"{OUT_BUFFER_INPUT * 1e15:g} fF a side, vctrl through R3 and C3")
@@ -774,7 +829,9 @@ def coverage_bench(corner):
     for name in ("codes_in_use", "overlap_mhz", "kvco_mean_mhz_per_v", "kvco_spread_pct", "step_mhz"):
         print(f"{name} = {figures[name]:.5g}")
     print(f"coverage_mhz = {coverage(low, high, figures['overlap_mhz'] * 1e6) / 1e6:.2f}")
-    print(f"cpu_minutes = {cpu_minutes(before):.2f}")
+    for line in ledger.lines():
+        print(line)
+    print(f"cpu_minutes = {ledger.minutes():.2f}")
 
 
 def main():

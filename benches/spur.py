@@ -12,18 +12,23 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+import model_osc  # noqa: E402
+import osc  # noqa: E402
 from dropinsynth import measure  # noqa: E402
-from corner import BenchError, Corner, finish_deck, start_deck, tank_loads  # noqa: E402
-from loop import CODE_STEP, FREF, SETTLING_RATIO, START_KICK, band_lines  # noqa: E402
+from corner import BenchError, Corner  # noqa: E402
+from loop import CODE_STEP, FREF, SETTLING_RATIO  # noqa: E402
 
 SPUR_LIMIT = -45.0                    # dBc, the specification's
 PHASE = 20e-12                        # divided clock leads, then lags, by this while the offset is found
 EDGE = 100e-12                        # 0-100 % ramp of the clock sources
 KVCO_SPAN = 0.1                       # vctrl either side of the window centre (V)
-SUPPLY_SPAN = 0.05                    # vdd_osc above the corner's supply (V)
+SUPPLY_SPAN = 0.05                    # vdd_osc either side of the corner's supply (V)
 SUPPLY_RIPPLE = 1e-3                  # 100 MHz ripple on vdd_osc for supply_spur_dbc (V, amplitude)
 SETTLE_CYCLES = 4                     # the operating point's PFD state takes up to 3 cycles to clear
 RIPPLE_CYCLES = 4
+PRESET_CODE = 32                      # first code of the search
+OSCILLATOR_SETTLE_CYCLES = 3
+OSCILLATOR_WINDOW_CYCLES = 6
 # Varactor capacitance on vctrl, the least and most over bands and voltage (estimates
 # until the extracted oscillator's value is wired in)
 VARACTOR_LOADS = {"light": 0.24e-12, "heavy": 1.5e-12}
@@ -120,6 +125,31 @@ def slope(low, high, step):
     return value
 
 
+def point_slope(low, high):
+    """Frequency slope between two (frequency, vctrl) points, over their measured vctrl."""
+    step = measure._number(high[1], "vctrl") - measure._number(low[1], "vctrl")
+    if step == 0:
+        raise ValueError("the two points landed on the same vctrl")
+    return slope(low[0], high[0], step)
+
+
+def moved(point, vctrl, gain):
+    """Frequency of a (frequency, vctrl) point moved to vctrl along gain (Hz per V)."""
+    return measure._number(point[0], "frequency") + gain * (vctrl - measure._number(point[1], "vctrl"))
+
+
+def following_code(code, frequency, target, step=CODE_STEP):
+    """The code one search step from code towards the target; frequency falls as the code rises."""
+    return min(63, max(0, code + round((measure._number(frequency, "frequency") - target) / step)))
+
+
+def nearest(centres, target):
+    """Code of {code: frequency} nearest the target."""
+    if not centres:
+        raise ValueError("no candidate codes")
+    return min(centres, key=lambda code: abs(measure._number(centres[code], "frequency") - target))
+
+
 # DECKS
 def clock_pulse(vdd, delay):
     """A 100 MHz clock rising at delay + k 10 ns."""
@@ -185,33 +215,6 @@ wrdata spur_ripple.txt {vectors}
 """
 
 
-def oscillator_deck(corner, code, vctrl, supply):
-    """The oscillator on its own supply, vctrl driven through the filter's R3 and C3, loaded by its next stages."""
-    centre = supply / 2
-    return f"""
-.include {ROOT}/spice/coil.spice
-.include {ROOT}/spice/oscillator.spice
-vsupply vdd 0 {corner.vdd}
-vsupply_osc vdd_osc 0 {supply}
-vground vss 0 0
-vforce pump 0 {vctrl}
-xfilter pump vctrl vss loop_filter
-{band_lines(code, corner.vdd)}
-xosc tp tn vctrl band0 band1 band2 band3 band4 band5 vdd_osc vss oscillator
-{tank_loads()}.ic v(tp)={centre + START_KICK} v(tn)={centre - START_KICK}
-.options method=trap
-.control
-set num_threads=1
-tran 6p 20n 0 6p
-let vdiff = v(tp) - v(tn)
-meas tran t_first when vdiff=0 rise=1 from=8n
-meas tran t_last when vdiff=0 rise=31 from=8n
-let frequency_hz = 30/(t_last - t_first)
-echo "frequency_hz = $&frequency_hz"
-.endc
-"""
-
-
 def _number_in(text, name, deck):
     found = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
     if len(found) != 1:
@@ -219,20 +222,52 @@ def _number_in(text, name, deck):
     return measure._number(found[0], name)
 
 
-def _tag(code, vctrl, supply):
-    return f"spur_osc_code{code}_{vctrl:.3f}_{supply:.3f}".replace(".", "p")
+def oscillator_point(tag, code, level, guess, supply=None):
+    return osc.Point(tag, code, level, guess, settle=OSCILLATOR_SETTLE_CYCLES, window=OSCILLATOR_WINDOW_CYCLES,
+                     supply=supply)
 
 
-def start_oscillator(corner, code, vctrl, supply):
-    return start_deck(corner, _tag(code, vctrl, supply), oscillator_deck(corner, code, vctrl, supply), minutes=30)
+def tuning_points(code, vdd, guess):
+    """The code at the window centre and KVCO_SPAN either side of it."""
+    centre = vdd / 2
+    return [oscillator_point(f"{side}{code}", code, level, guess)
+            for side, level in (("c", centre), ("l", centre - KVCO_SPAN), ("h", centre + KVCO_SPAN))]
 
 
-def finish_oscillator(started):
-    return _number_in(finish_deck(started), "frequency_hz", started[0])
+def pushing_points(code, vdd, guess):
+    """vdd_osc SUPPLY_SPAN either side of the corner's supply, at the window centre."""
+    return [oscillator_point(f"p{side}{code}", code, vdd / 2, guess, supply=vdd + sign * SUPPLY_SPAN)
+            for side, sign in (("l", -1), ("h", 1))]
 
 
-def oscillator(corner, code, vctrl, supply):
-    return finish_oscillator(start_oscillator(corner, code, vctrl, supply))
+def oscillator_figures(runner, target):
+    """Preset code, its frequency at the window centre, Kvco and pushing, from the loaded rig.
+
+    The calibration's frequency at code 32 gives the one neighbour that the search would try. The
+    tuning deck measures that code's Kvco and both codes at the window centre, and every frequency is
+    moved along Kvco from where vctrl landed to the centre. Should code 32 be the nearer after all,
+    the pushing deck measures its own Kvco first.
+    """
+    corner, state = runner.corner, runner.state
+    following = following_code(PRESET_CODE, state["frequency"], target)
+    points = tuning_points(following, corner.vdd, state["frequency"])
+    if following != PRESET_CODE:
+        points.append(oscillator_point(f"c{PRESET_CODE}", PRESET_CODE, corner.centre, state["frequency"]))
+    found = runner.run("spur_tuning", points, minutes=10)
+    gains = {following: point_slope(found[f"l{following}"], found[f"h{following}"])}
+    centres = {code: found[f"c{code}"] for code in {following, PRESET_CODE}}
+    code = nearest({code: moved(point, corner.centre, gains[following]) for code, point in centres.items()}, target)
+
+    points = pushing_points(code, corner.vdd, centres[code][0])
+    if code not in gains:
+        points = tuning_points(code, corner.vdd, centres[code][0])[1:] + points
+    found.update(runner.run("spur_pushing", points, minutes=10))
+    if code not in gains:
+        gains[code] = point_slope(found[f"l{code}"], found[f"h{code}"])
+    gain = gains[code]
+    pushing = slope(moved(found[f"pl{code}"], corner.centre, gain), moved(found[f"ph{code}"], corner.centre, gain),
+                    2 * SUPPLY_SPAN)
+    return code, moved(centres[code], corner.centre, gain), gain, pushing
 
 
 # RUN
@@ -240,32 +275,20 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--standalone", metavar="CORNER", help="run outside signoff at this corner (tt only)")
     args = parser.parse_args()
+    ledger = osc.Ledger()
     try:
         corner = Corner(args.standalone, bench="spur")
         target = FREF * (SETTLING_RATIO[0] + SETTLING_RATIO[1] / 65536)
 
-        # Offset at the centre beside the first code of the search
-        held = start_deck(corner, "spur_offset", offset_deck(corner), minutes=10)
-        try:
-            first = finish_oscillator(start_oscillator(corner, 32, corner.centre, corner.vdd))
-        finally:
-            text = finish_deck(held)
+        # Offset at the centre, then the ripple in lock
+        text = ledger.run(corner, "spur_offset", offset_deck(corner), minutes=10)
         offset = static_offset(_number_in(text, "lead_charge", "spur_offset"), _number_in(text, "lag_charge", "spur_offset"))
+        ledger.run(corner, "spur_ripple", ripple_deck(corner, offset), minutes=15)
 
-        # Ripple in lock, beside the rest of the search, tuning and pushing at the preset code
-        ripple = start_deck(corner, "spur_ripple", ripple_deck(corner, offset), minutes=15)
-        try:
-            code, centre = 32, first
-            following = min(63, max(0, 32 + round((first - target) / CODE_STEP)))
-            if following != 32:
-                second = oscillator(corner, following, corner.centre, corner.vdd)
-                if abs(second - target) < abs(first - target):
-                    code, centre = following, second
-            kvco = slope(oscillator(corner, code, corner.centre - KVCO_SPAN, corner.vdd),
-                         oscillator(corner, code, corner.centre + KVCO_SPAN, corner.vdd), 2 * KVCO_SPAN)
-            pushing = slope(centre, oscillator(corner, code, corner.centre, corner.vdd + SUPPLY_SPAN), SUPPLY_SPAN)
-        finally:
-            finish_deck(ripple)
+        # Preset code, Kvco and pushing on the loaded oscillator
+        state = ledger.call("osc_calibration", model_osc.calibration, corner)
+        runner = osc.Runner(corner, state, model_osc.rig(corner), ledger)
+        code, centre, kvco, pushing = oscillator_figures(runner, target)
 
         names = [f"v(vctrl_{name})" for name in VARACTOR_LOADS]
         data = measure.read_wrdata(corner.folder / "spur_ripple.txt", names)
@@ -279,6 +302,7 @@ def main():
         return 1
 
     print(f"preset_code = {code}")
+    print(f"preset_ghz = {centre / 1e9:.5f}")
     print(f"offset_ps = {offset * 1e12:.2f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
     for name, load in VARACTOR_LOADS.items():
@@ -291,6 +315,9 @@ def main():
     print(f"supply_ripple_mv = {SUPPLY_RIPPLE * 1e3:.1f}")
     print(f"supply_spur_dbc = {supply_spur:.2f}")
     print(f"supply_ripple_limit_mv = {supply_limit * 1e3:.2f}")
+    for line in ledger.lines():
+        print(line)
+    print(f"cpu_minutes = {ledger.minutes():.2f}")
     return 0
 
 

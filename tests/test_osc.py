@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -145,6 +147,21 @@ def test_span_and_bracket():
     assert osc.bracket_gaps(codes[:-1], centres[first:last]) == (False, True)
 
 
+@pytest.mark.parametrize("end, inner, codes", [
+    (3.058e9, 3.045e9, 1),           # falling bank, low end: the next code lies above the band
+    (3.050e9, 3.037e9, 2),           # the next code may still lie in the band
+    (2.925e9, 2.938e9, 1),           # high end, the next code lies below the band
+    (2.930e9, 2.943e9, 2),
+])
+def test_reach_past_a_swept_end(end, inner, codes):
+    assert osc.reach(end, inner) == codes
+
+
+def test_reach_needs_a_step():
+    with pytest.raises(ValueError):
+        osc.reach(3.0e9, 3.0e9)
+
+
 def test_tuning_figures_of_linear_codes():
     curves = linear_curves(range(20, 40))
     figures = osc.tuning_figures(curves, VDD)
@@ -223,13 +240,28 @@ def test_window_margin_is_signed():
     assert osc.window_margin(1.50, VDD) == pytest.approx(-0.10)
 
 
-def test_hurting_request_widens_the_drift():
-    # Chosen cold, the code slows when hot: the request sits above it.
-    assert osc.hurting_request(3.000e9, 2.950e9) == pytest.approx(3.0106e9)
-    # Chosen hot, the code speeds up when cold: the request sits below it.
-    assert osc.hurting_request(3.000e9, 3.050e9) == pytest.approx(2.9894e9)
+def test_worst_search_error_takes_the_smaller_margin_of_both_sides():
+    # Falling curve: 3.10 GHz at 0.4 V to 2.90 GHz at 1.4 V, 200 MHz/V
+    voltages = [0.4, 0.65, 0.9, 1.15, 1.4]
+    frequencies = [3.10e9, 3.05e9, 3.00e9, 2.95e9, 2.90e9]
+    # Chosen at 3.08 GHz: 3.0906 GHz lands at 0.447 V, nearer the low edge than 3.0694 GHz at 0.553 V
+    margin, request = osc.worst_search_error(voltages, frequencies, 3.08e9, VDD)
+    assert request == pytest.approx(3.0906e9)
+    assert margin == pytest.approx(0.047)
+    # Mirrored about the centre: the other side is worse
+    margin, request = osc.worst_search_error(voltages, frequencies, 2.92e9, VDD)
+    assert request == pytest.approx(2.9094e9)
+    assert margin == pytest.approx(0.047)
+    # A request past the curve's end lies outside the window
+    margin, _ = osc.worst_search_error(voltages, frequencies, 3.095e9, VDD)
+    assert margin < 0
+
+
+def test_worst_search_error_needs_a_curve():
     with pytest.raises(ValueError):
-        osc.hurting_request(3.0e9, 3.0e9)
+        osc.worst_search_error([0.9, 1.0], [3.0e9, 2.9e9], 3.0e9, VDD)
+    with pytest.raises(ValueError):
+        osc.worst_search_error([0.4, 0.9, 1.4], [3.0e9, 3.0e9, 3.0e9], 3.0e9, VDD)
 
 
 def test_nearest_code_moves_by_whole_steps():
@@ -290,3 +322,76 @@ def test_calibration_levels_need_a_started_bias():
         osc.calibration_levels(text.replace("0.000321", "2e-09"))
     with pytest.raises(BenchError):
         osc.calibration_levels(text.replace("level_hot = 0.5974\n", ""))
+
+
+# CPU LEDGER
+def test_ledger_counts_each_deck_in_turn():
+    import subprocess
+    import sys
+
+    burn = [sys.executable, "-c", "import time\nend = time.process_time() + {}\nwhile time.process_time() < end: pass"]
+    ledger = osc.Ledger()
+    ledger.call("short", subprocess.run, burn[:2] + [burn[2].format(0.2)], check=True, points=3)
+    ledger.call("long", subprocess.run, burn[:2] + [burn[2].format(0.6)], check=True)
+    (_, points, short), (_, _, long) = ledger.decks
+    assert points == 3
+    assert 0.15 < short < 0.5 and 0.5 < long < 1.0
+    assert ledger.minutes() * 60 >= short + long
+    assert ledger.lines()[0].startswith("# cpu short: 0.") and ledger.lines()[0].endswith(", 3 points")
+    with pytest.raises(subprocess.CalledProcessError):
+        ledger.call("failing", subprocess.run, [sys.executable, "-c", "raise SystemExit(1)"], check=True)
+    assert len(ledger.decks) == 2
+
+
+def test_point_deck_sets_supply_and_window():
+    points = [osc.Point("a", 5, 0.9, 3e9, window=10), osc.Point("b", 5, 0.9, 3e9, supply=1.85),
+              osc.Point("c", 5, 0.9, 3e9)]
+    deck = osc.point_deck(FakeCorner(), STATE, "* rig\n", points, {})
+    assert deck.count("alter vsupply_osc dc = 1.85000") == 1 and deck.count("alter vsupply_osc dc = 1.80000") == 1
+    assert deck.index('echo "point a') < deck.index("alter vsupply_osc dc = 1.85000") < deck.index('echo "point b')
+    assert deck.index('echo "point b') < deck.index("alter vsupply_osc dc = 1.80000") < deck.index('echo "point c')
+    assert "cross=21 " in deck and "let frequency = 10/(t_last - t_first)" in deck
+    assert deck.count("cross=7 ") == 2
+
+
+class FakeLedger:
+    """Answers every point of a deck with a fixed frequency and vctrl 10 mV above its level."""
+
+    def __init__(self):
+        self.bodies = []
+
+    def run(self, corner, name, body, minutes, points=0):
+        self.bodies.append(body)
+        levels = re.findall(r"alter @vdrive\[pwl\] = \[ 0 \$&start 1p (\S+) \]", body)
+        tags = re.findall(r'echo "point (\S+) ', body)
+        return "".join(f"point {tag} 3.0E+09 {float(level) + 0.01:.6f} 0.04\n" for tag, level in zip(tags, levels))
+
+
+def test_runner_carries_precharges_unless_given_its_own():
+    runner = osc.Runner(FakeCorner(), STATE, "* rig\n", FakeLedger())
+    found = runner.run("first", [osc.Point("a", 5, 0.4, 3e9)])
+    assert found["a"] == (pytest.approx(3e9), pytest.approx(0.41))
+    assert runner.precharges[(0.4, 25.0)] == pytest.approx(0.04)
+
+    runner.run("second", [osc.Point("b", 5, 0.4, 3e9)])
+    assert "let precharge_0 = 0.040000" in runner.ledger.bodies[-1]
+    runner.run("third", [osc.Point("c", 5, 0.4, 3e9)], precharges={(0.4, 25.0): 0.07})
+    assert "let precharge_0 = 0.070000" in runner.ledger.bodies[-1]
+
+    # A point missing from the log is fatal.
+    runner.ledger.run = lambda *arguments, **keywords: "point d 3.0E+09 0.41 0.04\n"
+    with pytest.raises(BenchError):
+        runner.run("fourth", [osc.Point("d", 5, 0.4, 3e9), osc.Point("e", 5, 0.9, 3e9)])
+
+
+def test_startup_deck_runs_the_cold_end_once_when_the_corner_is_cold(monkeypatch):
+    monkeypatch.setattr(osc, "loaded_rig", lambda corner: "* rig\n")
+    deck = osc.startup_deck(FakeCorner())
+    assert deck.count("ac lin") == 2 and deck.count("option temp=25") == 1 and deck.count("option temp=-40") == 1
+    assert deck.index('echo "startup_gain = ') < deck.index("option temp=-40") < deck.index('echo "startup_gain_cold = ')
+
+    cold = FakeCorner()
+    cold.temp = -40.0
+    deck = osc.startup_deck(cold)
+    assert deck.count("ac lin") == 1 and deck.count("option temp=-40") == 1
+    assert 'echo "startup_gain = ' in deck and 'echo "startup_gain_cold = ' in deck
