@@ -766,9 +766,7 @@ def main_bench(corner):
     print(f"# oscillator at {corner.name}: {len(device_list)} 1.8 V MOSFETs on {len(saves)} nets, loaded by "
           "its next stages, vctrl through R3 and C3")
 
-    # Start-up, calibration levels and the calibration run
-    startup = model_osc.figures(ledger.run(corner, "osc_startup", startup_deck(corner), minutes=5),
-                                ["startup_gain", "startup_gain_cold"])
+    # Calibration levels and the calibration run
     levels = calibration_levels(ledger.run(corner, "osc_level", level_deck(corner), minutes=5))
     state = ledger.call("osc_calibration", model_osc.calibration, corner)
 
@@ -803,12 +801,22 @@ def main_bench(corner):
     for name in ("codes_in_use", "first_code", "last_code", "overlap_mhz", "kvco_mean_mhz_per_v",
                  "kvco_spread_pct", "step_mhz", "step_spread_pct"):
         print(f"{name} = {figures[name]:.5g}")
-    print(f"startup_gain = {startup['startup_gain']:.4g}")
-    print(f"startup_gain_cold = {startup['startup_gain_cold']:.4g}")
     print(f"stress_max_v = {worst[0]:.4f}")
     print(f"drift_margin_cold_to_hot_mv = {margins['cold_to_hot']:.1f}")
     print(f"drift_margin_hot_to_cold_mv = {margins['hot_to_cold']:.1f}")
     print(f"drift_margin_mv = {min(margins.values()):.1f}")
+    for line in ledger.lines():
+        print(line)
+    print(f"cpu_minutes = {ledger.minutes():.2f}")
+
+
+def startup_bench(corner):
+    ledger = Ledger()
+    startup = model_osc.figures(ledger.run(corner, "osc_startup", startup_deck(corner), minutes=5),
+                                ["startup_gain", "startup_gain_cold"])
+    print(f"# start-up loop gain at code {CODES - 1}, vctrl at the high window edge, at {corner.temp:g} C and {COLD:g} C")
+    print(f"startup_gain = {startup['startup_gain']:.4g}")
+    print(f"startup_gain_cold = {startup['startup_gain_cold']:.4g}")
     for line in ledger.lines():
         print(line)
     print(f"cpu_minutes = {ledger.minutes():.2f}")
@@ -836,13 +844,15 @@ def coverage_bench(corner):
 
 def main():
     parser = argparse.ArgumentParser(description="Oscillator bench at one corner")
-    parser.add_argument("mode", nargs="?", default="loaded", choices=["loaded", "coverage"])
+    parser.add_argument("mode", nargs="?", default="loaded", choices=["loaded", "startup", "coverage"])
     parser.add_argument("--standalone", metavar="CORNER", help="run outside signoff (tt only)")
     arguments = parser.parse_args()
     try:
         corner = Corner(arguments.standalone, bench="oscbench")
         if arguments.mode == "coverage":
             coverage_bench(corner)
+        elif arguments.mode == "startup":
+            startup_bench(corner)
         else:
             main_bench(corner)
     except (BenchError, ValueError) as error:
