@@ -2,19 +2,19 @@
 """Loop bench: the settling run and the transistor run of the synthesizer at one corner."""
 import argparse
 import json
-import os
 import re
+import resource
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+from scipy import linalg
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from dropinsynth import measure, model  # noqa: E402
-from corner import CELLS, SERIALIZER_LOAD, BenchError, Corner, finish_deck, run_deck, start_deck, tank_loads  # noqa: E402
+from corner import SERIALIZER_LOAD, BenchError, Corner, finish_deck, run_deck, start_deck  # noqa: E402
 
 FREF = 100e6
 
@@ -22,6 +22,7 @@ SETTLING_RATIO = (30, 0x4000)         # N = 30.25
 TRANSISTOR_RATIO = 30
 PRESET_PHASE = 300e-12                # divided clock lags the reference at the start
 SETTLING_TIME = 12e-6
+SETTLING_STEP = 2e-9                   # largest step between the 100 MHz edges
 TRANSISTOR_CYCLES = 10
 LOCK_WINDOW = 1e-9                    # lock detector's window
 LOCK_CYCLES = 256                     # cycles in the window to declare lock, as the lock detector does
@@ -29,7 +30,6 @@ SPAN_CYCLES = 150                     # least divided edges in each 2 us span of
 WINDOW_SAMPLE = 5e-9                  # after a reference edge, where in_window is read
 DRIFT_LIMIT = 20e-12                  # mean error moves less than this between the last two 2 us spans
 CODE_STEP = 12.5e6                    # frequency step of one LSB at 3 GHz, first guess of the search
-FIT_SPAN = 0.2                        # fit points either side of the window centre (V)
 # Drain currents of the pump's output switches. ngspice gives an nfet's id as the current into its
 # drain and a pfet's as the current out of its drain, so the current into the filter is the DN
 # source's id less the UP sink's.
@@ -39,21 +39,20 @@ TRANSISTOR_VECTORS = ["v(ref)", "v(fdiv)", "v(xtop.tp)", "v(xtop.tn)", "v(vctrl)
                       "v(xtop.xdivider.po)", "supply_current", "pump_current"]
 SETTLING_VECTORS = ["v(ref)", "v(fdiv)", "v(vctrl)", "v(modulus)", "v(pump)", "v(xfilter.zero)", "v(in_window)"]
 SETTLE_START = 2e-9                   # edges before this are the operating point resolving
-ALIGN_TIME = 30e-9
+EDGE_LIMIT = 40e-9                    # the first divided edge must come by then
+RUN_LIMIT = 200e-9                    # stop time of the transistor run, which its last pause ends earlier
+CLEAR_DELAY = 40e-12                  # clearing reference edge after the first divided edge
+PREDICT_AT = 9e-9                     # after the first divided edge, when the second is foretold
+PREDICT_CYCLES = (26, 20)             # tank edges after the first divided edge that foretell the second
+STOP_AFTER = 1.5e-9                   # after the last reference edge
+START_TOLERANCE = 20e-12              # on the preset phase at the first measured edge
+TRANSISTOR_STEP = 1 / (50 * FREF * TRANSISTOR_RATIO)   # 50 steps a tank cycle, as the rig measures it
+TRANSISTOR_MINUTES = 80
+RESPONSE_FACTOR = 2                   # measured frequency change against predicted, either way
+SEARCH_DECKS = 3
 FILTER_CAPACITANCE = 208e-12          # C1 + C2 + C3 and the varactors on vctrl, nominal
-START_KICK = 0.09                     # tank start offset (V each side), the oscillator bench's own
 MODULUS_SETTLE = 0.5e-9               # after a divided edge, when the modulator's new ratio is read
 STEP_SPAN = 4e-6                      # model against transistors over this span of the phase step
-
-
-def stimulus_edges(edges, vdd, rise=50e-12):
-    """PWL points of a clock that rises at each of the given times and falls half a period later."""
-    points = [(0.0, 0.0)]
-    for time in edges:
-        for at, level in ((time - rise / 2, 0.0), (time + rise / 2, vdd),
-                          (time + 0.5 / FREF - rise / 2, vdd), (time + 0.5 / FREF + rise / 2, 0.0)):
-            points.append((at, level))
-    return " ".join(f"{at:.6e} {level:.4g}" for at, level in points)
 
 
 def band_lines(code, vdd):
@@ -74,73 +73,62 @@ TOP_PORTS = ("vdd vdd_osc vss ref clk_out clk_outb fdiv vctrl band0 band1 band2 
 
 
 # OSCILLATOR AT THE PRESET CODE
-def start_oscillator(corner, code, vctrl, tag):
-    """Transistor oscillator loaded by its real next stages: the divider buffer and the output buffer."""
-    body = f"""
-.include {ROOT}/spice/coil.spice
-.include {ROOT}/spice/oscillator.spice
-vsupply vdd 0 {corner.vdd}
-vground vss 0 0
-vforce vctrl 0 {vctrl}
-{band_lines(code, corner.vdd)}
-xosc tp tn vctrl band0 band1 band2 band3 band4 band5 vdd vss oscillator
-{tank_loads()}"""
-    body += f""".ic v(tp)={corner.centre + START_KICK} v(tn)={corner.centre - START_KICK}
-.options method=trap
+def search_deck(corner, state, codes, frequency):
+    """The loaded rig with vctrl forced at the window centre, one transient for each code."""
+    import model_osc
+
+    body = model_osc.rig(corner, drive="ideal") + model_osc.initial_conditions(state) + """
+.save v(tp) v(tn) v(vctrl) i(vsupply_osc)
 .control
 set num_threads=1
-tran 6p 20n 0 6p
-let vdiff = v(tp) - v(tn)
-meas tran t_first when vdiff=0 rise=1 from=8n
-meas tran t_last when vdiff=0 rise=31 from=8n
-print 30/(t_last-t_first)
-.endc
 """
-    return start_deck(corner, f"osc_{tag}", body, minutes=30)
+    for code in codes:
+        guess = frequency - (code - model_osc.CALIBRATION_CODE) * CODE_STEP
+        body += (model_osc.code_alters(code, corner.vdd) + "\n"
+                 + f"alter @vdrive[pwl] = [ 0 {corner.centre:.5f} 1p {corner.centre:.5f} ]"
+                 + model_osc.point_lines(f"code{code}", 1, 2 * model_osc.WINDOW_CYCLES, guess))
+    return body + ".endc\n"
 
 
-def finish_oscillator(started):
-    text = finish_deck(started)
-    match = re.search(r"^30/\(t_last-t_first\)\s*=\s*(\S+)", text, re.M)
-    if not match:
-        raise BenchError(f"{started[0]}: no frequency in the log")
-    return float(match[1])
-
-
-def oscillator_frequency(corner, code, vctrl, tag):
-    return finish_oscillator(start_oscillator(corner, code, vctrl, tag))
+def nearest_known(tried, target):
+    """The code nearest the target once both its neighbours are known, else the codes still to run."""
+    code = min(tried, key=lambda known: abs(tried[known] - target))
+    missing = [near for near in (code - 1, code + 1) if 0 <= near < 64 and near not in tried]
+    return code, missing
 
 
 def preset(corner):
-    """Choose the code nearest the settling run's frequency at the window centre, as the band search would."""
-    target = FREF * (SETTLING_RATIO[0] + SETTLING_RATIO[1] / 65536)
-    code, tried, step_size = 32, {}, CODE_STEP
-    for attempt in range(5):
-        tried[code] = oscillator_frequency(corner, code, corner.centre, f"code{code}")
-        if len(tried) > 1:
-            (low, f_low), (high, f_high) = sorted(tried.items())[:1] + sorted(tried.items())[-1:]
-            step_size = (f_low - f_high) / (high - low) if high != low else CODE_STEP
-        following = min(63, max(0, code + round((tried[code] - target) / step_size)))
-        if following in tried:
-            break
-        code = following
-    code = min(tried, key=lambda known: abs(tried[known] - target))
-    volts = [corner.centre - FIT_SPAN, corner.centre, corner.centre + FIT_SPAN]
-    runs = [start_oscillator(corner, code, vctrl, f"code{code}_{vctrl:.3f}") for vctrl in (volts[0], volts[2])]
-    low, high = [finish_oscillator(run) for run in runs]
-    k2, k1, f0 = np.polyfit(np.array(volts) - corner.centre, [low, tried[code], high], 2)
-    return code, f0, k1, k2
-
-
-def varactor_load(corner, code, frequency):
-    """Capacitance the varactors put on vctrl at the preset code, by the model bench's charge step."""
+    """The code nearest the settling run's frequency at the window centre, as the band search would choose it."""
     import model_osc
 
+    target = FREF * (SETTLING_RATIO[0] + SETTLING_RATIO[1] / 65536)
     state = model_osc.calibration(corner)
+    first = model_osc.CALIBRATION_CODE + round((state["frequency"] - target) / CODE_STEP)
+    codes = [code for code in (first - 1, first, first + 1) if 0 <= code < 64]
+    tried = {}
+    for attempt in range(SEARCH_DECKS):
+        text = run_deck(corner, f"osc_search{attempt}", search_deck(corner, state, codes, state["frequency"]),
+                        minutes=10)
+        found = model_osc.read_checks(text, [f"code{code}" for code in codes])
+        tried.update({code: found[f"code{code}"][0] for code in codes})
+        code, codes = nearest_known(tried, target)
+        if not codes:
+            return state, code, tried[code]
+    raise BenchError(f"no preset code after {SEARCH_DECKS} search runs: {sorted(tried.items())}")
+
+
+def tuning_at(corner, state, code, frequency):
+    """Quadratic tuning curve about the centre and the varactors' load on vctrl, from the rig at one code."""
+    import model_osc
+
     band = code // 8
     text = run_deck(corner, "osc_varactor", model_osc.ideal_deck(corner, state, code, frequency, {band: code}),
-                    minutes=30)
-    return model_osc.read_charges(text, [band])[band]
+                    minutes=10)
+    checks = model_osc.read_checks(text, ["ideal_low", "ideal_centre", "ideal_high"])
+    volts = np.array([checks[name][1] for name in ("ideal_low", "ideal_centre", "ideal_high")])
+    frequencies = [checks[name][0] for name in ("ideal_low", "ideal_centre", "ideal_high")]
+    k2, k1, f0 = np.polyfit(volts - corner.centre, frequencies, 2)
+    return (code, f0, k1, k2), model_osc.read_charges(text, [band])[band]
 
 
 def lock_voltage(f0, k1, k2, centre, target):
@@ -204,7 +192,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-tran 20p {SETTLING_TIME} 0 500p
+tran 20p {SETTLING_TIME} 0 {SETTLING_STEP}
 wrdata settling.txt v(ref) v(fdiv) v(vctrl) v(modulus) v(pump) v(xfilter.zero) v(in_window)
 .endc
 """
@@ -282,11 +270,38 @@ def model_agreement(step, measured, code, varactor):
 
 
 # TRANSISTOR RUN
-def transistor_deck(corner, code, vlock, reference_edges, stop):
-    if reference_edges:
-        source = f"vref refsource 0 pwl({stimulus_edges(reference_edges, corner.vdd)})"
-    else:
-        source = "vref refsource 0 0"
+def oscillator_conditions(state):
+    """The rig's start of the tank, gate buses and park node, named inside the top cell."""
+    import model_osc
+
+    lines = [line for line in model_osc.initial_conditions(state).splitlines() if line.startswith(".ic")]
+    if not lines:
+        raise BenchError("the oscillator's initial conditions name no node")
+    return "\n".join(re.sub(r"v\((\S+?)\)", r"v(xtop.\1)", line) for line in lines)
+
+
+def reference_points(vdd, rise=50e-12):
+    """Control lines that place the reference's rising edges at start plus whole periods, and its PWL alter."""
+    lets = []
+    points = ["0 0", f"$&clear_rise 0 $&clear_high {vdd} $&clear_fall {vdd} $&clear_low 0"]
+    for cycle in range(TRANSISTOR_CYCLES + 1):
+        offsets = (cycle / FREF - rise / 2, cycle / FREF + rise / 2, (cycle + 0.5) / FREF - rise / 2,
+                   (cycle + 0.5) / FREF + rise / 2)
+        names = [f"edge{cycle}_{index}" for index in range(4)]
+        lets += [f"let {name} = start + {offset:.6e}" for name, offset in zip(names, offsets)]
+        points.append(f"$&{names[0]} 0 $&{names[1]} {vdd} $&{names[2]} {vdd} $&{names[3]} 0")
+    return "\n".join(lets) + f"\nalter @vref[pwl] = [ {' '.join(points)} ]"
+
+
+def transistor_deck(corner, code, vlock, state):
+    """The whole top at one code, paused at its first divided edge to place the reference against the second.
+
+    The reference edge just after the first divided edge clears the DN latch that edge sets. The
+    second divided edge comes 30 tank cycles after the first, which the tank's own edges up to
+    PREDICT_AT foretell to a few picoseconds, so the reference can lead it by PRESET_PHASE.
+    """
+    centre = corner.centre
+    late, early = PREDICT_CYCLES
     return f"""
 .include {ROOT}/spice/coil.spice
 .include {ROOT}/spice/oscillator.spice
@@ -295,7 +310,7 @@ def transistor_deck(corner, code, vlock, reference_edges, stop):
 vsupply vdd 0 {corner.vdd}
 vsupply_osc vdd_osc 0 {corner.vdd}
 vground vss 0 0
-{source}
+vref refsource 0 pwl(0 0 1n 0)
 rref refsource ref 50
 venable enablesource 0 {corner.vdd}
 renable enablesource pump_en 1k
@@ -313,15 +328,53 @@ xtop {TOP_PORTS} dropinsynth
 * point is held in the cleared state, as the logic's reset would leave it.
 .ic v(xtop.xpfd.a6)={corner.vdd} v(xtop.xpfd.a7)=0 v(xtop.xpfd.ub)={corner.vdd}
 .ic v(xtop.xpfd.b6)=0 v(xtop.xpfd.b7)={corner.vdd} v(xtop.xpfd.db)={corner.vdd}
-.ic v(xtop.tp)={corner.centre + START_KICK} v(xtop.tn)={corner.centre - START_KICK} v(vctrl)={vlock} v(xtop.pump)={vlock} v(xtop.xfilter.zero)={vlock}
+.ic v(vctrl)={vlock} v(xtop.pump)={vlock} v(xtop.xfilter.zero)={vlock}
+{oscillator_conditions(state)}
 .options method=trap
+.save v(ref) v(fdiv) v(xtop.tp) v(xtop.tn) v(vctrl) v(xtop.up) v(xtop.dn) v(xtop.xdivider.po) i(vsupply) i(vsupply_osc) {UP_SWITCH} {DOWN_SWITCH}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save v(ref) v(fdiv) v(xtop.tp) v(xtop.tn) v(vctrl) v(xtop.up) v(xtop.dn) v(xtop.xdivider.po) i(vsupply) i(vsupply_osc) {UP_SWITCH} {DOWN_SWITCH}
-tran 6p {stop} 0 6p
+
+* FIRST DIVIDED EDGE
+stop when time > {SETTLE_START:.4e} when v(fdiv) < {0.25 * corner.vdd:.4f}
+stop when time > {EDGE_LIMIT:.4e}
+tran {TRANSISTOR_STEP:.4e} {RUN_LIMIT:.4e} 0 {TRANSISTOR_STEP:.4e}
+delete all
+stop when v(fdiv) > {centre:.4f}
+stop when time > {EDGE_LIMIT:.4e}
+resume
+delete all
+meas tran first_edge when v(fdiv)={centre:.4f} rise=last from={SETTLE_START:.4e}
+let vdiff = v(xtop.tp) - v(xtop.tn)
+meas tran tank_edge when vdiff=0 rise=last to=$&first_edge
+
+* CLEARING EDGE
+let clear_rise = first_edge + {CLEAR_DELAY - 25e-12:.4e}
+let clear_high = clear_rise + 50p
+let clear_fall = clear_rise + {0.5 / FREF:.4e}
+let clear_low = clear_fall + 50p
+alter @vref[pwl] = [ 0 0 $&clear_rise 0 $&clear_high {corner.vdd} $&clear_fall {corner.vdd} $&clear_low 0 ]
+let pause_at = first_edge + {PREDICT_AT:.4e}
+stop when time > $&pause_at
+resume
+delete all
+
+* REFERENCE AGAINST THE SECOND DIVIDED EDGE
+let vdiff = v(xtop.tp) - v(xtop.tn)
+let tank_from = tank_edge + 100p
+meas tran tank_late when vdiff=0 rise={late} from=$&tank_from
+meas tran tank_early when vdiff=0 rise={early} from=$&tank_from
+let second_edge = first_edge + tank_late - tank_edge + {TRANSISTOR_RATIO - late}*(tank_late - tank_early)/{late - early}
+let start = second_edge - {PRESET_PHASE:.4e}
+{reference_points(corner.vdd)}
+let stop_at = start + {TRANSISTOR_CYCLES / FREF + STOP_AFTER:.4e}
+stop when time > $&stop_at
+resume
+echo "divided_start $&first_edge"
+echo "reference_start $&start"
 let pump_current = {DOWN_SWITCH} - {UP_SWITCH}
 * Both supplies sit at the same voltage, so their currents add.
 let supply_current = i(vsupply) + i(vsupply_osc)
@@ -330,40 +383,109 @@ wrdata transistor.txt v(ref) v(fdiv) v(xtop.tp) v(xtop.tn) v(vctrl) v(xtop.up) v
 """
 
 
-def transistor_run(corner, fit):
+def transistor_run(corner, fit, state, network, varactor):
     code, f0, k1, k2 = fit
     vlock = lock_voltage(f0, k1, k2, corner.centre, FREF * TRANSISTOR_RATIO)
-
-    # The first divided edge is found with no reference, and the reference is then placed against
-    # it. Up to the first reference edge both runs are the same circuit with the same inputs, so the
-    # edge falls at the same time in both.
-    names = TRANSISTOR_VECTORS
-    run_deck(corner, "transistor_align", transistor_deck(corner, code, vlock, [], ALIGN_TIME), minutes=20)
-    data = measure.read_wrdata(corner.folder / "transistor.txt", names)
-    edges = measure.crossings(*data["v(fdiv)"], corner.centre, "rise")
-    edges = edges[edges > SETTLE_START]
-    if edges.size == 0:
-        raise BenchError(f"no divided edge in the {ALIGN_TIME * 1e9:.0f} ns alignment run")
-    first = edges[0]
-    start = first - PRESET_PHASE
+    text = run_deck(corner, "transistor", transistor_deck(corner, code, vlock, state), minutes=TRANSISTOR_MINUTES)
+    found = {name: re.search(rf"^{name}\s+(\S+)\s*$", text, re.M) for name in ("divided_start", "reference_start")}
+    if not all(found.values()):
+        raise BenchError("the transistor run printed no reference start, so it never reached its second divided edge")
+    first, start = float(found["divided_start"][1]), float(found["reference_start"][1])
+    data = measure.read_wrdata(corner.folder / "transistor.txt", TRANSISTOR_VECTORS)
     for name in ("v(xtop.up)", "v(xtop.dn)"):
         time, level = data[name]
-        if np.max(level[time < start]) > corner.centre:
-            raise BenchError(f"{name} rose before the first reference edge, so the run would not start in lock")
+        if np.max(level[time < first]) > corner.centre:
+            raise BenchError(f"{name} rose before the first divided edge, so the run would not start in lock")
 
-    reference = [start + cycle / FREF for cycle in range(TRANSISTOR_CYCLES + 1)]
-    stop = reference[-1] + 0.5 / FREF
-    run_deck(corner, "transistor", transistor_deck(corner, code, vlock, reference, stop), minutes=60)
-    data = measure.read_wrdata(corner.folder / "transistor.txt", names)
-    figures = transistor_figures(data, corner.vdd, k1 + 2 * k2 * (vlock - corner.centre))
-    if abs(figures["first_edge"] - first) > 20e-12:
-        raise BenchError(f"the first divided edge moved by {(figures['first_edge'] - first) * 1e12:.0f} ps between the runs")
+    figures = transistor_figures(data, corner.vdd, k1 + 2 * k2 * (vlock - corner.centre), network, varactor, start)
+    if abs(figures["start_error_ps"] * 1e-12 - PRESET_PHASE) > START_TOLERANCE:
+        raise BenchError(f"the second divided edge came {figures['start_error_ps']:.0f} ps after the reference, "
+                         f"not {PRESET_PHASE * 1e12:.0f} ps: the tank's edges did not foretell it")
     return figures
 
 
-def transistor_figures(data, vdd, slope):
+# OSCILLATOR RESPONSE
+def filter_response(time, current, start, network, varactor, step=5e-12):
+    """vctrl's change (V) on a grid from start, from the pump's current into the filter at rest.
+
+    The filter's state equations are stepped exactly with the current held over each step at its
+    mean, so every step carries the pump's measured charge.
+    """
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.size != current.size or time.size < 2:
+        raise ValueError("the pump current needs paired samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))) or np.any(np.diff(time) <= 0):
+        raise ValueError("the pump current must be finite, its time increasing")
+    if not time[0] <= start < time[-1]:
+        raise ValueError(f"start {start} s lies outside the pump current's record")
+    values = [float(network[name]) for name in ("c1_f", "r2_ohm", "c2_f", "r3_ohm", "c3_f")]
+    if not all(np.isfinite(value) and value > 0 for value in values) or not varactor >= 0:
+        raise ValueError("the filter's elements must be positive and the varactor load not negative")
+    c1, r2, c2, r3, c3 = values
+
+    grid = np.arange(start, time[-1], step)
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
+    steps = np.diff(np.interp(grid, time, charge)) / step
+    system = np.zeros((4, 4))
+    system[:3, :3] = model.loop_matrix(c1, r2, c2, r3, c3 + varactor, 0.0)[:3, :3]
+    system[0, 3] = 1 / c1
+    exact = linalg.expm(system * step)
+    transition, gain = exact[:3, :3], exact[:3, 3]
+    state = np.zeros(3)
+    vctrl = np.zeros(grid.size)
+    for index, drive in enumerate(steps):
+        state = transition @ state + gain * drive
+        vctrl[index + 1] = state[2]
+    return grid, vctrl
+
+
+def cycle_frequencies(oscillator_edges, windows):
+    """Mean oscillator frequency over each window, from the first to the last of its rising edges."""
+    edges = np.asarray(oscillator_edges, dtype=float)
+    windows = np.asarray(windows, dtype=float)
+    if windows.ndim != 1 or windows.size < 2 or np.any(np.diff(windows) <= 0):
+        raise ValueError("need at least two increasing window edges")
+    frequencies = []
+    for low, high in zip(windows[:-1], windows[1:]):
+        inside = edges[(edges >= low) & (edges < high)]
+        if inside.size < 3:
+            raise ValueError(f"fewer than 3 oscillator edges between {low} s and {high} s")
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return np.array(frequencies)
+
+
+def window_means(grid, values, windows):
+    """Mean of a gridded signal over each window."""
+    means = []
+    for low, high in zip(windows[:-1], windows[1:]):
+        inside = (grid >= low) & (grid < high)
+        if np.count_nonzero(inside) < 2:
+            raise ValueError(f"the predicted response does not cover {low} s to {high} s")
+        means.append(np.mean(values[inside]))
+    return np.array(means)
+
+
+def response_ratio(measured, predicted):
+    """Measured over predicted frequency change; both must be finite and the prediction not zero."""
+    measured, predicted = float(measured), float(predicted)
+    if not (np.isfinite(measured) and np.isfinite(predicted)):
+        raise ValueError(f"frequency changes must be finite, got {measured} and {predicted}")
+    if predicted == 0:
+        raise ValueError("the predicted frequency change is zero, so the response cannot be judged")
+    return measured / predicted
+
+
+def response_follows(ratio):
+    """The oscillator moved the way the prediction says, by half to twice as much."""
+    return bool(1 / RESPONSE_FACTOR <= ratio <= RESPONSE_FACTOR)
+
+
+def transistor_figures(data, vdd, slope, network, varactor, start=None):
     level = vdd / 2
-    reference_edges = measure.crossings(*data["v(ref)"], level, "rise")
+    every_reference = measure.crossings(*data["v(ref)"], level, "rise")
+    reference_edges = every_reference if start is None else every_reference[every_reference > start - 0.1 / FREF]
+    if reference_edges.size < 2:
+        raise BenchError("the transistor run has fewer than two reference edges")
     divided_edges = measure.crossings(*data["v(fdiv)"], level, "rise")
     divided_edges = divided_edges[divided_edges > reference_edges[0] - 0.5 / FREF]
     time, positive = data["v(xtop.tp)"]
@@ -376,13 +498,24 @@ def transistor_figures(data, vdd, slope):
     errors = measure.phase_errors(reference_edges, divided_edges)
 
     # The pump's correction is its charge into the filter, turned into the frequency step it makes
-    # once the filter has shared it, by the slope measured on the oscillator at this code. vctrl
-    # itself still carries the oscillator's start-up kick through the varactors at this point.
+    # once the filter has shared it, by the slope measured on the oscillator at this code.
     time, current = data["pump_current"]
     window = time >= reference_edges[0] - 1e-9
     charge = np.trapezoid(current[window], time[window])
     correction = slope * charge / FILTER_CAPACITANCE
     sign = measure.correction_sign(errors[0], correction)
+
+    # OSCILLATOR RESPONSE
+    # The tank's frequency change from the first divided cycle to the last, against the change that
+    # the pump's current through the filter and the slope at this code predict. The prediction
+    # starts before the first reference edge of all, so it holds the clearing edge's pulse too.
+    grid, vctrl = filter_response(time, current, every_reference[0] - 1e-9, network, varactor)
+    windows = divided_edges[[0, 1, -2, -1]]
+    measured = cycle_frequencies(oscillator_edges, windows)[[0, 2]]
+    predicted = slope * window_means(grid, vctrl, windows)[[0, 2]]
+    measured_change = measured[1] - measured[0]
+    predicted_change = predicted[1] - predicted[0]
+    ratio = response_ratio(measured_change, predicted_change)
 
     periods = np.diff(divided_edges)
     time, current = data["supply_current"]
@@ -391,7 +524,8 @@ def transistor_figures(data, vdd, slope):
             "start_error_ps": errors[0] * 1e12, "end_error_ps": errors[-1] * 1e12,
             "pump_charge_fc": charge * 1e15, "correction_mhz": correction / 1e6,
             "oscillator_change_mhz": (counts[-1] / periods[-1] - counts[0] / periods[0]) / 1e6,
-            "power_mw": power * 1e3}
+            "measured_change_mhz": measured_change / 1e6, "predicted_change_mhz": predicted_change / 1e6,
+            "response_ratio": ratio, "response": response_follows(ratio), "power_mw": power * 1e3}
 
 
 # MODEL BENCH
@@ -400,12 +534,9 @@ def model_bench(corner):
     import model_osc
     import model_pump
 
-    # The oscillator sweep is the long part, so the pump and filter run beside it.
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        oscillator_job = pool.submit(model_osc.measure_oscillator, corner)
-        pump = model_pump.measure_pump(corner)
-        network = model_pump.measure_filter(corner)
-        oscillator = oscillator_job.result()
+    oscillator = model_osc.measure_oscillator(corner)
+    pump = model_pump.measure_pump(corner)
+    network = model_pump.measure_filter(corner)
     measured = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
                 "oscillator": oscillator, "pump": pump, "filter": network}
     path = corner.folder / "measured.json"
@@ -425,42 +556,48 @@ def model_bench(corner):
 
 
 def loop_bench(corner, only=None, ideal=False):
-    """Preset code, then the settling run and the transistor run side by side, and the model on the same step."""
-    import model_osc
+    """Preset code, then the transistor run and the settling run one after the other, and the model on the settling step."""
     import model_pump
 
-    fit = preset(corner)
+    state, code, frequency = preset(corner)
+    fit, varactor = tuning_at(corner, state, code, frequency)
     code, f0, k1, k2 = fit
     print(f"preset_code = {code}")
     print(f"f_centre_ghz = {f0 / 1e9:.5f}")
     print(f"kvco_mhz_v = {k1 / 1e6:.2f}")
+    print(f"varactor_pf = {varactor * 1e12:.4f}")
+    network = model_pump.measure_filter(corner)
 
-    # The transistor run needs only the preset, so it starts at once, one thread beside the rest.
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        transistor_job = pool.submit(transistor_run, corner, fit) if only != "settling" else None
-        step_inputs = None
-        varactor = None
-        settling = None
-        if only != "transistor":
-            varactor = varactor_load(corner, code, f0)
-            print(f"varactor_pf = {varactor * 1e12:.4f}")
-            volts = [corner.centre - FIT_SPAN, corner.centre, corner.centre + FIT_SPAN]
-            step_inputs = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
-                           "oscillator": {"code": code, "vctrl_v": volts,
-                                          "frequency_hz": [f0 + k1 * (v - corner.centre) + k2 * (v - corner.centre) ** 2
-                                                           for v in volts]},
-                           "pump": model_pump.measure_pump(corner), "filter": model_pump.measure_filter(corner)}
-            settling = start_settling(corner, fit, varactor, ideal)
-        try:
-            transistor = transistor_job.result() if transistor_job else None
-        except BaseException:
-            if settling:
-                settling[1].kill()
-            raise
+    transistor = None
+    if only != "settling":
+        transistor = transistor_run(corner, fit, state, network, varactor)
+        counts = transistor["counts"]
+        print("oscillator cycles in each divided cycle: " + " ".join(str(count) for count in counts))
+        print("prescaler edges in each divided cycle: " + " ".join(str(count) for count in transistor["prescaler_counts"]))
+        print(f"count_min = {int(counts.min())}")
+        print(f"count_max = {int(counts.max())}")
+        print(f"count_errors = {int(np.sum(counts != TRANSISTOR_RATIO))}")
+        print(f"sign = {transistor['sign']}")
+        print(f"transistor_start_error_ps = {transistor['start_error_ps']:.1f}")
+        print(f"transistor_end_error_ps = {transistor['end_error_ps']:.1f}")
+        print(f"pump_charge_fc = {transistor['pump_charge_fc']:.2f}")
+        print(f"correction_mhz = {transistor['correction_mhz']:.4f}")
+        print(f"oscillator_change_mhz = {transistor['oscillator_change_mhz']:.4f}")
+        print(f"measured_change_mhz = {transistor['measured_change_mhz']:.4f}")
+        print(f"predicted_change_mhz = {transistor['predicted_change_mhz']:.4f}")
+        print(f"response_ratio = {transistor['response_ratio']:.3f}")
+        print(f"response = {int(transistor['response'])}")
+        print(f"power_mw = {transistor['power_mw']:.2f}")
 
     settled = None
-    if settling:
-        settled, data = finish_settling(corner, settling)
+    if only != "transistor":
+        volts = np.array([-0.2, 0.0, 0.2]) + corner.centre
+        step_inputs = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
+                       "oscillator": {"code": code, "vctrl_v": volts.tolist(),
+                                      "frequency_hz": [f0 + k1 * (v - corner.centre) + k2 * (v - corner.centre) ** 2
+                                                       for v in volts]},
+                       "pump": model_pump.measure_pump(corner), "filter": network}
+        settled, data = finish_settling(corner, start_settling(corner, fit, varactor, ideal))
         print(f"settled = {int(settled['settled'])}")
         print(f"start_error_ps = {settled['start_error_ps']:.1f}")
         print(f"phase_error_ps = {settled['phase_error_ps']:.2f}")
@@ -476,24 +613,19 @@ def loop_bench(corner, only=None, ideal=False):
         print(f"model_start_error_ps = {step['start_error'] * 1e12:.1f}")
         print(f"model_error_pct = {error:.2f}")
 
-    if transistor:
-        counts = transistor["counts"]
-        print("oscillator cycles in each divided cycle: " + " ".join(str(count) for count in counts))
-        print("prescaler edges in each divided cycle: " + " ".join(str(count) for count in transistor["prescaler_counts"]))
-        print(f"count_min = {int(counts.min())}")
-        print(f"count_max = {int(counts.max())}")
-        print(f"count_errors = {int(np.sum(counts != TRANSISTOR_RATIO))}")
-        print(f"sign = {transistor['sign']}")
-        print(f"transistor_start_error_ps = {transistor['start_error_ps']:.1f}")
-        print(f"transistor_end_error_ps = {transistor['end_error_ps']:.1f}")
-        print(f"pump_charge_fc = {transistor['pump_charge_fc']:.2f}")
-        print(f"correction_mhz = {transistor['correction_mhz']:.4f}")
-        print(f"oscillator_change_mhz = {transistor['oscillator_change_mhz']:.4f}")
-        print(f"power_mw = {transistor['power_mw']:.2f}")
-
     if settled is not None and transistor is not None:
         counts_right = bool(np.all(transistor["counts"] == TRANSISTOR_RATIO))
-        print(f"locked = {int(settled['settled'] and counts_right and transistor['sign'] == 1)}")
+        # The oscillator's response is printed but not yet judged: its drift after the start is as large
+        # as the pump's effect over ten cycles (doc/notes/loop-oscillator-response.md).
+        locked = settled["settled"] and counts_right and transistor["sign"] == 1
+        print(f"locked = {int(locked)}")
+
+
+def cpu_minutes():
+    """Processor time of this process and of every child it has waited for (min)."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def main():
@@ -513,6 +645,8 @@ def main():
     except (BenchError, ValueError, subprocess.CalledProcessError) as error:
         print(f"{args.bench} bench failed: {error}", file=sys.stderr)
         return 1
+    finally:
+        print(f"cpu_minutes = {cpu_minutes():.2f}", flush=True)
     return 0
 
 if __name__ == "__main__":

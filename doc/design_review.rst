@@ -320,3 +320,98 @@ Review of the revised plan
      - Derive Icp from a voltage over res_high_po so that Icp times R2 stays within 10 %.
      - The pump bench prints Icp times R2 against tt at every corner, held by the project's row
        pump_icp_r2. The model bench takes the measured Icp and R2 for its margin and jitter.
+
+Review of the built design
+--------------------------
+
+The whole specification was built and met at tt, ss and ff in the CI run of f27a975. This review
+read the cells, benches, model, RTL, constraints and CI logs, and ran short single-block decks.
+The rows below are the findings that the work on the verification's CPU budget covers; S1, S3, S4,
+S6, S7 and S12 belong to the pump, model and regulator work and are listed at the end of the
+section with where they stand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - S2
+     - serious
+     - The spur bench ran its oscillator decks one after another at 2.5 to 4.5 minutes each on a
+       loaded machine, passed its 10-minute limit at all three corners in a clean-clone run, and
+       left reference_spur with no figure.
+     - The spur bench runs five decks in turn on the project's one loaded-oscillator rig: the
+       static offset, the ripple in lock, the rig's calibration, one tuning deck (the preset code
+       and its Kvco) and one pushing deck. Its ``minutes`` is 15.
+     - ``signoff sim`` of the spur bench at tt, ss and ff: 3.1, 2.8 and 2.8 CPU minutes against
+       5.6 to 7.5 before, reference_spur -102.5, -105.3 and -99.3 dBc
+       (``doc/notes/spur-oscillator-rig.md`` gives every figure that moved). CI prints the spur
+       bench's CPU at each corner.
+   * - S8
+     - serious
+     - With rst_n released inside one edge's recovery window the sequencer left reset an edge
+       before its timer, and the search started 10 ns after pd fell instead of 1 us.
+     - A two-flop reset synchroniser on clk_ref resets every reference-domain flop and the fdiv
+       domain's synchroniser. The SDC false-paths rst_n, and recovery and removal are timed from
+       the synchroniser's flop.
+     - ``benches/reset_tb.sv`` releases rst_n at eight phases against clk_ref (5 ns, 1 ns, 10 ps
+       and 3 ps before an edge, on it, and 3 ps, 0.5 ns and 4 ns after). The wait is 100 cycles
+       every time and pd falls 20 to 30 ns after the release, which the RTL without the
+       synchroniser fails at all eight phases. A zero-delay simulation cannot put a flop inside
+       its recovery window, so that part is the flow's: removal from ``reference_reset`` is the
+       fast corner's worst hold path, with 0.09 ns of slack (flow bench).
+   * - S9
+     - moderate
+     - Rounded count targets let the neighbour check pick a code 11.5 to 11.9 MHz from the request
+       in fractional mode.
+     - The search compares counts with the whole ratio in units of 2^-17.
+     - Logic bench case ``s9_fraction_targets`` (100 requests at NFRAC mod 2048 = 1023 and 1024)
+       prints the worst error: 8.74 MHz on the plant of ``tests/cases/measured_tt.json`` and
+       9.15 MHz on that of ``tests/cases/model_measured.json``, against 8.50 and 9.95 MHz with
+       rounded targets. Neither plant reproduces the review's 11.9 MHz.
+   * - S10
+     - moderate
+     - The plant applied the hold level and settled cal_count at once, so a one-cycle start-up
+       wait, the skew of S8 or a short READ_DELAY all passed.
+     - The plant starts vctrl from 0 V, released 0.51 us after pd falls at the hold amplifier's
+       3.1 V/us slew (fitted to a transistor deck of the bias, pump and filter at tt), and settles
+       cal_count one reference cycle after its last edge.
+     - Fault ``startup_wait_one_cycle`` (the sequencer's wait cut to one cycle) turns logic_bench:
+       six cases fail, among them ``r1_p2_search_error`` (63 MHz off) and ``r10_reset_release``.
+   * - S11
+     - serious
+     - CI took 4991 s on 8 cores and 29,654 s of CPU. The model bench ran its 448-point sweep in
+       eight processes inside ``signoff -j 8``, and the loop bench took 48 minutes a corner.
+     - No bench starts processes side by side. The oscillator is measured by band and LSB weight
+       (59 points) and every code derived from the tank equation. The loop bench drops its
+       alignment run and runs its decks in turn. The start-up gain has a bench of its own, and
+       each fault aims at a short bench. The two configurations share the cores in CI (one for
+       the drawn oscillator, the rest for the synthesizer).
+     - CI prints every bench's CPU at each corner (from the bench's ``cpu_minutes`` line or its
+       ngspice run's own CPU line), each fault's CPU and the signoff phase's total. The model
+       bench checks its derivation on six codes measured directly (0.56, 0.73 and 0.74 MHz and
+       1.0, 0.51 and 0.76 % of Kvco at tt, ss and ff, against 2 MHz and 3 %). The benches still
+       over their targets are in ``signoff/pending``.
+   * - S13
+     - moderate
+     - An integrating measurement past the end of a run returned 0 with no error and pinned an
+       offset level at 20 ps. The duty-cycle bench drove the buffer from an ideal sine and an
+       ideal 50 uA source.
+     - Every deck compares the last time point of each run with the end of the last window it
+       reads and quits with an error if the run ends first. ``finish_deck`` resolves every window
+       of a command bench's deck against the analysis before it. The buffer is driven from a
+       model of the tank (coil, 2.77 pF a side, 0.59 V peak differential) and biased by the bias
+       cell.
+     - ``tests/cases/window_past_end.sp`` must fail and ``window_inside.sp`` must pass, in the
+       deck and through ``finish_deck`` (``tests/test_corner.py``). duty_cycle with ten samples:
+       49.26-50.15, 49.28-50.44 and 47.58-48.20 % at tt, ss and ff (``signoff sim``).
+   * - S14
+     - moderate
+     - With resistance extracted too, the drawn core's start-up gain is 2.77 at ss and 125 C
+       against 3, and the pending list did not say so.
+     - Listed; the regulator's work re-measures it on the regulator's output in dropout.
+     - ``startup_gain_extracted_r`` in ``signoff/pending``.
