@@ -44,11 +44,22 @@ def corner_of(run_name):
     return run_name.split("_sample_")[0]
 
 
-def bench_cpu(spec_folder):
-    """{bench: {corner: minutes}} over every run under a spec folder, samples added."""
+def bench_cpu(spec_folder, unknown=None):
+    """{bench: {corner: minutes}} over every run under a spec folder, samples added.
+
+    A run with no CPU figure (a deck that stopped early, a bench that crashed) raises TimeError, or is
+    listed in unknown when a list is given, so that a report can name it and go on.
+    """
     table = defaultdict(lambda: defaultdict(float))
     for run in sorted(path for path in spec_folder.glob("*/*") if path.is_dir()):
-        table[run.parent.name][corner_of(run.name)] += run_cpu_minutes(run)
+        try:
+            minutes = run_cpu_minutes(run)
+        except TimeError as error:
+            if unknown is None:
+                raise
+            unknown.append(str(error))
+            continue
+        table[run.parent.name][corner_of(run.name)] += minutes
     return table
 
 
@@ -74,21 +85,23 @@ def main(path):
     for name, seconds in checks.items():
         print(f"check {name:<12} {seconds:8.1f} s wall")
 
-    try:
-        spec_total = 0.0
-        if (folder / "spec").is_dir():
-            print("specification benches:")
-            spec_total = print_table(bench_cpu(folder / "spec"))
-        faults = {}
-        for fault in sorted(path for path in folder.glob("faults/*") if path.is_dir()):
-            spec = fault / "run" / "spec"
-            faults[fault.name] = sum(sum(row.values()) for row in bench_cpu(spec).values()) if spec.is_dir() else 0.0
-    except TimeError as error:
-        sys.exit(f"bench CPU unknown: {error}")
+    unknown = []
+    spec_total = 0.0
+    if (folder / "spec").is_dir():
+        print("specification benches:")
+        spec_total = print_table(bench_cpu(folder / "spec", unknown))
+    faults = {}
+    for fault in sorted(path for path in folder.glob("faults/*") if path.is_dir()):
+        spec = fault / "run" / "spec"
+        table = bench_cpu(spec, unknown) if spec.is_dir() else {}
+        faults[fault.name] = sum(sum(row.values()) for row in table.values())
     for name, minutes in faults.items():
         print(f"fault {name:<32} {minutes:8.2f} CPU minutes")
+    for line in unknown:
+        print(f"no CPU figure, not counted: {line}")
     print(f"bench CPU: specification {spec_total:.1f} min, faults {sum(faults.values()):.1f} min, "
-          f"in all {spec_total + sum(faults.values()):.1f} min")
+          f"in all {spec_total + sum(faults.values()):.1f} min"
+          + (f", {len(unknown)} runs without a CPU figure" if unknown else ""))
 
 
 if __name__ == "__main__":

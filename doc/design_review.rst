@@ -351,6 +351,20 @@ section with where they stand.
        5.6 to 7.5 before, reference_spur -102.5, -105.3 and -99.3 dBc
        (``doc/notes/spur-oscillator-rig.md`` gives every figure that moved). CI prints the spur
        bench's CPU at each corner.
+   * - S5
+     - moderate
+     - The ten-cycle transistor run's ``locked`` checked the counts and the sign of the pump's
+       charge times a slope fitted on a separate rig, so a break between vctrl and the varactors
+       in the top netlist would still read 1.
+     - The run predicts the tank's frequency in every divided cycle from the pump's measured
+       current through the filter's state equations and the preset code's slope, and compares
+       the change over the ten cycles with the tank's own. Open: the oscillator drifts by about
+       2 MHz over those cycles after its start, as much as the pump's effect, so the comparison
+       is printed but not yet part of ``locked``.
+     - Loop bench at tt: the drawn top read a ratio of -0.17 and the top with vctrl open at the
+       varactors 0.65. Two runs identical up to the first measured edge cancel the drift and give
+       0.50 and 0.002. ``oscillator_response_judgement`` and ``fault_vctrl_open_at_varactors``
+       stand in ``signoff/pending``; the fault's patch is written but not yet a fault entry.
    * - S8
      - serious
      - With rst_n released inside one edge's recovery window the sequencer left reset an edge
@@ -415,3 +429,10 @@ section with where they stand.
        against 3, and the pending list did not say so.
      - Listed; the regulator's work re-measures it on the regulator's output in dropout.
      - ``startup_gain_extracted_r`` in ``signoff/pending``.
+
+The other findings of this review are open and listed in ``signoff/pending`` or in the work that
+follows: S1 (the pump's measured charge in the model, under ``jitter_fractional_grid``), S3 and S6
+(the pump's flicker weighting and its bias mirrors' noise), S4 (the margin at the lock points that
+calibration, search error, spread and temperature allow), S7 (``osc_device_stress``, 2.06 V at ff)
+and S12 (``temperature_hold``, -61.3 mV at ss, and about -752 mV at ff now that both sides of the
+search error are judged).

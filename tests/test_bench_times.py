@@ -53,11 +53,14 @@ def test_report_with_faults_totals(tmp_path, capsys):
     assert "specification 3.0 min, faults 4.0 min, in all 7.0 min" in out
 
 
-def test_report_with_a_run_lacking_cpu_fails(tmp_path):
+def test_report_names_a_run_lacking_cpu(tmp_path, capsys):
     (tmp_path / "report.json").write_text(json.dumps({"name": "x", "checks": {}}))
     write_run(tmp_path / "spec", "osc", "tt", "command.log", "low_ghz = 2.6\n")
-    with pytest.raises(SystemExit):
-        bench_times.main(tmp_path / "report.json")
+    write_run(tmp_path / "spec", "osc", "ss", "command.log", "cpu_minutes = 2\n")
+    bench_times.main(tmp_path / "report.json")
+    out = capsys.readouterr().out
+    assert "no CPU figure, not counted" in out and "osc/tt/command.log" in out
+    assert "specification 2.0 min" in out and "1 runs without a CPU figure" in out
 
 
 @pytest.mark.parametrize("text", ["", "{not json", json.dumps({"name": "x"})])
