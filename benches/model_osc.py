@@ -43,6 +43,9 @@ CHECK_STEP = 0.155                   # vctrl either side of the centre for the K
 CHARGE_STEP = 0.025                  # vctrl step of the varactor charge measurement (V)
 CHARGE_CYCLES = 12
 CHARGE_START = 1.5e-9                # after the start-up, whose own charge moves with vctrl
+CHARGE_BANDS = (0, 7)                # charged at every corner, with the preset's band
+CHARGE_MIDDLE = 4                    # also charged when the preset's band is 0 or 7
+SOLVER = ".options klu\n"            # transient decks only, because KLU breaks .noise
 KICKS = 24
 KICK_SPACING = 8                     # cycles between kicks
 KICK_START = 2e-9
@@ -262,7 +265,7 @@ def point_deck(corner, state, points, hints=None, precharge=None):
     # iterations of gmin stepping, so gmin stepping is switched off.
     return rig(corner) + initial_conditions(state) + f"""
 .options noinit gminsteps=0
-.save v(tp) v(tn) v(vctrl) i(vsupply_osc)
+{SOLVER}.save v(tp) v(tn) v(vctrl) i(vsupply_osc)
 .control
 set num_threads=1
 {setup}
@@ -591,7 +594,7 @@ destroy all
 def pushing_deck(corner, state, code, frequency):
     """vdd_osc 50 mV either side of nominal at the preset code, vctrl through R3 and C3 at the centre."""
     start = corner.centre + state["precharge"]
-    body = rig(corner) + initial_conditions(state) + f"""
+    body = rig(corner) + initial_conditions(state) + SOLVER + f"""
 .save v(tp) v(tn) v(vctrl) i(vsupply_osc)
 .control
 set num_threads=1
@@ -611,7 +614,7 @@ def ideal_deck(corner, state, code, frequency, bands):
     under its value at the loop's crossover.
     """
     centre = corner.centre
-    body = rig(corner, drive="ideal") + initial_conditions(state) + f"""
+    body = rig(corner, drive="ideal") + initial_conditions(state) + SOLVER + f"""
 .save v(tp) v(tn) v(vctrl) i(vsupply_osc) i(vpin)
 .control
 set num_threads=1
@@ -655,6 +658,32 @@ def read_charges(text, bands):
     return {band: (found[(band, "up")] - found[(band, "down")]) / (2 * CHARGE_STEP) for band in bands}
 
 
+def charged_bands(preset_band):
+    """Bands whose varactor load is measured: both ends and the preset's, with the middle one if the preset is at an end."""
+    if not 0 <= preset_band < CODES // 8:
+        raise ValueError(f"band {preset_band} is outside 0 to {CODES // 8 - 1}")
+    chosen = set(CHARGE_BANDS) | {preset_band}
+    if preset_band in CHARGE_BANDS:
+        chosen.add(CHARGE_MIDDLE)
+    return sorted(chosen)
+
+
+def band_loads(loads):
+    """Varactor load of every code, linear in the band index between the bands charged.
+
+    The load grows by one thermometer segment a band, so the bands between those charged are
+    interpolated. A load that is not positive means the charge steps were swapped or missed.
+    """
+    bands = sorted(loads)
+    if len(bands) < 2 or bands[0] != 0 or bands[-1] != CODES // 8 - 1:
+        raise BenchError(f"the varactor load needs bands 0 and {CODES // 8 - 1} charged, got {bands}")
+    values = np.array([loads[band] for band in bands], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise BenchError(f"varactor loads {values.tolist()} of bands {bands} are not all positive")
+    per_band = np.interp(np.arange(CODES // 8), bands, values)
+    return [float(per_band[code // 8]) for code in range(CODES)]
+
+
 def quadratic_slope(voltages, frequencies, centre):
     """Slope at the centre of the parabola through three points."""
     if len(voltages) != 3 or len(frequencies) != 3:
@@ -685,7 +714,7 @@ def kick_deck(corner, state, code, frequency, charge):
                    f"{at + 2e-12 + KICK_WIDTH:.5e} {charge / KICK_WIDTH:.5e}", f"{at + 4e-12 + KICK_WIDTH:.5e} 0"]
     step = 1 / (STEPS_PER_CYCLE * frequency)
     start = corner.centre + state["precharge"]
-    body = rig(corner) + initial_conditions(state) + f"""
+    body = rig(corner) + initial_conditions(state) + SOLVER + f"""
 * Differential charge kicks into the tank, zero in the reference run
 ikick tn tp pwl(0 0 1 0)
 .save v(tp) v(tn)
@@ -857,12 +886,20 @@ def measure_tuning(corner, state, report=print):
 def measure_oscillator(corner, report=print):
     """All oscillator figures at one corner, in the schema that the model reads."""
     cpu_before = child_cpu()
+    cpu_marks = [cpu_before]
+
+    def part_done(name):
+        cpu_marks.append(child_cpu())
+        report(f"# {name}: {(cpu_marks[-1] - cpu_marks[-2]) / 60:.2f} CPU minutes")
+
     state = calibration(corner)
     report(f"calibration_swing_v = {state['swing']:.4g}")
+    part_done("calibration")
 
     window = levels(corner.vdd)
     centre_index = len(window) // 2
     table, points, code = measure_tuning(corner, state, report)
+    part_done("bands, weights and check")
     frequency = table["frequency_hz"][code][centre_index]
     slope = table["kvco_hz_per_v"][code]
     report(f"preset_code = {code}")
@@ -872,19 +909,24 @@ def measure_oscillator(corner, report=print):
     text = run_deck(corner, "osc_pushing", pushing_deck(corner, state, code, frequency), minutes=10)
     found = read_checks(text, ["push_low", "push_high"])
     push = [corrected(*found[name][:2], corner.centre, slope) for name in ("push_low", "push_high")]
+    part_done("pushing")
 
     # PHASE NOISE
     _, charge = kick_sizes(frequency, state["swing"])
     run_deck(corner, "osc_kicks", kick_deck(corner, state, code, frequency, charge)[0], minutes=20)
+    part_done("kicks")
     oscillation, points_of_cycle = bias_points(corner.folder)
     run_deck(corner, "osc_noise", noise_deck(corner, state, code, oscillation, points_of_cycle), minutes=20)
     noise = phase_noise_figures(corner.folder, code, frequency, state["swing"], report)
+    part_done("device noise")
 
     # KVCO CHECK AND VARACTOR LOAD
-    bands = {band: band_code(band) for band in range(CODES // 8)}
+    bands = {band: band_code(band) for band in charged_bands(code // 8)}
     text = run_deck(corner, "osc_ideal", ideal_deck(corner, state, code, frequency, bands), minutes=10)
     ideal = read_checks(text, ["ideal_low", "ideal_centre", "ideal_high"])
     loads = read_charges(text, bands)
+    report("# varactor load charged at bands " + " ".join(str(band) for band in bands) + ", the rest interpolated")
+    part_done("Kvco check and varactor charge")
     ideal_slope = quadratic_slope([ideal[name][1] for name in ("ideal_low", "ideal_centre", "ideal_high")],
                                   [ideal[name][0] for name in ("ideal_low", "ideal_centre", "ideal_high")], corner.centre)
     filter_points = [points[(code, index)] for index in CHECK_LEVELS]
@@ -893,7 +935,7 @@ def measure_oscillator(corner, report=print):
 
     report(f"osc_cpu_minutes = {(child_cpu() - cpu_before) / 60:.2f}")
     return {"vctrl_v": window, **table,
-            "varactor_farad": [loads[code_index // 8] for code_index in range(CODES)],
+            "varactor_farad": band_loads(loads),
             "pushing_hz_per_v": (push[1] - push[0]) / (2 * PUSH_STEP),
             "phase_noise": noise,
             "kvco_check": {"code": code, "ideal_source_hz_per_v": ideal_slope, "through_r3c3_hz_per_v": filter_slope},

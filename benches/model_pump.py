@@ -216,6 +216,7 @@ cwire_ref ref 0 15f
 cwire_fdiv fdiv 0 15f
 cwire_iref iref 0 20f
 .options method=trap
+.options klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -831,13 +831,18 @@ Known limits
 
 The open items below are those of ``signoff/pending``.
 
-- At ff the core's PMOS sees 2.06 V against the 1.95 V limit, which a ``vdd_osc`` of 1.78 V or
-  less would clear (osc_device_stress).
-- The logic draws 1.43 mA at the flow's fast corner against the plan's 1 mA line, mostly in its
+- At ff the core's PMOS sees 2.06 V against the 1.95 V limit (osc_device_stress). The
+  oscillator's own regulator is the planned fix.
+- A code chosen at one end of the temperature range does not hold lock at the other at ss
+  (-61.3 mV outside the window) and at ff (about -752 mV for a request 10.6 MHz under the code
+  chosen cold), so temperature_hold is open. The planned fix cuts the tank's drift with a
+  temperature-compensation varactor.
+- The spread-spectrum mode is not built, so its four rows have no figure.
+- The ten-cycle transistor run prints the oscillator's response to the pump but does not yet judge
+  it, because the oscillator's drift after its start is as large as that response.
+- The logic draws 1.49 mA at the flow's fast corner against the plan's 1 mA line, mostly in its
   clocks and flip-flops. No row reads it, and the synthesizer's power row is met.
-- At ss a code chosen at -40 C and run at 125 C lands 61.5 mV outside the window (stretch row
-  temperature_hold).
 - The oscillator's crossings at fast and hot with low supply, and with passives against
   transistors, have not been run.
-- The model bench's 64-code sweep and the osc bench take longer than their CPU targets.
-- A whole CI run on two cores has not been timed.
+- The loop, model, osc, offset and flow benches, and the divider bench at ff, take longer than
+  their CPU targets, so a whole CI run is over its 30-minute aim.

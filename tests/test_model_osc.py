@@ -152,6 +152,31 @@ def test_varactor_load_from_the_two_steps():
         model_osc.read_charges(text, [0, 1, 2])
 
 
+@pytest.mark.parametrize("preset_band, expected", [(4, [0, 4, 7]), (3, [0, 3, 7]), (0, [0, 4, 7]), (7, [0, 4, 7])])
+def test_charged_bands_hold_the_ends_and_the_preset(preset_band, expected):
+    assert model_osc.charged_bands(preset_band) == expected
+    with pytest.raises(ValueError):
+        model_osc.charged_bands(8)
+
+
+def test_band_loads_interpolate_between_the_bands_charged():
+    loads = model_osc.band_loads({0: 0.5e-12, 4: 0.9e-12, 7: 1.2e-12})
+    assert len(loads) == 64
+    assert loads[0] == loads[7] == pytest.approx(0.5e-12)
+    assert loads[16] == pytest.approx(0.7e-12) and loads[23] == pytest.approx(0.7e-12)
+    assert loads[32] == pytest.approx(0.9e-12) and loads[48] == pytest.approx(1.1e-12)
+    assert loads[63] == pytest.approx(1.2e-12)
+
+
+def test_band_loads_need_both_ends_and_a_positive_load():
+    with pytest.raises(BenchError, match="bands 0 and 7"):
+        model_osc.band_loads({0: 0.5e-12, 4: 0.9e-12})
+    with pytest.raises(BenchError, match="positive"):
+        model_osc.band_loads({0: 0.5e-12, 4: -0.9e-12, 7: 1.2e-12})
+    with pytest.raises(BenchError, match="positive"):
+        model_osc.band_loads({0: float("nan"), 7: 1.2e-12})
+
+
 def test_checks_read_by_name():
     text = "check push_low 3.01e9 0.901 -0.0066\ncheck push_high 2.995e9 0.899 -0.0070\n"
     found = model_osc.read_checks(text, ["push_low", "push_high"])
@@ -410,6 +435,20 @@ def test_point_deck_lists_every_point_once():
         model_osc.point_deck(FakeCorner(), STATE, [(36, 3), (37, 3)], hints=[0])
     with pytest.raises(ValueError):
         model_osc.point_deck(FakeCorner(), STATE, [(36, 3)], precharge=[0.1] * 6)
+
+
+def test_klu_on_the_transient_decks_only():
+    state = dict(STATE, nodeset={"xbias.bn": 0.76})
+    bands = {band: model_osc.band_code(band) for band in model_osc.charged_bands(4)}
+    transient = [model_osc.point_deck(FakeCorner(), STATE, [(36, 3)]),
+                 model_osc.pushing_deck(FakeCorner(), STATE, 36, 3.0e9),
+                 model_osc.kick_deck(FakeCorner(), STATE, 36, 3.0e9, 25e-15)[0],
+                 model_osc.ideal_deck(FakeCorner(), STATE, 36, 3.0e9, bands)]
+    assert all(deck.count(".options klu") == 1 for deck in transient)
+    noise = model_osc.noise_deck(FakeCorner(), state, 36, 3.0e9, [(0.9, 0.7)])
+    assert "klu" not in noise and ".options sparse" in noise
+    assert transient[3].count("charge 0 up") == 1 and transient[3].count("charge 4 down") == 1
+    assert "charge 1 up" not in transient[3]
 
 
 # THE EXTRACTED TANK AT TT

@@ -178,3 +178,12 @@ def test_pump_decks_run_in_turn(monkeypatch, tmp_path):
         model_pump.measure_pump(Corner(), report=lambda line: None)
     assert started == ["model_pump_static", "model_pump_pulse"]
     assert not hasattr(model_pump, "start_deck")
+
+
+def test_klu_on_the_pulse_deck_and_never_beside_noise():
+    class Corner:
+        vdd, centre = 1.8, 0.9
+
+    assert ".options klu" in model_pump.pulse_deck(Corner())
+    static = model_pump.static_deck(Corner())
+    assert "noise " in static and "klu" not in static and ".options sparse" in static

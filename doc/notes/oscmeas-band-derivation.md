@@ -64,3 +64,58 @@ CPU minutes of the model bench at tt under `signoff sim` on a machine shared wit
 | Whole bench (user and system time of signoff sim) | 52.6 | 15.4 | 33 |
 
 Under the same load the whole bench took 14.5 CPU minutes at ss and 17.8 at ff, with 14.6 and 18.3 minutes of wall time. The bench is still about twice its 8-minute target at this load. What is left is the kicks, the varactor charge runs (16 runs of 14 cycles after a 1.5 ns start) and the band deck, in about equal parts. The model's figures move by less than 0.3 % for a 10 % change in the varactor load, so a shorter charge window or fewer bands charged are the next cuts. Either changes what varactor_farad means (the load at the R3-C3 pole, band by band), and the loop bench shares the deck.
+
+## Second cut
+
+Two changes leave every model figure where it was at every corner. The transient decks (bands, check, pushing, kicks, Kvco check and varactor charge, and the pump's pulse deck) run with KLU, and the varactor load is charged at three bands instead of eight. The calibration deck is shared with the osc, shift and loop benches and is left as it was. The .noise decks keep the default sparse solver, because KLU breaks .noise.
+
+On a 15 ns run of the loaded rig at ff, KLU took 29.8 s of CPU against 33.6 s with the sparse solver, and every zero crossing agreed to 0.01 fs.
+
+### Varactor load
+
+The load is charged at bands 0 and 7 and at the preset's band, and at band 4 as well when the preset lies in band 0 or 7. The ideal deck then runs 6 or 8 charge steps instead of 16. Each band adds one thermometer segment to vctrl, so the bands in between are interpolated linearly in the band index. varactor_farad is still the load at the R3-C3 pole (the charge over 12 cycles after a ±25 mV step), measured at the preset's band and both ends and interpolated elsewhere. The loop bench charges its own band directly.
+
+The model reads the load at the noise code, which is the preset, and at the phase-margin code, which was 7 at tt and ff and 63 at ss. Both lie in bands that are charged. We checked this on the first cut's tables, where all eight bands were charged:
+
+| Load change | Largest figure move |
+|---|---|
+| Bands 1 to 3 and 5 to 6 interpolated from 0, 4 and 7 (tt, ff) or 0, 3 and 7 (ss) | none above 10⁻⁵ |
+| Bands 0, 3 and 7 only at tt and ff (preset's band interpolated) | jitter_mash 0.09 % (tt), 0.24 % (ff) |
+| Every load 10 % higher | jitter_mash −0.9 % (−0.8 % ss, −1.0 % ff), jitter_supply +0.3 %, jitter_oscillator +0.24 %, phase margin −0.13 % (−0.22 % ss), jitter −0.25 % (−0.37 % ff) |
+
+jitter_mash is the figure most sensitive to the load, close to 1 % for 10 %. The interpolated bands differ from the charged ones by up to 3.5 % at tt and ss and by up to 10 % at ff. Most of that is the scatter of the charge estimate, because at ff band 2 read 7.9 % under the straight line through all eight bands.
+
+### Cuts weighed and not made
+
+- Kicks. The reference run cannot be replaced by a fit. Its crossings depart from a quadratic in the cycle count by 20 to 145 fs rms after 10 to 60 cycles, while a kick moves the phase by about 0.3 ps, so the reference is simulated in full.
+- Charge window. Eight cycles instead of 12 would save about a fifth of the remaining ideal deck (0.2 minutes), but it would catch less of the gate buses' relaxation and change varactor_farad. Starting the step at 0.75 ns instead of 1.5 ns would save about a tenth.
+- Time step. The kick and charge runs stay at 50 steps a cycle. The kick runs measure a phase, for which the tool notes ask for 200 steps a cycle, so they are already at the coarse end.
+- Band deck retries. The band deck ran 69 transients for 59 points and the check deck 20 for 18. Seven of the ten retries in the band deck are the first band's levels, each met first with the calibration's or the previous level's precharge and landing 11 to 62 mV from its level. The precharge needed runs from 31 mV at the lowest level through 81 mV to 12 mV at the highest. A better first guess for each level would save about a tenth of the band deck.
+- Settle cycles. The point deck settles for half a cycle already. Its 0.8-cycle margin lets a first try come in 8 % under its expected frequency and still find its last crossing. At 0.6 cycle that falls to 3 %, for 5 % of the tuning time.
+- Pump static deck. About 5.8 s of its 10 s on a quiet machine is loading the models. Its .noise runs cannot use KLU, and splitting its four rigs over three decks would load the models three times.
+
+
+### Cost after the second cut
+
+CPU minutes at tt under `signoff sim`, the first cut's parts read from each ngspice process and the second cut's from the bench's own per-part lines. The two runs overlapped on a machine with a load of 5 to 8, and the calibration deck, which did not change, took 0.59 and 1.04 minutes in them. A part's CPU time can therefore move by nearly a factor of two with the load alone, and only the whole-bench figures below compare like with like.
+
+| Part | First cut | Second cut |
+|---|---|---|
+| Calibration | 0.59 | 1.04 |
+| Bands, weights and check | 6.61 | 4.91 |
+| Pushing | 0.42 | 0.26 |
+| Kicks | 6.30 | 4.39 |
+| Device noise | 0.15 | 0.11 |
+| Kvco check and varactor charge | 4.42 | 1.28 |
+| Pump and filter | 0.89 | 1.09 |
+| Whole bench (cpu_minutes) | 19.69 | 13.27 |
+
+| Corner | First cut, CPU | Second cut, CPU | Second cut, wall |
+|---|---|---|---|
+| tt | 19.7 | 13.3 | 13.6 |
+| ss | 14.5 | 10.4 | 10.6 |
+| ff | 17.8 | 13.0 | 13.1 |
+
+The ss and ff runs of the first cut are those of the section above, at a load of about 12, and the second cut ran them side by side at a load of 4 to 10. No figure of the model moved at any corner, jitter terms, lock time and fractional spur included. At tt the only printed value that moved is kvco_r3c3_shift_pct, from −3.804 to −3.774 %, which is one unit in the last digit that the deck echoes for each Kvco point's frequency.
+
+The bench is still over its 8-minute target on a loaded machine. The kicks and the band deck are now most of it, and neither can be cut further without moving the ISF or the derivation.
