@@ -40,8 +40,8 @@ def run_cpu_minutes(run):
 
 
 def corner_of(run_name):
-    """tt, or tt for tt_sample_3: samples add up under their corner."""
-    return run_name.split("_sample_")[0]
+    """tt for tt, tt_sample_3 or tt_temp_-40: samples and extra conditions add up under their corner."""
+    return run_name.split("_")[0]
 
 
 def bench_cpu(spec_folder, unknown=None):

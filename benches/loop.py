@@ -91,9 +91,18 @@ set num_threads=1
 
 
 def nearest_known(tried, target):
-    """The code nearest the target once both its neighbours are known, else the codes still to run."""
+    """The code nearest the target once both its neighbours are known, else the codes still to run.
+
+    When the target lies more than a step and a half beyond the nearest code, the next run jumps to the
+    code that the measured step predicts, with its neighbours, instead of walking one code a run.
+    """
     code = min(tried, key=lambda known: abs(tried[known] - target))
     missing = [near for near in (code - 1, code + 1) if 0 <= near < 64 and near not in tried]
+    known = sorted(tried)
+    step = (tried[known[0]] - tried[known[-1]]) / (known[-1] - known[0]) if len(known) > 1 else CODE_STEP
+    guess = min(63, max(0, code + round((tried[code] - target) / step)))
+    if missing and abs(guess - code) > 1:
+        missing = [near for near in (guess - 1, guess, guess + 1) if 0 <= near < 64 and near not in tried]
     return code, missing
 
 

@@ -22,6 +22,11 @@ that the flow needed. The product's analog blocks did not change between the two
 analog rows they share differ by a few per cent at most (model agreement at tt 6.2 and 6.02 %,
 temperature_hold at ss -61.5 and -61.3 mV), because the oscillator's own benches now load the
 divider buffer with the prescaler's input capacitance and the output buffer with 25 fF a side.
+"CI run of 69f4f4e" is the same on the design with the reset synchroniser, with benches that run
+their decks in turn, the buffer driven from a tank model, the spur bench on the loaded-oscillator
+rig and a temperature hold that judges both sides of the search error. The spur bench's pushing
+is now read over a few cycles after a supply step on that rig (-142 against -182 MHz/V at tt), and
+the slow nodes' part of it, about 20 % more after 40 cycles, is left out (design note "Spur bench: Kvco and pushing on the loaded oscillator rig").
 
 Block diagram
 -------------
@@ -423,11 +428,11 @@ simulated.
      - ss
      - ff
      - Source and run
-   * - Supply pushing at the preset code
-     - -181.8 MHz/V
-     - -158.8 MHz/V
-     - -192.0 MHz/V
-     - Extracted oscillator, spur bench, CI run of d67c0a0
+   * - Supply pushing at the preset code, over a few cycles after a supply step
+     - -142.4 MHz/V
+     - -109.0 MHz/V
+     - -160.7 MHz/V
+     - Extracted oscillator, spur bench, CI run of 69f4f4e
    * - Noise on ``vdd_osc`` assumed by the jitter figures
      - 20 nV/rtHz
      - 20 nV/rtHz
@@ -439,10 +444,10 @@ simulated.
      - 0.35 ps
      - Model on the extracted oscillator, estimate, model bench, CI run of d67c0a0
    * - Ripple amplitude on ``vdd_osc`` at 100 MHz that reaches -45 dBc
-     - 6.2 mV
-     - 7.1 mV
-     - 5.9 mV
-     - Extracted oscillator, spur bench, CI run of d67c0a0
+     - 7.9 mV
+     - 10.3 mV
+     - 7.0 mV
+     - Extracted oscillator, spur bench, CI run of 69f4f4e
 
 The supply also sets the stress on the core. A core without a tail swings about 9 % past its own
 supply, so at ff (1.89 V, -40 C) the cross-coupled PMOS sees 2.06 V from drain to gate at code 0,
@@ -555,13 +560,13 @@ stretch row is printed and gates nothing. Rows that run at one corner show n/a a
      - 6.4 %
      - 7.9 %
      - Extracted oscillator, osc bench, CI run of d67c0a0
-   * - temperature_hold (stretch), least margin to the window edge when a code chosen at one end
-       of the temperature range runs at the other
+   * - temperature_hold, least margin to the window edge when a code chosen at one end of the
+       temperature range, with the search's worst error on either side, runs at the other
      - at least 0 mV
      - +153 mV
-     - -61.5 mV, not met
-     - +496 mV
-     - Extracted oscillator, osc bench, CI run of d67c0a0
+     - -61.3 mV, not met
+     - -751.8 mV, not met
+     - Extracted oscillator, osc bench, CI run of 69f4f4e
    * - band_coverage, least margin by which the drawn oscillator alone covers 2.92 to 3.06 GHz
      - at least 0 MHz
      - 50.4 MHz
@@ -570,11 +575,11 @@ stretch row is printed and gates nothing. Rows that run at one corner show n/a a
      - Extracted, drawn cells alone, osc bench of ``signoff/oscillator.toml``, CI run of d67c0a0
    * - reference_spur
      - at most -45 dBc
-     - -102.6 dBc
-     - -106.0 dBc
-     - -99.6 dBc
+     - -102.5 dBc
+     - -105.3 dBc
+     - -99.3 dBc
      - Schematic PFD and pump with the extracted oscillator's Kvco at the preset code, spur bench,
-       CI run of d67c0a0
+       CI run of 69f4f4e
    * - static_phase, worst of 10 fixed-seed mismatch samples, no trim
      - at most 80 ps
      - 32.8 ps
@@ -583,10 +588,11 @@ stretch row is printed and gates nothing. Rows that run at one corner show n/a a
      - Schematic, offset bench, CI run of d67c0a0
    * - duty_cycle at the serializer's clock input, 10 fixed-seed mismatch samples, no trim
      - 45 to 55 %
-     - 49.35 to 49.97 %
-     - 49.44 to 50.15 %
-     - 47.62 to 48.19 %
-     - Schematic buffer loaded by the schematic serializer, buffer bench, CI run of f27a975
+     - 49.26 to 50.15 %
+     - 49.28 to 50.44 %
+     - 47.58 to 48.20 %
+     - Schematic buffer driven from a tank model, biased by the bias cell and loaded by the
+       schematic serializer, buffer bench, CI run of 69f4f4e
    * - jitter, integrated from 10 kHz to 20 MHz in fractional mode
      - at most 1.7 ps
      - 1.43 ps
@@ -628,16 +634,16 @@ stretch row is printed and gates nothing. Rows that run at one corner show n/a a
    * - model_agreement, model against transistors on the settling run's phase step, largest
        difference over 4 us
      - at most 20 %
-     - 6.2 %
-     - 12.0 %
-     - 10.6 %
-     - Model and extracted oscillator, loop bench, CI run of d67c0a0
+     - 11.8 %
+     - 6.7 %
+     - 14.5 %
+     - Model and extracted oscillator, loop bench, CI run of 69f4f4e
    * - power, supply power of the transistor loop on ``vdd`` and ``vdd_osc``, logic not included
      - at most 70 mW at tt
-     - 19.49 mW
+     - 19.45 mW
      - n/a
      - n/a
-     - Extracted oscillator, ten-cycle transistor run, loop bench, CI run of d67c0a0
+     - Extracted oscillator, ten-cycle transistor run, loop bench, CI run of 69f4f4e
    * - logic_bench, failed checks of the logic bench around the model
      - 0
      - 0

@@ -347,8 +347,8 @@ section with where they stand.
      - The spur bench runs five decks in turn on the project's one loaded-oscillator rig: the
        static offset, the ripple in lock, the rig's calibration, one tuning deck (the preset code
        and its Kvco) and one pushing deck. Its ``minutes`` is 15.
-     - ``signoff sim`` of the spur bench at tt, ss and ff: 3.1, 2.8 and 2.8 CPU minutes against
-       5.6 to 7.5 before, reference_spur -102.5, -105.3 and -99.3 dBc
+     - The CI run of 69f4f4e: the spur bench used 3.0, 3.1 and 3.0 CPU minutes at tt, ss and ff
+       (5.6 to 7.5 before under ``signoff sim``), reference_spur -102.5, -105.3 and -99.3 dBc
        (``doc/notes/spur-oscillator-rig.md`` gives every figure that moved). CI prints the spur
        bench's CPU at each corner.
    * - S5
@@ -406,10 +406,12 @@ section with where they stand.
        each fault aims at a short bench. The two configurations share the cores in CI (one for
        the drawn oscillator, the rest for the synthesizer).
      - CI prints every bench's CPU at each corner (from the bench's ``cpu_minutes`` line or its
-       ngspice run's own CPU line), each fault's CPU and the signoff phase's total. The model
+       ngspice run's own CPU line), each fault's CPU and the signoff phase's total. The CI run of
+       69f4f4e took 5713 s on 8 cores, and its signoff phase 373.8 CPU minutes (494 for f27a975)
+       against 215, with the loop bench at 46.2, 42.7 and 49.6 CPU minutes a corner. The model
        bench checks its derivation on six codes measured directly (0.56, 0.73 and 0.74 MHz and
-       1.0, 0.51 and 0.76 % of Kvco at tt, ss and ff, against 2 MHz and 3 %). The benches still
-       over their targets are in ``signoff/pending``.
+       1.0, 0.51 and 0.76 % of Kvco at tt, ss and ff, against 2 MHz and 3 %). Every bench still
+       over its target, and the 30-minute aim, are in ``signoff/pending``.
    * - S13
      - moderate
      - An integrating measurement past the end of a run returned 0 with no error and pinned an
@@ -422,7 +424,7 @@ section with where they stand.
        cell.
      - ``tests/cases/window_past_end.sp`` must fail and ``window_inside.sp`` must pass, in the
        deck and through ``finish_deck`` (``tests/test_corner.py``). duty_cycle with ten samples:
-       49.26-50.15, 49.28-50.44 and 47.58-48.20 % at tt, ss and ff (``signoff sim``).
+       49.26-50.15, 49.28-50.44 and 47.58-48.20 % at tt, ss and ff (CI run of 69f4f4e).
    * - S14
      - moderate
      - With resistance extracted too, the drawn core's start-up gain is 2.77 at ss and 125 C

@@ -29,8 +29,11 @@ def test_samples_add_under_their_corner(tmp_path):
     write_run(tmp_path, "offset", "tt_sample_1", "run.log", "ngspice CPU time (seconds): 30\n")
     write_run(tmp_path, "offset", "tt_sample_2", "run.log", "ngspice CPU time (seconds): 90\n")
     write_run(tmp_path, "offset", "ss_sample_1", "run.log", "ngspice CPU time (seconds): 6\n")
+    write_run(tmp_path, "pump", "ff", "run.log", "ngspice CPU time (seconds): 60\n")
+    write_run(tmp_path, "pump", "ff_temp_-40", "run.log", "ngspice CPU time (seconds): 30\n")
     table = bench_times.bench_cpu(tmp_path)
     assert table["offset"] == {"tt": 2.0, "ss": 0.1}
+    assert table["pump"] == {"ff": 1.5}
 
 
 @pytest.mark.parametrize("name, text", [("command.log", "locked = 1\n"), ("run.log", "x = 1\n"),

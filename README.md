@@ -27,48 +27,50 @@ schematic or the extraction. "Extracted oscillator" means that the three drawn o
 were simulated from their layout's extraction (capacitance only) and every other block from its
 schematic. Jitter and phase noise are estimates from simulated device noise and sensitivities,
 because ngspice has no periodic noise analysis. The tables give tt, ss and ff in that order. "CI
-run" is `.ci/run` on a clean clone of commit d67c0a0. A run named only by its bench is the CI run
-of commit f27a975, the last whole run, which printed the same values at this rounding as the CI run
-of 9169d13 where they were first recorded.
+run" is `.ci/run` on a clean clone of commit 69f4f4e; the logic bench, the flow and every block
+bench printed the same figures there as in the CI run of f27a975.
 
 | Figure | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|
 | Lock on transistors (settling run settled with 256 cycles of the lock-window flag, ten transistor cycles of 30, correction sign +1) | 1 | 1 | 1 | loop bench, CI run | extracted oscillator |
-| Supply power of the transistor loop (logic not included) | 19.49 mW | 16.27 mW | 24.39 mW | loop bench, transistor run, CI run | extracted oscillator |
-| Model against transistors on the settling run's phase step, largest difference over 4 us | 6.2 % | 12.0 % | 10.6 % | loop bench, CI run | model and extracted oscillator |
-| Settling run at N = 30.25 from the window centre: start error, mean error over the last 2 us, drift | 280 / -7.4 / 0.6 ps | 274 / -11.6 / 8.1 ps | 289 / -12.3 / 0.4 ps | loop bench, CI run | schematic PFD, pump, filter, bias, lock window; oscillator and dividers fitted to the extracted oscillator |
-| Preset code, its Kvco, and the varactor load used by the settling run | 29, -95.2 MHz/V, 0.76 pF | 24, -87.3 MHz/V, 0.79 pF | 33, -105.4 MHz/V, 0.81 pF | loop bench, CI run | extracted oscillator |
-| Pump charge in the transistor run against a 299 ps lag, and the error after ten cycles | -250 fC, 33 ps | -165 fC, -63 ps | -306 fC, 51 ps | loop bench, CI run | extracted oscillator |
-| Integrated jitter, 10 kHz to 20 MHz, fractional mode | 1.43 ps | 1.36 ps | 1.45 ps | model bench, CI run | model on the extracted oscillator, estimate |
-| Jitter of the pump and PFD / MASH / oscillator / supply (20 nV/rtHz on vdd_osc) | 0.99 / 0.84 / 0.29 / 0.30 ps | 1.08 / 0.62 / 0.27 / 0.25 ps | 0.90 / 0.96 / 0.32 / 0.35 ps | model bench, CI run | model on the extracted oscillator, estimate |
-| Least phase margin over the 64 codes at their lowest and highest slope | 62.6 deg | 60.4 deg | 56.3 deg | model bench, CI run | model on the extracted oscillator |
-| Crossover at the code nearest 3.0 GHz | 514 kHz | 428 kHz | 522 kHz | model bench, CI run | model on the extracted oscillator |
-| Lock from reset, band search included (RTL around the plant model) | 10.5 us | 11.0 us | 10.9 us | model bench, CI run | model and RTL |
-| Worst fractional spur | -55.6 dBc | -56.9 dBc | -54.9 dBc | model bench, CI run | model on the extracted oscillator |
-| Reference spur (Kvco of the extracted oscillator at the preset code) | -102.6 dBc | -106.0 dBc | -99.6 dBc | spur bench, CI run | schematic pump, extracted oscillator |
-| Ripple on vdd_osc at 100 MHz that reaches -45 dBc | 6.2 mV | 7.1 mV | 5.9 mV | spur bench, CI run | extracted oscillator |
-| Static phase error, worst of 10 fixed-seed mismatch samples | 32.8 ps | 42.3 ps | 25.8 ps | offset bench | schematic |
-| Static phase offset with no mismatch, worst of the window's centre and edges | 9.9 ps | 11.0 ps | 12.9 ps | offset bench | schematic |
-| Pump current, up/down at the window centre; Icp x R2 against tt | 100.4 / 100.4 uA; 1.000 | 0.952 | 1.049 | pump bench | schematic |
-| Pump up/down match, worst over the window | 0.25 % | -1.01 % | 0.43 % | pump bench | schematic |
-| Calibration level (hold 1) at -40 / 125 C, and its slope | 1.183 / 0.594 V, -3.57 mV/C | 1.176 / 0.586 V, -3.58 mV/C | 1.189 / 0.601 V, -3.56 mV/C | pump bench, hand runs of `signoff sim` | schematic |
-| PFD reset pulse | 253 ps | 329 ps | 206 ps | pfd bench | schematic |
-| Loop filter zero, first and second pole | 82.9 kHz, 2.38, 15.2 MHz | 61.6 kHz, 1.81, 12.1 MHz | 112 kHz, 3.13, 19.0 MHz | filter bench | schematic |
-| Lock window, late and early fdiv | 0.97 / 0.97 ns | 1.33 / 1.33 ns | 0.75 / 0.73 ns | lock-window bench | schematic |
-| Prescaler range divided correctly | 2.3-4.3 GHz | 2.3-4.3 GHz | 2.3-4.3 GHz | prescaler bench | schematic |
-| Divider: counts for N = 28 to 32, 8-cycle calibration window at 3.00 GHz, mode-control loop | right, 60, 1.50 periods | right, 60, 2.07 periods | right, 60, 1.19 periods | divider bench | schematic |
+| Supply power of the transistor loop (logic not included) | 19.45 mW | 16.28 mW | 24.33 mW | loop bench, transistor run, CI run | extracted oscillator |
+| Model against transistors on the settling run's phase step, largest difference over 4 us | 11.8 % | 6.7 % | 14.5 % | loop bench, CI run | model and extracted oscillator |
+| Settling run at N = 30.25 from the window centre: start error, mean error over the last 2 us, drift | 286 / -8.3 / 0.6 ps | 284 / -9.9 / 1.4 ps | 290 / -11.2 / 0.1 ps | loop bench, CI run | schematic PFD, pump, filter, bias, lock window; oscillator and dividers fitted to the extracted oscillator |
+| Preset code, its Kvco, and the varactor load used by the settling run | 30, -95.6 MHz/V, 0.77 pF | 25, -96.5 MHz/V, 0.79 pF | 34, -102.7 MHz/V, 0.82 pF | loop bench, CI run | extracted oscillator |
+| Pump charge in the transistor run against a 299 ps lag, and the error after ten cycles | -369 fC, 267 ps | -266 fC, 166 ps | -462 fC, 304 ps | loop bench, CI run | extracted oscillator |
+| Oscillator's frequency change over the ten cycles against the pump's prediction (printed, not judged) | -0.17 | 0.36 | -0.31 | loop bench, CI run | extracted oscillator |
+| Integrated jitter, 10 kHz to 20 MHz, fractional mode | 1.43 ps | 1.36 ps | 1.46 ps | model bench, CI run | model on the extracted oscillator, estimate |
+| Jitter of the pump and PFD / MASH / oscillator / supply (20 nV/rtHz on vdd_osc) | 1.00 / 0.85 / 0.29 / 0.30 ps | 1.08 / 0.62 / 0.27 / 0.25 ps | 0.90 / 0.96 / 0.34 / 0.35 ps | model bench, CI run | model on the extracted oscillator, estimate |
+| Least phase margin over the 64 codes at their lowest and highest slope | 62.5 deg | 60.7 deg | 56.0 deg | model bench, CI run | model on the extracted oscillator |
+| Crossover at the code nearest 3.0 GHz | 517 kHz | 428 kHz | 523 kHz | model bench, CI run | model on the extracted oscillator |
+| Lock from reset, band search included (RTL around the plant model) | 11.1 us | 10.8 us | 10.6 us | model bench, CI run | model and RTL |
+| Worst fractional spur | -55.5 dBc | -56.9 dBc | -54.9 dBc | model bench, CI run | model on the extracted oscillator |
+| Tuning derived from bands and LSB weights against six codes measured directly: frequency, Kvco | 0.56 MHz, 1.0 % | 0.73 MHz, 0.51 % | 0.74 MHz, 0.76 % | model bench, CI run | extracted oscillator |
+| Reference spur (Kvco of the extracted oscillator at the preset code) | -102.5 dBc | -105.3 dBc | -99.3 dBc | spur bench, CI run | schematic pump, extracted oscillator |
+| Ripple on vdd_osc at 100 MHz that reaches -45 dBc (pushing over a few cycles) | 7.9 mV | 10.3 mV | 7.0 mV | spur bench, CI run | extracted oscillator |
+| Static phase error, worst of 10 fixed-seed mismatch samples | 32.8 ps | 42.3 ps | 25.8 ps | offset bench, CI run | schematic |
+| Static phase offset with no mismatch, worst of the window's centre and edges | 9.9 ps | 11.0 ps | 12.9 ps | offset bench, CI run | schematic |
+| Pump current, up/down at the window centre; Icp x R2 against tt | 100.4 / 100.4 uA; 1.000 | 0.952 | 1.049 | pump bench, CI run | schematic |
+| Pump up/down match, worst over the window | 0.25 % | -1.01 % | 0.43 % | pump bench, CI run | schematic |
+| Calibration level at 125 C, and its slope | 0.594 V, -3.57 mV/C | 0.586 V, -3.58 mV/C | 0.601 V, -3.56 mV/C | pump bench, CI run | schematic |
+| PFD reset pulse | 253 ps | 329 ps | 206 ps | pfd bench, CI run | schematic |
+| Loop filter zero, first and second pole | 82.9 kHz, 2.38, 15.2 MHz | 61.6 kHz, 1.81, 12.1 MHz | 112 kHz, 3.13, 19.0 MHz | filter bench, CI run | schematic |
+| Lock window, late and early fdiv | 0.97 / 0.97 ns | 1.33 / 1.33 ns | 0.75 / 0.73 ns | lock-window bench, CI run | schematic |
+| Prescaler range divided correctly | 2.3-4.3 GHz | 2.3-4.3 GHz | 2.3-4.3 GHz | prescaler bench, CI run | schematic |
+| Divider: counts for N = 28 to 32, 8-cycle calibration window at 3.00 GHz, mode-control loop | right, 60, 1.50 periods | right, 60, 2.07 periods | right, 60, 1.19 periods | divider bench, CI run | schematic |
 | Oscillator range over the window (osc bench, see below) | 2.627-3.544 GHz | 2.543-3.535 GHz | 2.703-3.514 GHz | osc bench, CI run | extracted oscillator |
-| Logic bench and reset test | 0 failures, 0 unknowns | | | logic bench | RTL |
-| Duty cycle at the serializer's clock input, 10 fixed-seed mismatch samples | 49.35-49.97 % | 49.44-50.15 % | 47.62-48.19 % | buffer bench, CI run of f27a975 | schematic buffer and serializer |
-| Serializer at 6 Gb/s: bit errors in 40, least distance from a crossing to a bit centre | 0, 81.0 ps | 0, 76.6 ps | 0, 79.8 ps | serializer bench, CI run of f27a975 | schematic |
-| Routed logic: worst setup and hold slack at the flow's slow and fast corners, routing and antenna violations | 0.11 ns, 0.07 ns, 0, 0 | | | flow bench, CI run of f27a975 | routed sky130hd logic |
-| Logic power, slow and fast corner of the flow (plan's line 1 mA) | 0.97 mA, 1.43 mA | | | flow bench, CI run of f27a975 | routed sky130hd logic |
+| Start-up loop gain at code 63, high edge; same at -40 C | 5.98; 6.59 | 3.57; 4.04 | 9.22; 9.22 | startup bench, CI run | extracted oscillator |
+| Logic bench and reset test | 0 failures, 0 unknowns | | | logic bench, CI run | RTL |
+| Duty cycle at the serializer's clock input, 10 fixed-seed mismatch samples, buffer driven from a tank model and biased by the bias cell | 49.26-50.15 % | 49.28-50.44 % | 47.58-48.20 % | buffer bench, CI run | schematic bias, buffer and serializer |
+| Serializer at 6 Gb/s: bit errors in 40, least distance from a crossing to a bit centre | 0, 81.0 ps | 0, 76.6 ps | 0, 79.8 ps | serializer bench, CI run | schematic |
+| Routed logic: worst setup and hold slack at the flow's slow and fast corners, routing and antenna violations | 0.16 ns, 0.09 ns, 0, 0 | | | flow bench, CI run | routed sky130hd logic |
+| Logic power, slow and fast corner of the flow (plan's line 1 mA) | 1.02 mA, 1.49 mA | | | flow bench, CI run | routed sky130hd logic |
 
 The logic bench's cases and figures are in `doc/logic.rst`, the crossings of the block benches in
 `doc/corners.rst`. The phase margin at ff, open on the schematic oscillator, is met on the
 finalised and extracted one, whose tuning curve no longer flattens at the low end of the window
-when cold. The one row still open, device stress in the core at ff, is in `signoff/pending` with the
-stretch row on temperature hold and the CPU items.
+when cold. The rows still open (device stress in the core at ff, temperature hold at ss and ff,
+and the spread-spectrum rows, not built yet) are in `signoff/pending` with the CPU items.
 
 ## Design
 
@@ -115,7 +117,7 @@ before they were drawn:
 - The fixed tank capacitance was trimmed on the extraction to bring 3.0 GHz near code 32 at tt.
 
 The osc bench (`benches/osc.py`) measures the extracted oscillator loaded by its next stages, with
-vctrl through the filter's R3 and C3. The figures below are from the CI run (the same in hand runs):
+vctrl through the filter's R3 and C3. The figures below are from the CI run; the start-up gains come from the startup bench on the same rig:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -126,13 +128,15 @@ vctrl through the filter's R3 and C3. The figures below are from the CI run (the
 | Step between codes, mean and spread | 12.8 MHz, 33 % | 15.4 MHz, 32 % | 11.0 MHz, 41 % |
 | Start-up loop gain at code 63, high edge; same at -40 C | 5.98; 6.59 | 3.57; 4.04 | 9.22; 9.22 |
 | Largest voltage on a 1.8 V device | 1.89 V | 1.77 V | 2.06 V (unmet) |
-| Temperature hold, least margin to the window edge | +153 mV | -61.5 mV (unmet, stretch) | +496 mV |
+| Temperature hold, least margin to the window edge, both sides of the search error | +153 mV | -61.3 mV (unmet) | -751.8 mV (unmet) |
 | Band coverage, drawn cells alone (`signoff run signoff/oscillator.toml` in CI) | 50.4 MHz | 40.9 MHz | 52.8 MHz |
 
 The core's cross-coupled PMOS sees 2.06 V at ff, over the 1.95 V rating, because a tail-less core
-swings about 9 % past its own supply; the row stays open (`doc/notes/core-swing-stress.md`). At ss
-a code chosen at -40 C and run at 125 C lands 61.5 mV outside the window, so the stretch row
-temperature_hold is open there.
+swings about 9 % past its own supply; the row stays open (`doc/notes/core-swing-stress.md`). A code
+chosen at -40 C and run at 125 C lands 61.3 mV outside the window at ss. At ff a request 10.6 MHz
+under the code chosen cold lies below that code's whole curve at 125 C, which the bench sees now
+that it judges both sides of the search error (`doc/notes/oscbench-drift-side.md`), so the binding
+row temperature_hold is open at ss and ff.
 
 ### What extraction moved
 
@@ -171,15 +175,19 @@ runs the tests:
     tests: python3 -m pip install -r requirements.txt && make test
 
 `.ci/run` builds everything from source, runs the tests and then `signoff run` on each
-configuration in `signoff/`, and prints each bench's time and the open items.
+configuration in `signoff/`, and prints each bench's CPU time and the open items.
 
-On a clean clone with 8 cores the last whole run (commit f27a975) took 4991 s and exited 0: the
-oscillator's configuration SIGNOFF PASS, and `signoff/dropinsynth.toml` SIGNOFF OPEN with one
-failing row, osc_device_stress at ff, which is on the pending list, and all seven faults caught.
-The specification rows took 3452 s, set by the loop bench (48 to 49 minutes a corner, with other
-simulations of ours running on the same machine), and the faults 1492 s, because the pump-mirror
-fault reruns the model bench at each corner in turn. That is over the 60-minute aim, and the row
-`ci_time` in `signoff/pending` says so. The run used 29,654 s of user CPU in all.
+The specification gives CI 30 minutes on 8 cores. On a clean clone with 8 cores and nothing else
+running, the last whole run (commit 69f4f4e) took 5713 s and exited 0: the oscillator's
+configuration SIGNOFF PASS, and `signoff/dropinsynth.toml` SIGNOFF OPEN, every failing row on the
+pending list (device stress at ff, temperature hold at ss and ff, and the four spread-spectrum rows
+not built yet) and all eight faults caught. No bench starts processes side by side, and CI prints
+each bench's CPU at each corner from the bench's own CPU line. The signoff phase used 373.8 CPU
+minutes (494 before this work) against the plan's 215, in 5626 s: the specification rows 3525 s,
+set by the loop bench at 43 to 50 CPU minutes a corner, and the faults 2100 s, set by the
+pump-mirror fault, which reruns the model bench at the three corners in turn. On two cores the run
+would take about 373.8 / 2 + 49.6 = 237 minutes (the total CPU over two plus the longest bench),
+over CI's 120-minute limit. `signoff/pending` lists every bench over its CPU target.
 
 A release check of the drawn oscillator, `signoff run signoff/oscillator.toml --release` on a
 clean clone of f27a975, gave SIGNOFF PASS (DRC, LVS, extraction, band coverage and the layout
