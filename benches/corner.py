@@ -74,6 +74,14 @@ def tank_loads():
                       f"cserializerb clk_outb vss {SERIALIZER_LOAD}"]) + "\n"
 
 
+# CPU
+def cpu_minutes():
+    """Processor time of this process and of every child it has waited for, user and system (min)."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
 # NGSPICE
 def _cpu_limit(minutes):
     """Run in the child: ngspice is stopped by SIGXCPU once it has used this much processor time."""

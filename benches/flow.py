@@ -2,12 +2,14 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+from corner import cpu_minutes  # noqa: E402
+
 FLOW_SCRIPT = ROOT / "flow/run.sh"
 DESIGN = "sky130hd/synth_ctrl/base"
 SUPPLY = 1.8
@@ -141,12 +143,6 @@ def cell_count(report_log):
 
 
 # RUN
-def cpu_minutes():
-    """CPU of this process and its children, user and system."""
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
-
-
 def run_flow(folder):
     print(f"flow: running {FLOW_SCRIPT.relative_to(ROOT)} in {folder}", flush=True)
     result = subprocess.run(["bash", str(FLOW_SCRIPT), str(folder)], cwd=ROOT)

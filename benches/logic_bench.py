@@ -4,7 +4,6 @@ import argparse
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
@@ -12,6 +11,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from corner import cpu_minutes  # noqa: E402
 from dropinsynth.plant import PlantError, load_parameters  # noqa: E402
 BENCH = ROOT / "benches/logic"
 RTL = [ROOT / "rtl" / f"{name}.sv" for name in
@@ -102,12 +103,6 @@ def reset_figures(output):
 def reset_test(folder):
     _, output = run_icarus(folder, "reset_tb", RTL + [ROOT / "benches/reset_tb.sv"], "reset_tb")
     return reset_figures(output)
-
-
-def cpu_minutes():
-    """CPU of this process and its children, user and system."""
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def modulator_mean(folder):

@@ -3,7 +3,6 @@
 import argparse
 import json
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -14,7 +13,7 @@ from scipy import linalg
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from dropinsynth import measure, model  # noqa: E402
-from corner import SERIALIZER_LOAD, BenchError, Corner, finish_deck, run_deck, start_deck  # noqa: E402
+from corner import SERIALIZER_LOAD, BenchError, Corner, cpu_minutes, finish_deck, run_deck, start_deck  # noqa: E402
 
 FREF = 100e6
 
@@ -628,13 +627,6 @@ def loop_bench(corner, only=None, ideal=False):
         # as the pump's effect over ten cycles (doc/notes/loop-oscillator-response.md).
         locked = settled["settled"] and counts_right and transistor["sign"] == 1
         print(f"locked = {int(locked)}")
-
-
-def cpu_minutes():
-    """Processor time of this process and of every child it has waited for (min)."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def main():

@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-from corner import (BenchError, deck_cpu_seconds, finish_deck, run_deck, spice_number, start_deck,  # noqa: E402
+from corner import (BenchError, cpu_minutes, deck_cpu_seconds, finish_deck, run_deck, spice_number, start_deck,  # noqa: E402
                     window_problems)
 
 
@@ -197,3 +197,14 @@ def test_a_missing_repeated_or_garbled_cpu_line_fails(log):
 
 def test_the_cpu_line_is_read():
     assert deck_cpu_seconds("x = 1\nngspice CPU time (seconds): 12.34\nNote: done\n") == pytest.approx(12.34)
+
+
+# CPU
+def test_cpu_minutes_counts_children_and_not_their_sleep():
+    before = cpu_minutes()
+    subprocess.run([sys.executable, "-c", "import time; time.sleep(1.0)"], check=True)
+    idle = cpu_minutes() - before
+    subprocess.run([sys.executable, "-c", "sum(range(20_000_000))"], check=True)
+    busy = cpu_minutes() - before - idle
+    assert idle < 0.5 / 60
+    assert 0.1 / 60 < busy < 10 / 60

@@ -1,6 +1,4 @@
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -165,13 +163,3 @@ def test_a_drc_report_that_disagrees_with_the_log_fails(tmp_path):
     with pytest.raises(FlowError, match="router counted 0"):
         flow.figures(tmp_path)
 
-
-# CPU
-def test_cpu_minutes_counts_children_and_not_their_sleep():
-    before = flow.cpu_minutes()
-    subprocess.run([sys.executable, "-c", "import time; time.sleep(1.0)"], check=True)
-    idle = flow.cpu_minutes() - before
-    subprocess.run([sys.executable, "-c", "sum(range(20_000_000))"], check=True)
-    busy = flow.cpu_minutes() - before - idle
-    assert idle < 0.5 / 60
-    assert 0.1 / 60 < busy < 10 / 60

@@ -1,7 +1,5 @@
 import copy
 import json
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -200,11 +198,3 @@ def test_a_missing_reset_figure_fails(garble):
         logic_bench.reset_figures(garble(RESET_OUTPUT))
 
 
-def test_cpu_minutes_counts_children_and_not_their_sleep():
-    before = logic_bench.cpu_minutes()
-    subprocess.run([sys.executable, "-c", "import time; time.sleep(1.0)"], check=True)
-    idle = logic_bench.cpu_minutes() - before
-    subprocess.run([sys.executable, "-c", "sum(range(20_000_000))"], check=True)
-    busy = logic_bench.cpu_minutes() - before - idle
-    assert idle < 0.5 / 60
-    assert 0.1 / 60 < busy < 10 / 60
