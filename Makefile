@@ -74,7 +74,7 @@ flow:
 # LOOP
 # The transistor run at N = 30, started in lock, at one corner outside signoff.
 loop: netlists rtl
-	$(PYTHON) benches/loop.py --standalone $(CORNER) --only transistor
+	$(PYTHON) benches/transistor.py --standalone $(CORNER)
 
 # MODEL
 # The model bench at tt: every block measured, then the model's figures.
@@ -106,7 +106,7 @@ RUN_NAME ?= signoff run
 NOISE_CORNER ?= ss
 
 plots:
-	$(PYTHON) benches/plot_loop.py $(RUNS)/loop/tt --label "loop bench at tt in $(RUN_NAME), extracted oscillator"
+	$(PYTHON) benches/plot_loop.py $(RUNS)/settling/tt $(RUNS)/transistor/tt --label "settling and transistor benches at tt in $(RUN_NAME), extracted oscillator"
 	$(PYTHON) benches/plot_tuning.py $(RUNS)/model/tt/measured.json $(RUNS)/model/ss/measured.json \
 	    $(RUNS)/model/ff/measured.json --run "model bench in $(RUN_NAME), extracted oscillator" --output doc/tuning_corners.png
 	$(PYTHON) benches/plot_noise.py $(RUNS)/model/$(NOISE_CORNER)/measured.json doc/phase_noise.png \

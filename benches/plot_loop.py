@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots of one loop bench run: the settling run's vctrl and phase error, and a transistor-run waveform."""
+"""Plots of the settling run's vctrl and phase error, and of a transistor-run waveform."""
 import argparse
 import sys
 from pathlib import Path
@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from dropinsynth import measure  # noqa: E402
-from loop import SETTLING_VECTORS, TRANSISTOR_VECTORS  # noqa: E402
+from settling import SETTLING_VECTORS  # noqa: E402
+from transistor import TRANSISTOR_VECTORS  # noqa: E402
 
 
 def settling_plot(folder, label, output, vdd):
@@ -57,12 +58,13 @@ def transistor_plot(folder, label, output, vdd):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", type=Path, help="the loop bench's run folder")
+    parser.add_argument("settling", type=Path, help="the settling bench's run folder")
+    parser.add_argument("transistor", type=Path, help="the transistor bench's run folder")
     parser.add_argument("--label", required=True, help="the run that made the data, printed on each plot")
     parser.add_argument("--vdd", type=float, default=1.8)
     args = parser.parse_args()
-    settling_plot(args.folder, args.label, ROOT / "doc" / "loop_settling.png", args.vdd)
-    transistor_plot(args.folder, args.label, ROOT / "doc" / "loop_transistor.png", args.vdd)
+    settling_plot(args.settling, args.label, ROOT / "doc" / "loop_settling.png", args.vdd)
+    transistor_plot(args.transistor, args.label, ROOT / "doc" / "loop_transistor.png", args.vdd)
 
 
 if __name__ == "__main__":

@@ -16,7 +16,8 @@ import model_osc  # noqa: E402
 import osc  # noqa: E402
 from dropinsynth import measure  # noqa: E402
 from corner import BenchError, Corner  # noqa: E402
-from loop import CODE_STEP, FREF, SETTLING_RATIO  # noqa: E402
+from loop import CODE_STEP, FREF  # noqa: E402
+from settling import SETTLING_RATIO  # noqa: E402
 
 SPUR_LIMIT = -45.0                    # dBc, the specification's
 PHASE = 20e-12                        # divided clock leads, then lags, by this while the offset is found

@@ -1,10 +1,10 @@
 import numpy as np
 import pytest
 
-import loop
+import transistor
 
 VDD = 1.8
-PERIOD = 1 / loop.FREF
+PERIOD = 1 / transistor.FREF
 
 
 def clock(edges, stop, period=PERIOD):
@@ -19,64 +19,6 @@ def clock(edges, stop, period=PERIOD):
     return time, level
 
 
-def settling_data(errors, flags=None):
-    """Clocks with the given errors, and the lock-window flag high wherever |error| is under 1 ns."""
-    reference = 2e-9 + PERIOD * np.arange(errors.size)
-    stop = reference[-1] + PERIOD
-    flat = (np.array([0.0, stop]), np.array([0.9, 0.9]))
-    if flags is None:
-        flags = np.abs(errors) < 1e-9
-    flag_time = np.repeat(reference + 1e-9, 2) + np.tile([0.0, 10e-12], errors.size)
-    flag_level = np.repeat(np.where(flags, VDD, 0.0), 2)
-    flag_level = np.concatenate(([VDD], flag_level[1:]))
-    window = (np.concatenate(([0.0], flag_time, [stop])), np.concatenate(([VDD], flag_level, [flag_level[-1]])))
-    return {"v(ref)": clock(reference, stop), "v(fdiv)": clock(reference + errors, stop),
-            "v(vctrl)": flat, "v(modulus)": flat, "v(pump)": flat, "v(xfilter.zero)": flat, "v(in_window)": window}
-
-
-# SETTLING RUN
-def test_decaying_error_settles_to_its_final_value():
-    cycles = np.arange(1200)
-    errors = 300e-12 * np.exp(-cycles / 100) + 5e-12
-    figures = loop.settling_figures(settling_data(errors), VDD / 2)
-    assert figures["settled"]
-    assert figures["phase_error_ps"] == pytest.approx(5.0, abs=0.01)
-    assert figures["start_error_ps"] == pytest.approx(305.0, abs=0.01)
-
-
-def test_drifting_error_has_not_settled():
-    errors = -200e-12 + 20e-12 * np.arange(1200) / 100      # 20 ps a microsecond, inside the window
-    figures = loop.settling_figures(settling_data(errors), VDD / 2)
-    assert figures["drift_ps"] == pytest.approx(40.0, rel=0.01)
-    assert not figures["settled"]
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_error_outside_the_lock_window_is_not_settled(sign):
-    errors = np.full(1200, sign * 1.2e-9)
-    assert not loop.settling_figures(settling_data(errors), VDD / 2)["settled"]
-
-
-def test_lock_window_flag_counts_cycles_from_its_last_fall():
-    errors = np.full(1200, 5e-12)
-    flags = np.ones(1200, dtype=bool)
-    flags[1000] = False
-    figures = loop.settling_figures(settling_data(errors, flags), VDD / 2)
-    assert figures["window_cycles"] == 199
-    assert not figures["settled"]
-
-    flags[1000] = True
-    flags[900] = False
-    figures = loop.settling_figures(settling_data(errors, flags), VDD / 2)
-    assert figures["window_cycles"] == 299
-    assert figures["settled"]
-
-
-def test_short_run_cannot_be_judged():
-    with pytest.raises(loop.BenchError):
-        loop.settling_figures(settling_data(np.zeros(300)), VDD / 2)
-
-
 # TRANSISTOR RUN
 NETWORK = {"c1_f": 5.7e-12, "r2_ohm": 9.6e3, "c2_f": 200e-12, "r3_ohm": 11e3, "c3_f": 1.2e-12}
 VARACTOR = 5e-12
@@ -85,7 +27,7 @@ SLOPE = -100e6
 
 def transistor_data(lag, pump_sign, count=30, supply=-10e-3, response=0.0, slope=SLOPE):
     """Ten cycles of the top; the tank follows the filter's response to the pump, times response and slope."""
-    reference = 20e-9 + PERIOD * np.arange(loop.TRANSISTOR_CYCLES + 1)
+    reference = 20e-9 + PERIOD * np.arange(transistor.TRANSISTOR_CYCLES + 1)
     stop = reference[-1] + PERIOD
     divided = reference + lag
     time = np.arange(0.0, stop, 5e-12)
@@ -94,7 +36,7 @@ def transistor_data(lag, pump_sign, count=30, supply=-10e-3, response=0.0, slope
     pump = np.zeros_like(time)
     for edge in reference:
         pump[(time >= edge) & (time < edge + 300e-12)] = pump_sign * 100e-6
-    grid, vctrl = loop.filter_response(time, pump, reference[0] - 1e-9, NETWORK, VARACTOR)
+    grid, vctrl = transistor.filter_response(time, pump, reference[0] - 1e-9, NETWORK, VARACTOR)
     frequency = count / PERIOD + response * slope * np.interp(time, grid, vctrl, left=0.0)
 
     # oscillator edges a quarter cycle after the first divided edge, as the divider's delay puts them
@@ -111,7 +53,7 @@ def transistor_data(lag, pump_sign, count=30, supply=-10e-3, response=0.0, slope
 
 
 def test_lagging_divider_with_a_sinking_pump_is_corrected():
-    figures = loop.transistor_figures(transistor_data(300e-12, -1), VDD, SLOPE, NETWORK, VARACTOR)
+    figures = transistor.transistor_figures(transistor_data(300e-12, -1), VDD, SLOPE, NETWORK, VARACTOR)
     assert list(figures["counts"]) == [30] * 10
     assert figures["sign"] == 1
     assert figures["start_error_ps"] == pytest.approx(300.0, abs=0.5)
@@ -126,11 +68,11 @@ def test_lagging_divider_with_a_sinking_pump_is_corrected():
     (300e-12, -1, 100e6, -1),     # an oscillator whose frequency rises with vctrl needs the other polarity
 ])
 def test_correction_sign_follows_error_charge_and_slope(lag, pump_sign, slope, sign):
-    assert loop.transistor_figures(transistor_data(lag, pump_sign), VDD, slope, NETWORK, VARACTOR)["sign"] == sign
+    assert transistor.transistor_figures(transistor_data(lag, pump_sign), VDD, slope, NETWORK, VARACTOR)["sign"] == sign
 
 
 def test_wrong_count_is_reported():
-    figures = loop.transistor_figures(transistor_data(300e-12, -1, count=31), VDD, SLOPE, NETWORK, VARACTOR)
+    figures = transistor.transistor_figures(transistor_data(300e-12, -1, count=31), VDD, SLOPE, NETWORK, VARACTOR)
     assert set(figures["counts"]) == {31}
 
 
@@ -138,42 +80,42 @@ def test_run_without_divided_cycles_fails():
     data = transistor_data(300e-12, -1)
     time, level = data["v(fdiv)"]
     data["v(fdiv)"] = (time, np.zeros_like(level))
-    with pytest.raises((loop.BenchError, ValueError)):
-        loop.transistor_figures(data, VDD, SLOPE, NETWORK, VARACTOR)
+    with pytest.raises((transistor.BenchError, ValueError)):
+        transistor.transistor_figures(data, VDD, SLOPE, NETWORK, VARACTOR)
 
 
 # OSCILLATOR RESPONSE
 def test_filter_shares_the_pump_charge():
     time = np.array([0.0, 1e-9, 1e-9 + 1e-15, 2e-9, 2e-9 + 1e-15, 3e-6])
     current = np.array([0.0, 0.0, 100e-6, 100e-6, 0.0, 0.0])
-    grid, vctrl = loop.filter_response(time, current, 0.0, NETWORK, VARACTOR, step=50e-12)
+    grid, vctrl = transistor.filter_response(time, current, 0.0, NETWORK, VARACTOR, step=50e-12)
     total = sum(NETWORK[name] for name in ("c1_f", "c2_f", "c3_f")) + VARACTOR
     assert vctrl[-1] == pytest.approx(100e-15 / total, rel=0.01)
 
     # Just after the pulse the charge still sits on C1, behind R3
     assert 0 < np.interp(2.1e-9, grid, vctrl) < 0.05 * 100e-15 / NETWORK["c1_f"]
-    _, sinking = loop.filter_response(time, -current, 0.0, NETWORK, VARACTOR, step=50e-12)
+    _, sinking = transistor.filter_response(time, -current, 0.0, NETWORK, VARACTOR, step=50e-12)
     assert sinking[-1] == pytest.approx(-vctrl[-1])
 
 
 def test_filter_response_rejects_missing_input():
     time = np.linspace(0.0, 10e-9, 11)
     with pytest.raises(ValueError):
-        loop.filter_response(time, np.zeros(10), 0.0, NETWORK, VARACTOR)
+        transistor.filter_response(time, np.zeros(10), 0.0, NETWORK, VARACTOR)
     with pytest.raises(ValueError):
-        loop.filter_response(time, np.full(11, np.nan), 0.0, NETWORK, VARACTOR)
+        transistor.filter_response(time, np.full(11, np.nan), 0.0, NETWORK, VARACTOR)
     with pytest.raises(ValueError):
-        loop.filter_response(time, np.zeros(11), 20e-9, NETWORK, VARACTOR)
+        transistor.filter_response(time, np.zeros(11), 20e-9, NETWORK, VARACTOR)
     with pytest.raises((ValueError, KeyError)):
-        loop.filter_response(time, np.zeros(11), 0.0, {"c1_f": 5.7e-12}, VARACTOR)
+        transistor.filter_response(time, np.zeros(11), 0.0, {"c1_f": 5.7e-12}, VARACTOR)
 
 
 def test_cycle_frequencies_of_a_known_clock():
     edges = np.concatenate((np.arange(30) / 3.0e9, 10e-9 + np.arange(33) / 3.3e9))
-    found = loop.cycle_frequencies(edges, [0.0, 10e-9 - 1e-12, 20e-9])
+    found = transistor.cycle_frequencies(edges, [0.0, 10e-9 - 1e-12, 20e-9])
     assert found == pytest.approx([3.0e9, 3.3e9], rel=1e-9)
     with pytest.raises(ValueError):
-        loop.cycle_frequencies(edges[:2], [0.0, 10e-9])
+        transistor.cycle_frequencies(edges[:2], [0.0, 10e-9])
 
 
 @pytest.mark.parametrize("measured, follows", [
@@ -182,18 +124,18 @@ def test_cycle_frequencies_of_a_known_clock():
     (-2.0, False), (0.0, False),         # swapped sign, no response at all
 ])
 def test_response_within_a_factor_of_two(measured, follows):
-    assert loop.response_follows(loop.response_ratio(measured, 2.0)) is follows
-    assert loop.response_follows(loop.response_ratio(-measured, -2.0)) is follows
+    assert transistor.response_follows(transistor.response_ratio(measured, 2.0)) is follows
+    assert transistor.response_follows(transistor.response_ratio(-measured, -2.0)) is follows
 
 
 @pytest.mark.parametrize("measured, predicted", [(float("nan"), 2.0), (2.0, float("inf")), (2.0, 0.0), ("", 2.0)])
 def test_response_without_data_cannot_be_judged(measured, predicted):
     with pytest.raises(ValueError):
-        loop.response_ratio(measured, predicted)
+        transistor.response_ratio(measured, predicted)
 
 
 def test_oscillator_that_follows_the_pump_is_judged_right():
-    figures = loop.transistor_figures(transistor_data(300e-12, -1, response=1.0), VDD, SLOPE, NETWORK, VARACTOR)
+    figures = transistor.transistor_figures(transistor_data(300e-12, -1, response=1.0), VDD, SLOPE, NETWORK, VARACTOR)
     assert figures["predicted_change_mhz"] > 0.5            # a sinking pump and a falling slope speed it up
     assert figures["response_ratio"] == pytest.approx(1.0, abs=0.05)
     assert figures["response"]
@@ -201,37 +143,16 @@ def test_oscillator_that_follows_the_pump_is_judged_right():
 
 @pytest.mark.parametrize("response", [0.0, -1.0, 0.4, 2.5])
 def test_oscillator_that_ignores_or_overshoots_the_pump_fails(response):
-    figures = loop.transistor_figures(transistor_data(300e-12, -1, response=response), VDD, SLOPE, NETWORK, VARACTOR)
+    figures = transistor.transistor_figures(transistor_data(300e-12, -1, response=response), VDD, SLOPE, NETWORK, VARACTOR)
     assert figures["response_ratio"] == pytest.approx(response, abs=0.05)
     assert not figures["response"]
 
 
 def test_reference_edges_before_the_start_are_left_out():
     data = transistor_data(300e-12, -1, response=1.0)
-    reference = 20e-9 + PERIOD * np.arange(loop.TRANSISTOR_CYCLES + 1)
+    reference = 20e-9 + PERIOD * np.arange(transistor.TRANSISTOR_CYCLES + 1)
     clearing = np.concatenate(([10e-9], reference))
     data["v(ref)"] = clock(clearing, reference[-1] + PERIOD)
-    figures = loop.transistor_figures(data, VDD, SLOPE, NETWORK, VARACTOR, start=reference[0])
+    figures = transistor.transistor_figures(data, VDD, SLOPE, NETWORK, VARACTOR, start=reference[0])
     assert figures["start_error_ps"] == pytest.approx(300.0, abs=0.5)
-    assert len(figures["counts"]) == loop.TRANSISTOR_CYCLES
-
-
-# PRESET SEARCH
-def test_nearest_known_asks_for_the_missing_neighbour():
-    tried = {28: 3.04925e9, 29: 3.03722e9, 30: 3.02358e9}
-    assert loop.nearest_known(tried, 3.025e9) == (30, [31])
-
-
-def test_nearest_known_ends_once_both_neighbours_are_known():
-    tried = {29: 3.03722e9, 30: 3.02358e9, 31: 3.01186e9}
-    assert loop.nearest_known(tried, 3.025e9) == (30, [])
-    assert loop.nearest_known(tried, 3.010e9) == (31, [32])
-
-
-def test_nearest_known_jumps_by_the_measured_step():
-    # 13.25 MHz a code, target about two codes below code 51
-    tried = {51: 2.9975e9, 52: 2.9843e9, 53: 2.9710e9}
-    assert loop.nearest_known(tried, 3.025e9) == (51, [48, 49, 50])
-    # The same jump upward
-    tried = {10: 3.0520e9, 11: 3.0388e9, 12: 3.0255e9}
-    assert loop.nearest_known(tried, 2.997e9) == (12, [13, 14, 15])
+    assert len(figures["counts"]) == transistor.TRANSISTOR_CYCLES
