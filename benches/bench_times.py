@@ -20,6 +20,14 @@ def check_times(report):
     return {name: check["seconds"] for name, check in report["checks"].items()}
 
 
+def phase_walls(checks):
+    """Wall seconds of the specification's runs and of the faults; a report without either is unreadable."""
+    missing = [name for name in ("spec", "faults") if name not in checks]
+    if missing:
+        raise TimeError(f"the report has no {' or '.join(missing)} check")
+    return checks["spec"], checks["faults"]
+
+
 def run_cpu_minutes(run):
     """CPU minutes of one bench run, from the figure its own log gives."""
     for name in LOGS:
@@ -84,6 +92,12 @@ def main(path):
     print(f"== times of {report.get('name', folder.name)} ({report.get('verdict', 'no verdict')})")
     for name, seconds in checks.items():
         print(f"check {name:<12} {seconds:8.1f} s wall")
+    try:
+        spec_wall, fault_wall = phase_walls(checks)
+    except TimeError as error:
+        sys.exit(f"{path}: {error}")
+    print(f"wall time: specification {spec_wall:.0f} s, faults {fault_wall:.0f} s, "
+          f"every check {sum(checks.values()):.0f} s")
 
     unknown = []
     spec_total = 0.0

@@ -16,6 +16,17 @@ def test_check_times_are_read():
     assert bench_times.check_times(report) == {"lock": 0.5, "spec": 612.0}
 
 
+def test_phase_walls_are_read_in_their_order():
+    assert bench_times.phase_walls({"faults": 300.0, "spec": 1200.0, "lock": 0.5}) == (1200.0, 300.0)
+    assert bench_times.phase_walls({"spec": 30.0, "faults": 900.0}) == (30.0, 900.0)
+
+
+@pytest.mark.parametrize("checks", [{"spec": 10.0}, {"faults": 10.0}, {}])
+def test_report_without_a_phase_fails(checks):
+    with pytest.raises(bench_times.TimeError):
+        bench_times.phase_walls(checks)
+
+
 def test_command_and_deck_cpu_by_corner(tmp_path):
     write_run(tmp_path, "loop", "tt", "command.log", "locked = 1\ncpu_minutes = 2.5\n")
     write_run(tmp_path, "loop", "ss", "command.log", "cpu_minutes = 9.9\nlocked = 1\ncpu_minutes = 4.0\n")
@@ -46,7 +57,8 @@ def test_run_without_cpu_figure_fails(tmp_path, name, text):
 
 def test_report_with_faults_totals(tmp_path, capsys):
     (tmp_path / "report.json").write_text(json.dumps({"name": "x", "verdict": "SIGNOFF OPEN",
-                                                      "checks": {"spec": {"seconds": 10.0}}}))
+                                                      "checks": {"spec": {"seconds": 10.0},
+                                                                 "faults": {"seconds": 25.0}}}))
     write_run(tmp_path / "spec", "osc", "tt", "command.log", "cpu_minutes = 3\n")
     write_run(tmp_path / "faults" / "core" / "run" / "spec", "osc", "ss", "command.log", "cpu_minutes = 4\n")
     (tmp_path / "faults" / "lvs_only").mkdir(parents=True)
@@ -54,10 +66,12 @@ def test_report_with_faults_totals(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "fault core" in out and "4.00 CPU minutes" in out
     assert "specification 3.0 min, faults 4.0 min, in all 7.0 min" in out
+    assert "wall time: specification 10 s, faults 25 s, every check 35 s" in out
 
 
 def test_report_names_a_run_lacking_cpu(tmp_path, capsys):
-    (tmp_path / "report.json").write_text(json.dumps({"name": "x", "checks": {}}))
+    (tmp_path / "report.json").write_text(json.dumps({"name": "x", "checks": {"spec": {"seconds": 1.0},
+                                                                               "faults": {"seconds": 1.0}}}))
     write_run(tmp_path / "spec", "osc", "tt", "command.log", "low_ghz = 2.6\n")
     write_run(tmp_path / "spec", "osc", "ss", "command.log", "cpu_minutes = 2\n")
     bench_times.main(tmp_path / "report.json")
@@ -66,7 +80,8 @@ def test_report_names_a_run_lacking_cpu(tmp_path, capsys):
     assert "specification 2.0 min" in out and "1 runs without a CPU figure" in out
 
 
-@pytest.mark.parametrize("text", ["", "{not json", json.dumps({"name": "x"})])
+@pytest.mark.parametrize("text", ["", "{not json", json.dumps({"name": "x"}),
+                                  json.dumps({"name": "x", "checks": {"spec": {"seconds": 1.0}}})])
 def test_unreadable_report_fails(tmp_path, text):
     path = tmp_path / "report.json"
     path.write_text(text)
