@@ -1,8 +1,10 @@
+import argparse
 import os
 import re
 import resource
 import signal
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -83,7 +85,7 @@ def cpu_minutes():
 
 
 # NGSPICE
-def _cpu_limit(minutes):
+def cpu_limit(minutes):
     """Run in the child: ngspice is stopped by SIGXCPU once it has used this much processor time."""
     seconds = int(minutes * 60)
     return lambda: resource.setrlimit(resource.RLIMIT_CPU, (seconds, seconds + 30))
@@ -98,7 +100,7 @@ def start_deck(corner, name, body, minutes=20):
     log = corner.folder / f"{name}.log"
     deck.write_text(f"{name}\n.include {corner.header}\n.include {corner.netlist}\n{body}\n.end\n")
     process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=corner.folder, stdin=subprocess.DEVNULL,
-                               stdout=log.open("w"), stderr=subprocess.STDOUT, preexec_fn=_cpu_limit(minutes))
+                               stdout=log.open("w"), stderr=subprocess.STDOUT, preexec_fn=cpu_limit(minutes))
     return name, process, log, minutes
 
 
@@ -249,3 +251,24 @@ def deck_cpu_seconds(log):
     if len(found) != 1:
         raise BenchError(f"expected one ngspice CPU time line, found {len(found)}")
     return float(found[0])
+
+
+# COMMAND LINE
+def bench_main(name, bench, description, options=()):
+    """Run bench(corner, arguments) at signoff's corner or a standalone one; cpu_minutes is printed last either way.
+
+    options are (flag, keywords) pairs for argparse beside --standalone.
+    """
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--standalone", metavar="CORNER", help="run outside signoff at this corner (tt only)")
+    for flag, keywords in options:
+        parser.add_argument(flag, **keywords)
+    arguments = parser.parse_args()
+    try:
+        bench(Corner(arguments.standalone, bench=name), arguments)
+    except (BenchError, ValueError, subprocess.CalledProcessError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        return 1
+    finally:
+        print(f"cpu_minutes = {cpu_minutes():.2f}", flush=True)
+    return 0

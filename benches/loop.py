@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Model bench, and the preset code that the settling, transistor and bandwidth benches share."""
-import argparse
 import json
 import re
 import subprocess
@@ -12,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from dropinsynth import model  # noqa: E402
-from corner import BenchError, Corner, cpu_minutes, run_deck  # noqa: E402
+from corner import BenchError, bench_main, run_deck  # noqa: E402
 
 FREF = 100e6
 CODE_STEP = 12.5e6                    # frequency step of one LSB at 3 GHz, first guess of the search
@@ -122,19 +121,5 @@ def model_bench(corner):
 
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--standalone", metavar="CORNER", help="run outside signoff at this corner (tt only)")
-    args = parser.parse_args()
-    try:
-        model_bench(Corner(args.standalone, bench="model"))
-    except (BenchError, ValueError, subprocess.CalledProcessError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        return 1
-    finally:
-        print(f"cpu_minutes = {cpu_minutes():.2f}", flush=True)
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(bench_main("model", lambda corner, arguments: model_bench(corner), __doc__))

@@ -356,15 +356,12 @@ section with where they stand.
      - The ten-cycle transistor run's ``locked`` checked the counts and the sign of the pump's
        charge times a slope fitted on a separate rig, so a break between vctrl and the varactors
        in the top netlist would still read 1.
-     - The run predicts the tank's frequency in every divided cycle from the pump's measured
-       current through the filter's state equations and the preset code's slope, and compares
-       the change over the ten cycles with the tank's own. Open: the oscillator drifts by about
-       2 MHz over those cycles after its start, as much as the pump's effect, so the comparison
-       is printed but not yet part of ``locked``.
-     - Loop bench at tt: the drawn top read a ratio of -0.17 and the top with vctrl open at the
-       varactors 0.65. Two runs identical up to the first measured edge cancel the drift and give
-       0.50 and 0.002. ``oscillator_response_judgement`` and ``fault_vctrl_open_at_varactors``
-       stand in ``signoff/pending``; the fault's patch is written but not yet a fault entry.
+     - The transistor bench judges the oscillator's own response against an idle and a replay
+       run of the same oscillator on the loaded rig (T1, T2 below), and the pump's charge in each
+       cycle against a short deck (U1). The drafted prediction from the filter's state equations
+       and a fitted slope is gone.
+     - Transistor bench, rows lock_transistor_typical and lock_transistor_every_corner, and the
+       fault ``varactors_on_cal_level`` (rows T1, T2 and U1 below).
    * - S8
      - serious
      - With rst_n released inside one edge's recovery window the sequencer left reset an edge
@@ -438,3 +435,91 @@ follows: S1 (the pump's measured charge in the model, under ``jitter_fractional_
 calibration, search error, spread and temperature allow), S7 (``osc_device_stress``, 2.06 V at ff)
 and S12 (``temperature_hold``, -61.3 mV at ss, and about -752 mV at ff now that both sides of the
 search error are judged).
+
+Review of the CPU landing and of the fourth revision
+-----------------------------------------------------
+
+The landing of 69f4f4e was rerun as CI runs it and its benches and logic were read again (T1 to
+T11), and the fourth revision of the plan was reviewed with short calculations (U1 to U6). The
+rows below are the findings that the split of the loop bench covers. The other findings (T3 to T9,
+U3, U4 and U6) are listed under ``DESIGN REVIEW FINDINGS STILL OPEN`` in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - T1
+     - serious
+     - ``locked`` checked the counts and the sign of the pump's charge times a fitted slope. With
+       vctrl open at the varactors it stayed 1 unless the open node ran the tank over about
+       20 MHz fast, and at ff the oscillator's own drift outweighed the loop's correction.
+     - The transistor bench judges the oscillator's own response: the same oscillator alone on
+       the loaded rig runs idle and with the top's recorded pump current replayed into the filter,
+       and ``locked`` requires r = (f_top - f_idle) / (f_replay - f_idle) within 0.75 to 1.33.
+     - New fault ``varactors_on_cal_level`` (the oscillator's vctrl pin on the pump's calibration
+       level) aimed at lock_transistor_typical. TRANSISTOR_FAULT_FIGURES
+   * - T2
+     - serious
+     - The drafted response check compared the change with a prediction while the oscillator
+       drifted about 2 MHz from its start state (-0.17 on the drawn top, 0.65 with vctrl open),
+       and the run sat 0.2 to 0.26 V above the window's centre at a code chosen for N = 30.25.
+     - The idle and replay runs cancel the start drift and the start pull. The top and both rig
+       runs start from a state calibrated on the rig at the preset code and the lock voltage, share
+       one time step (25 a tank cycle), and run at the code nearest 3.000 GHz for N = 30.
+     - Transistor bench at every corner prints r, the idle drift and the replay's response.
+       TRANSISTOR_FIGURES
+   * - T10
+     - serious
+     - The clean-clone rerun of b531dcb took 9320 s, past CI's 120 minutes. The loop bench took
+       66 to 77 CPU minutes a corner and started 14 minutes into the phase behind 66 short runs,
+       and the model-row fault reran the model bench three times in turn.
+     - The lock orders its rows longest first. The loop is two benches (transistor, settling),
+       KLU runs on every deck of the whole top, the settling run stops once settled, and the pump
+       fault is aimed at the short bandwidth bench.
+     - CI prints each bench's CPU at each corner, each fault's CPU, the specification phase's and
+       the fault phase's wall time and the signoff phase's total. CI_FIGURES
+   * - T11
+     - moderate
+     - ``settle_us`` measured the entry into the 1 ns lock window, which the 286 ps start error is
+       already inside, so it read 0.002 us at tt, and the run always took 12 us.
+     - Settled means the loop's error (the modulator's quantization taken off each divided edge,
+       averaged over 8 cycles) stays within 20 ps of its mean over the last 2 us, with the lock
+       flag's 256 cycles and the drift check met. ngspice runs in pipe mode, pauses every 0.5 us
+       from 4.5 us and stops once settled, at most at 10 us.
+     - Settling bench under ``signoff sim``: settled at tt, ss and ff, settling times 3.16, 0.45
+       and 3.64 us, runs of 6.5, 4.5 and 7.0 us, model_agreement 11.96, 6.52 and 15.14 %. With
+       the pump's UP and DN inputs swapped the run read settled = 0 (mean error 298 ps). Unit
+       tests on synthetic records in ``tests/test_settling.py``.
+   * - U1
+     - serious
+     - With the UP pair swapped at the pump UP sinks for about 9.4 ns of every 10 ns, yet the
+       counts, the sign and the response ratio (the same current replayed) all read right.
+     - ``locked`` also holds each reference cycle's charge in the top within 30 % (or 3 fC) of what
+       a short PFD and pump deck of the same bench gives at that cycle's measured error.
+     - ``tests/faults/pump_up_pair_swap.patch`` run once at tt: UP_SWAP_FIGURES Unit tests on a
+       recorded current: the clean record passes, one cycle scaled 25 times and one cycle with DN
+       removed fail (``tests/test_transistor.py``).
+   * - U2
+     - serious
+     - The row's crossover is the loop's own, from the pump's slope near lock, which is 1.3 to 1.4
+       times its DC current, so the review put tt near 680 kHz and ff at 710 to 755 kHz.
+     - The bandwidth bench measures the PFD and pump's charge against errors of -20 to +20 ps,
+       the filter, and the Kvco at the lock point of the code nearest 3.00 GHz, and gives the
+       crossover and phase margin of the exact third-order loop, with the DC-current crossover
+       beside it. The pump-mirror fault aims at loop_bandwidth.
+     - Bandwidth bench under ``signoff sim``: 581.5, 517.3 and 633.4 kHz at tt, ss and ff (DC
+       current 467.6, 431.0 and 504.4 kHz), margin 65.7, 64.9 and 66.2 degrees, the slope 1.26,
+       1.22 and 1.28 times the DC current. The pump-mirror fault at tt read 1009 kHz. A known
+       Z(s) and gain check the crossover in ``tests/test_bandwidth.py``.
+   * - U5
+     - serious
+     - .ci/run gave the synthesizer's configuration ``cores - 1`` jobs, one on a 2-core machine.
+     - On 4 cores or fewer the synthesizer's configuration takes every core and the oscillator's
+       runs after it. The README states that CI needs 8 cores.
+     - Not yet run: a clean-clone run pinned to two cores (``timed_two_core_run`` in
+       ``signoff/pending``).

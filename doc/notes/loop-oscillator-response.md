@@ -38,3 +38,7 @@ cycles by up to 0.95 MHz, so the drift cannot be taken out afterwards either. It
 the start: vctrl precharged by the rig's start pull, with the pump and R2-C2 nodes at the lock
 voltage, the slow nodes taken from a calibration at the preset code and the lock voltage, and the
 fit's points spread to cover the lock voltage.
+
+The transistor bench no longer predicts the response from the filter's state equations. It runs
+the same oscillator idle and with the top's current replayed, on the rig from a calibrated start
+state, as `doc/notes/transistor-lock-judgement.md` describes.
