@@ -844,11 +844,9 @@ The open items below are those of ``signoff/pending``.
   chosen cold), so temperature_hold is open. The planned fix cuts the tank's drift with a
   temperature-compensation varactor.
 - The spread-spectrum mode is not built, so its four rows have no figure.
-- The ten-cycle transistor run prints the oscillator's response to the pump but does not yet judge
-  it, because the oscillator's drift after its start is as large as that response.
 - The logic draws 1.49 mA at the flow's fast corner against the plan's 1 mA line, mostly in its
   clocks and flip-flops. No row reads it, and the synthesizer's power row is met.
 - The oscillator's crossings at fast and hot with low supply, and with passives against
   transistors, have not been run.
-- The loop, model, osc, offset and flow benches, and the divider bench at ff, take longer than
-  their CPU targets, so a whole CI run is over its 30-minute aim.
+- The transistor, settling, bandwidth, model, osc, offset and flow benches, and the divider bench
+  at ff, take longer than their CPU targets, so a whole CI run is over its 30-minute aim.

@@ -462,7 +462,10 @@ U3, U4 and U6) are listed under ``DESIGN REVIEW FINDINGS STILL OPEN`` in ``signo
        the loaded rig runs idle and with the top's recorded pump current replayed into the filter,
        and ``locked`` requires r = (f_top - f_idle) / (f_replay - f_idle) within 0.75 to 1.33.
      - New fault ``varactors_on_cal_level`` (the oscillator's vctrl pin on the pump's calibration
-       level) aimed at lock_transistor_typical. TRANSISTOR_FAULT_FIGURES
+       level) aimed at lock_transistor_typical. Under ``signoff sim`` at tt it reads locked = 0: the
+       tank ran 3.47 MHz slower than the idle rig where the replay ran 1.29 MHz faster (ratio -2.70,
+       sign -1). ``tests/faults/vctrl_open_at_varactors.patch`` run once the same way: ratio 0.25,
+       locked = 0, with the counts, the sign and every cycle's charge right.
    * - T2
      - serious
      - The drafted response check compared the change with a prediction while the oscillator
@@ -472,7 +475,12 @@ U3, U4 and U6) are listed under ``DESIGN REVIEW FINDINGS STILL OPEN`` in ``signo
        runs start from a state calibrated on the rig at the preset code and the lock voltage, share
        one time step (25 a tank cycle), and run at the code nearest 3.000 GHz for N = 30.
      - Transistor bench at every corner prints r, the idle drift and the replay's response.
-       TRANSISTOR_FIGURES
+       Under ``signoff sim`` (extracted oscillator) locked = 1 at tt, ss and ff with ratios 0.88,
+       0.95 and 0.85 (the last two recomputed from their records with the start offset taken out),
+       idle drift 0.029, 0.114 and 0.015 of the replay's response, worst charge cycle 0.31, 0.46
+       and 0.18 of the allowed. At 50 steps a tank cycle the ratio at tt moved from 0.96 to 1.38
+       with the first start state, which the start offset now taken out brings to 1.24
+       (``doc/notes/transistor-time-step.md``).
    * - T10
      - serious
      - The clean-clone rerun of b531dcb took 9320 s, past CI's 120 minutes. The loop bench took
@@ -482,7 +490,7 @@ U3, U4 and U6) are listed under ``DESIGN REVIEW FINDINGS STILL OPEN`` in ``signo
        KLU runs on every deck of the whole top, the settling run stops once settled, and the pump
        fault is aimed at the short bandwidth bench.
      - CI prints each bench's CPU at each corner, each fault's CPU, the specification phase's and
-       the fault phase's wall time and the signoff phase's total. CI_FIGURES
+       the fault phase's wall time and the signoff phase's total, and the README records them.
    * - T11
      - moderate
      - ``settle_us`` measured the entry into the 1 ns lock window, which the 286 ps start error is
@@ -501,7 +509,11 @@ U3, U4 and U6) are listed under ``DESIGN REVIEW FINDINGS STILL OPEN`` in ``signo
        counts, the sign and the response ratio (the same current replayed) all read right.
      - ``locked`` also holds each reference cycle's charge in the top within 30 % (or 3 fC) of what
        a short PFD and pump deck of the same bench gives at that cycle's measured error.
-     - ``tests/faults/pump_up_pair_swap.patch`` run once at tt: UP_SWAP_FIGURES Unit tests on a
+     - ``tests/faults/pump_up_pair_swap.patch`` run once at tt: counts 30 in every cycle, sign +1 and response ratio 0.99
+       (the replay carries the same current), but every cycle sank -859 to -914 fC against the
+       table's -33 fC at 299 ps, the error ran from +299 to -302 ps, and locked read 0 through the
+       charge check alone (``signoff sim`` at tt, 25 steps a tank cycle, with the 60 ns start state
+       of the bench's first version; ``doc/notes/transistor-lock-judgement.md``). Unit tests on a
        recorded current: the clean record passes, one cycle scaled 25 times and one cycle with DN
        removed fail (``tests/test_transistor.py``).
    * - U2

@@ -91,3 +91,13 @@ machine; the 60 ns run on a busy machine took 28.0 in all, 16.7 of them in the t
 
 The aim of 12 CPU minutes a corner is not met. The top's 9,400 steps are set by its simulated time,
 and the calibration's 200 ns are what keeps the idle drift under a tenth.
+
+## Ratio with the start offset taken out
+
+At ff the bench's 60 ns version ran its top 0.66 MHz faster than the idle rig before the first
+measured edge, and the 200 ns version 0.65 MHz, which put the ratio at 1.36 and 1.30 against the
+1.33 edge. Each run's frequency is therefore taken as its change from before the first measured
+edge to the measured cycles (`doc/notes/transistor-time-step.md`). Under `signoff sim` of the bench
+with that change the drawn top at tt reads 0.884 (start offset 0.070 MHz) and the varactors on the
+calibration level -2.70. The ss and ff records of the 200 ns version give 0.95 and 0.85 when
+recomputed the same way.

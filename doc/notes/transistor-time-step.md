@@ -35,3 +35,14 @@ The bench stays at 25 steps, because at 50 it saves nothing on this machine (the
 CPU minutes against 16.7), and the difference in the ratio comes from the top-to-rig offset, not
 from the step's known error. That offset, the idle drift (note on the start state) and a rerun of
 this comparison with the 200 ns calibration are open.
+
+## Offset taken out of the ratio
+
+Each run's frequency is now taken as a change: its mean over the measured cycles less its own mean
+from 2 ns to the first measured divided edge, before the pump acts except for the clearing pulse,
+which the replay carries too. The ratio is (top change less idle change) over (replay change less
+idle change), so an offset between the top and the rig that holds from the start cancels along with
+the idle drift. On the records above this moves the 50-step ratio from 1.377 to 1.243 and the 25-step
+one (200 ns calibration) from 0.944 to 0.914. On a run of the bench's 60 ns version at ff, whose top
+ran 0.66 MHz faster than the idle rig before its first measured edge, it moves the ratio from 1.363
+(locked = 0) to 0.920.
