@@ -27,6 +27,9 @@ their decks in turn, the buffer driven from a tank model, the spur bench on the 
 rig and a temperature hold that judges both sides of the search error. The spur bench's pushing
 is now read over a few cycles after a supply step on that rig (-142 against -182 MHz/V at tt), and
 the slow nodes' part of it, about 20 % more after 40 cycles, is left out (design note "Spur bench: Kvco and pushing on the loaded oscillator rig").
+"``signoff sim``" is a single run of the transistor, settling or bandwidth bench at one corner with
+``signoff sim``, made while the loop bench was split into those three benches (the transistor bench
+at ss and ff one version before commit db1a25e).
 
 Block diagram
 -------------
@@ -617,33 +620,59 @@ stretch row is printed and gates nothing. Rows that run at one corner show n/a a
      - -56.9 dBc
      - -54.9 dBc
      - Model on the extracted oscillator, model bench, CI run of d67c0a0
-   * - lock_typical, lock on transistors (1 = locked)
+   * - lock_transistor_typical, ten cycles of the whole top on transistors started in lock: counts,
+       correction sign, each cycle's pump charge and the oscillator's response (1 = locked)
      - 1 at tt
      - 1
      - n/a
      - n/a
-     - Settling run (schematic loop blocks, oscillator and dividers fitted to the extracted
-       oscillator) and ten-cycle run on transistors with the extracted oscillator, loop bench, CI
-       run of d67c0a0
-   * - lock_every_corner, lock on transistors (1 = locked)
+     - Extracted oscillator, transistor bench, ``signoff sim``
+   * - lock_transistor_every_corner, as lock_transistor_typical (1 = locked)
      - 1
      - 1
      - 1
      - 1
-     - As lock_typical
+     - Extracted oscillator, transistor bench, ``signoff sim``
+   * - power, supply power of the transistor loop on ``vdd`` and ``vdd_osc``, logic not included
+     - at most 70 mW at tt
+     - 19.55 mW
+     - n/a
+     - n/a
+     - Extracted oscillator, transistor bench, ``signoff sim``
+   * - lock_settling_typical, settling run from the window centre reaches and holds lock (1 = settled)
+     - 1 at tt
+     - 1
+     - n/a
+     - n/a
+     - Schematic loop blocks, oscillator and dividers fitted to the extracted oscillator, settling
+       bench, ``signoff sim``
+   * - lock_settling_every_corner, as lock_settling_typical (1 = settled)
+     - 1
+     - 1
+     - 1
+     - 1
+     - As lock_settling_typical
    * - model_agreement, model against transistors on the settling run's phase step, largest
        difference over 4 us
      - at most 20 %
-     - 11.8 %
-     - 6.7 %
-     - 14.5 %
-     - Model and extracted oscillator, loop bench, CI run of 69f4f4e
-   * - power, supply power of the transistor loop on ``vdd`` and ``vdd_osc``, logic not included
-     - at most 70 mW at tt
-     - 19.45 mW
-     - n/a
-     - n/a
-     - Extracted oscillator, ten-cycle transistor run, loop bench, CI run of 69f4f4e
+     - 11.96 %
+     - 6.52 %
+     - 15.14 %
+     - Model and extracted oscillator, settling bench, ``signoff sim``
+   * - loop_bandwidth, the loop's own crossover at the code nearest 3.00 GHz from the pump's charge
+       slope near lock
+     - 375 to 700 kHz
+     - 581.5 kHz
+     - 517.3 kHz
+     - 633.4 kHz
+     - Schematic pump and filter, extracted oscillator, bandwidth bench, ``signoff sim``
+   * - phase_margin_temperature, least margin at the lock points a code chosen at one end of -40 to
+       125 C reaches at the other
+     - at least 55 deg
+     - not built
+     - not built
+     - not built
+     - The model does not yet measure the oscillator at the other temperature
    * - logic_bench, failed checks of the logic bench around the model
      - 0
      - 0
@@ -696,10 +725,10 @@ and is given for supply planning.
      - Source and run
    * - Supply power of the transistor loop on ``vdd`` and ``vdd_osc``, logic not included
      - at most 70 mW at tt (row power), none at ss and ff
-     - 19.49 mW
-     - 16.27 mW
-     - 24.39 mW
-     - Extracted oscillator, ten-cycle transistor run, loop bench, CI run of d67c0a0
+     - 19.55 mW
+     - 16.37 mW
+     - 24.47 mW
+     - Extracted oscillator, transistor bench, ``signoff sim``
    * - serializer_bit_errors, output bits of 40 at 6 Gb/s that differ from the two PRBS7 streams
      - 0
      - 0
@@ -772,12 +801,13 @@ extracted oscillator.
 .. image:: loop_settling.png
 
 vctrl and phase error of the settling run at N = 30.25 at tt with the model's response to the same
-step, loop bench, CI run of d67c0a0, extracted oscillator.
+step, loop bench before its split into the settling and transistor benches, CI run of d67c0a0,
+extracted oscillator.
 
 .. image:: loop_transistor.png
 
 Reference, divided clock and pump current of the ten-cycle transistor run at N = 30 at tt, loop
-bench, CI run of d67c0a0, extracted oscillator.
+bench before its split, CI run of d67c0a0, extracted oscillator.
 
 .. image:: phase_noise.png
 

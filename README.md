@@ -28,17 +28,22 @@ were simulated from their layout's extraction (capacitance only) and every other
 schematic. Jitter and phase noise are estimates from simulated device noise and sensitivities,
 because ngspice has no periodic noise analysis. The tables give tt, ss and ff in that order. "CI
 run" is `.ci/run` on a clean clone of commit 69f4f4e; the logic bench, the flow and every block
-bench printed the same figures there as in the CI run of f27a975.
+bench printed the same figures there as in the CI run of f27a975. "signoff sim" is a single bench run
+with `signoff sim signoff/dropinsynth.toml BENCH --corner C` while the loop was split into the
+transistor, settling and bandwidth benches (the transistor bench at ss and ff one version before
+db1a25e, whose ratios the table gives as recomputed from their records by db1a25e's definition).
 
 | Figure | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|
-| Lock on transistors (settling run settled with 256 cycles of the lock-window flag, ten transistor cycles of 30, correction sign +1) | 1 | 1 | 1 | loop bench, CI run | extracted oscillator |
-| Supply power of the transistor loop (logic not included) | 19.45 mW | 16.28 mW | 24.33 mW | loop bench, transistor run, CI run | extracted oscillator |
-| Model against transistors on the settling run's phase step, largest difference over 4 us | 11.8 % | 6.7 % | 14.5 % | loop bench, CI run | model and extracted oscillator |
-| Settling run at N = 30.25 from the window centre: start error, mean error over the last 2 us, drift | 286 / -8.3 / 0.6 ps | 284 / -9.9 / 1.4 ps | 290 / -11.2 / 0.1 ps | loop bench, CI run | schematic PFD, pump, filter, bias, lock window; oscillator and dividers fitted to the extracted oscillator |
-| Preset code, its Kvco, and the varactor load used by the settling run | 30, -95.6 MHz/V, 0.77 pF | 25, -96.5 MHz/V, 0.79 pF | 34, -102.7 MHz/V, 0.82 pF | loop bench, CI run | extracted oscillator |
-| Pump charge in the transistor run against a 299 ps lag, and the error after ten cycles | -369 fC, 267 ps | -266 fC, 166 ps | -462 fC, 304 ps | loop bench, CI run | extracted oscillator |
-| Oscillator's frequency change over the ten cycles against the pump's prediction (printed, not judged) | -0.17 | 0.36 | -0.31 | loop bench, CI run | extracted oscillator |
+| Ten cycles of the whole top on transistors, started in lock at N = 30: locked (counts of 30, correction sign +1, every cycle's pump charge within 30 % of the charge deck at its error, oscillator's response ratio within 0.75-1.33) | 1 | 1 | 1 | transistor bench, signoff sim | extracted oscillator |
+| Response ratio (f_top - f_idle) / (f_replay - f_idle), each run's change from before the first measured edge; idle drift as a share of the replay's response | 0.88; 0.03 | 0.95; 0.11 | 0.85; 0.02 | transistor bench, signoff sim (ss and ff recomputed from their records) | extracted oscillator |
+| Worst cycle's pump charge against the charge deck, as a share of the 30 % allowed | 0.31 | 0.46 | 0.18 | transistor bench, signoff sim | schematic pump, extracted oscillator |
+| Code nearest 3.000 GHz and its lock voltage | 32, 0.853 V | 27, 0.810 V | 36, 0.929 V | transistor bench, signoff sim | extracted oscillator |
+| Supply power of the transistor loop (logic not included) | 19.55 mW | 16.37 mW | 24.47 mW | transistor bench, signoff sim | extracted oscillator |
+| Settling run at N = 30.25 from the window centre: settled, settling time to within 20 ps of the final mean, length of the run | 1, 3.16 us, 6.5 us | 1, 0.45 us, 4.5 us | 1, 3.64 us, 7.0 us | settling bench, signoff sim | schematic PFD, pump, filter, bias, lock window; oscillator and dividers fitted to the extracted oscillator |
+| Model against transistors on the settling run's phase step, largest difference over 4 us | 11.96 % | 6.52 % | 15.14 % | settling bench, signoff sim | model and extracted oscillator |
+| Loop's own crossover at the code nearest 3.00 GHz (pump's slope near lock), with the DC current's beside it; phase margin there | 581.5 (467.6) kHz; 65.7 deg | 517.3 (431.0) kHz; 64.9 deg | 633.4 (504.4) kHz; 66.2 deg | bandwidth bench, signoff sim | schematic pump and filter, extracted oscillator |
+| Pump's charge slope within 20 ps of lock against its DC current | 126.6 / 100.3 uA | 97.0 / 79.7 uA | 160.5 / 125.8 uA | bandwidth bench, signoff sim | schematic |
 | Integrated jitter, 10 kHz to 20 MHz, fractional mode | 1.43 ps | 1.36 ps | 1.46 ps | model bench, CI run | model on the extracted oscillator, estimate |
 | Jitter of the pump and PFD / MASH / oscillator / supply (20 nV/rtHz on vdd_osc) | 1.00 / 0.85 / 0.29 / 0.30 ps | 1.08 / 0.62 / 0.27 / 0.25 ps | 0.90 / 0.96 / 0.34 / 0.35 ps | model bench, CI run | model on the extracted oscillator, estimate |
 | Least phase margin over the 64 codes at their lowest and highest slope | 62.5 deg | 60.7 deg | 56.0 deg | model bench, CI run | model on the extracted oscillator |
@@ -93,7 +98,7 @@ schematic of kit gates. `make layout` writes the GDS into `build/layout/`, which
 `signoff/oscillator.toml` checks DRC (the kit's KLayout deck and Magic's full rules), LVS and the
 band coverage on the three cells alone, and its fault `bank_switch_gate_open` leaves a switch gate
 of the bank unconnected in the script, which LVS must catch. In `signoff/dropinsynth.toml` the
-three cells carry their layout with `parasitics = "c"`, so the osc, spur, model and loop benches
+three cells carry their layout with `parasitics = "c"`, so the osc, spur, model, transistor, settling and bandwidth benches
 all simulate the extraction (capacitance only).
 
 | Cell | Area | Extracted wiring | Layout |
@@ -167,9 +172,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 open items, `signoff/pending`. Python packages (NumPy, SciPy, Matplotlib, pytest and cocotb) are
 in `requirements.txt`.
 
-On a fresh machine, the first command runs the transistor loop at N = 30 (started in lock at the
-typical corner, printing the divider count and the sign of the pump's correction), and the second
-runs the tests:
+On a fresh machine, the first command runs the transistor bench at N = 30 (started in lock at the
+typical corner, printing the divider count, the sign of the pump's correction, each cycle's charge
+and the oscillator's response), and the second runs the tests:
 
     main: python3 -m pip install -r requirements.txt && make loop
     tests: python3 -m pip install -r requirements.txt && make test
@@ -202,7 +207,7 @@ fault). The release check of `signoff/dropinsynth.toml` has not been run, and `r
 | `make logic` | runs the logic bench (the RTL in Icarus under cocotb, closed around the plant model) and the reset test |
 | `make model` | the model bench at tt: every block measured, then the model's figures |
 | `make flow` | the stock OpenROAD flow on the logic into `build/flow/` (`doc/logic_flow.rst`) |
-| `make loop` | the transistor run at N = 30 at tt, outside signoff |
+| `make loop` | the transistor bench (ten cycles of the whole top at N = 30) at tt, outside signoff |
 | `make test` | the modulator's testbench, lint of all RTL, and the pytest tests |
 | `make layout` | runs the three Magic scripts into `build/layout/` |
 | `make layout-plots` | the layout plots in `doc/` ($PYTHON_EXE with the klayout module) |
