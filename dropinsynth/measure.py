@@ -129,9 +129,16 @@ def read_wrdata(path, names):
     if single_scale and width >= 4 and width % 2 == 0 and paired_times:
         raise ValueError(f"{path} holds {width // 2} (time, value) pairs, not {count} vectors")
 
-    bad = np.flatnonzero(np.diff(scale) <= 0)
+    bad = np.flatnonzero(np.diff(scale) < 0)
     if bad.size:
-        raise ValueError(f"{path} line {rows[bad[0] + 1][0]}: time does not increase")
+        raise ValueError(f"{path} line {rows[bad[0] + 1][0]}: time goes back")
+
+    # ngspice can write a breakpoint's time twice, the second row being the accepted solution, so
+    # only the last row of a repeated time is kept.
+    kept = np.append(np.diff(scale) > 0, True)
+    scale, table = scale[kept], table[kept]
+    if scale.size < 2:
+        raise ValueError(f"{path} holds a single time point")
 
     columns = range(1, count + 1) if single_scale else range(1, 2 * count, 2)
     return {name: (scale.copy(), table[:, column].copy()) for name, column in zip(names, columns)}

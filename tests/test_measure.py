@@ -89,6 +89,21 @@ def garble(lines, how):
     return "\n".join(lines) + "\n"
 
 
+def test_wrdata_repeated_time_keeps_its_last_row(tmp_path):
+    lines = (CASES / "wrdata_single.txt").read_text().splitlines()
+    first = [line for line in lines if line.strip()][1]
+    repeated = first.split()
+    repeated[1] = "0.123"
+    path = tmp_path / "repeated.txt"
+    path.write_text("\n".join(lines[:2] + [" ".join(repeated)] + lines[2:]) + "\n")
+    original = read_wrdata(CASES / "wrdata_single.txt", NAMES)
+    found = read_wrdata(path, NAMES)
+    name = NAMES[0]
+    assert found[name][0].size == original[name][0].size
+    assert found[name][1][0] == pytest.approx(0.123)
+    assert np.array_equal(found[name][1][1:], original[name][1][1:])
+
+
 @pytest.mark.parametrize("how", ["token", "nan", "column", "order", "scale", "short", "empty"])
 def test_wrdata_garbled_raises(tmp_path, how):
     lines = (CASES / "wrdata_pair.txt").read_text().splitlines()
