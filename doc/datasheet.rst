@@ -27,9 +27,8 @@ their decks in turn, the buffer driven from a tank model, the spur bench on the 
 rig and a temperature hold that judges both sides of the search error. The spur bench's pushing
 is now read over a few cycles after a supply step on that rig (-142 against -182 MHz/V at tt), and
 the slow nodes' part of it, about 20 % more after 40 cycles, is left out (design note "Spur bench: Kvco and pushing on the loaded oscillator rig").
-"``signoff sim``" is a single run of the transistor, settling or bandwidth bench at one corner with
-``signoff sim``, made while the loop bench was split into those three benches (the transistor bench
-at ss and ff one version before commit db1a25e).
+"CI run of db1a25e" is the same on the design whose loop bench was split into the transistor,
+settling and bandwidth benches.
 
 Block diagram
 -------------
@@ -626,26 +625,26 @@ stretch row is printed and gates nothing. Rows that run at one corner show n/a a
      - 1
      - n/a
      - n/a
-     - Extracted oscillator, transistor bench, ``signoff sim``
+     - Extracted oscillator, transistor bench, CI run of db1a25e
    * - lock_transistor_every_corner, as lock_transistor_typical (1 = locked)
      - 1
      - 1
      - 1
      - 1
-     - Extracted oscillator, transistor bench, ``signoff sim``
+     - Extracted oscillator, transistor bench, CI run of db1a25e
    * - power, supply power of the transistor loop on ``vdd`` and ``vdd_osc``, logic not included
      - at most 70 mW at tt
      - 19.55 mW
      - n/a
      - n/a
-     - Extracted oscillator, transistor bench, ``signoff sim``
+     - Extracted oscillator, transistor bench, CI run of db1a25e
    * - lock_settling_typical, settling run from the window centre reaches and holds lock (1 = settled)
      - 1 at tt
      - 1
      - n/a
      - n/a
      - Schematic loop blocks, oscillator and dividers fitted to the extracted oscillator, settling
-       bench, ``signoff sim``
+       bench, CI run of db1a25e
    * - lock_settling_every_corner, as lock_settling_typical (1 = settled)
      - 1
      - 1
@@ -658,14 +657,14 @@ stretch row is printed and gates nothing. Rows that run at one corner show n/a a
      - 11.96 %
      - 6.52 %
      - 15.14 %
-     - Model and extracted oscillator, settling bench, ``signoff sim``
+     - Model and extracted oscillator, settling bench, CI run of db1a25e
    * - loop_bandwidth, the loop's own crossover at the code nearest 3.00 GHz from the pump's charge
        slope near lock
      - 375 to 700 kHz
      - 581.5 kHz
      - 517.3 kHz
      - 633.4 kHz
-     - Schematic pump and filter, extracted oscillator, bandwidth bench, ``signoff sim``
+     - Schematic pump and filter, extracted oscillator, bandwidth bench, CI run of db1a25e
    * - phase_margin_temperature, least margin at the lock points a code chosen at one end of -40 to
        125 C reaches at the other
      - at least 55 deg
@@ -728,7 +727,7 @@ and is given for supply planning.
      - 19.55 mW
      - 16.37 mW
      - 24.47 mW
-     - Extracted oscillator, transistor bench, ``signoff sim``
+     - Extracted oscillator, transistor bench, CI run of db1a25e
    * - serializer_bit_errors, output bits of 40 at 6 Gb/s that differ from the two PRBS7 streams
      - 0
      - 0
@@ -801,13 +800,12 @@ extracted oscillator.
 .. image:: loop_settling.png
 
 vctrl and phase error of the settling run at N = 30.25 at tt with the model's response to the same
-step, loop bench before its split into the settling and transistor benches, CI run of d67c0a0,
-extracted oscillator.
+step, settling bench, CI run of db1a25e, extracted oscillator.
 
 .. image:: loop_transistor.png
 
-Reference, divided clock and pump current of the ten-cycle transistor run at N = 30 at tt, loop
-bench before its split, CI run of d67c0a0, extracted oscillator.
+Reference, divided clock and pump current of the ten-cycle transistor run at N = 30 at tt,
+transistor bench, CI run of db1a25e, extracted oscillator.
 
 .. image:: phase_noise.png
 

@@ -462,7 +462,7 @@ U3, U4 and U6) are listed under ``DESIGN REVIEW FINDINGS STILL OPEN`` in ``signo
        the loaded rig runs idle and with the top's recorded pump current replayed into the filter,
        and ``locked`` requires r = (f_top - f_idle) / (f_replay - f_idle) within 0.75 to 1.33.
      - New fault ``varactors_on_cal_level`` (the oscillator's vctrl pin on the pump's calibration
-       level) aimed at lock_transistor_typical. Under ``signoff sim`` at tt it reads locked = 0: the
+       level) aimed at lock_transistor_typical. In the CI run of db1a25e it reads locked = 0 at tt: the
        tank ran 3.47 MHz slower than the idle rig where the replay ran 1.29 MHz faster (ratio -2.70,
        sign -1). ``tests/faults/vctrl_open_at_varactors.patch`` run once the same way: ratio 0.25,
        locked = 0, with the counts, the sign and every cycle's charge right.
@@ -475,10 +475,9 @@ U3, U4 and U6) are listed under ``DESIGN REVIEW FINDINGS STILL OPEN`` in ``signo
        runs start from a state calibrated on the rig at the preset code and the lock voltage, share
        one time step (25 a tank cycle), and run at the code nearest 3.000 GHz for N = 30.
      - Transistor bench at every corner prints r, the idle drift and the replay's response.
-       Under ``signoff sim`` (extracted oscillator) locked = 1 at tt, ss and ff with ratios 0.88,
-       0.95 and 0.85 (the last two recomputed from their records with the start offset taken out),
-       idle drift 0.029, 0.114 and 0.015 of the replay's response, worst charge cycle 0.31, 0.46
-       and 0.18 of the allowed. At 50 steps a tank cycle the ratio at tt moved from 0.96 to 1.38
+       CI run of db1a25e (extracted oscillator): locked = 1 at tt, ss and ff with ratios 0.884,
+       0.916 and 0.881, start offsets 0.07, 0.03 and 0.61 MHz taken out, idle drift 0.029, 0.114
+       and 0.015 of the replay's response, worst charge cycle 0.31, 0.46 and 0.18 of the allowed. At 50 steps a tank cycle the ratio at tt moved from 0.96 to 1.38
        with the first start state, which the start offset now taken out brings to 1.24
        (``doc/notes/transistor-time-step.md``).
    * - T10
@@ -490,7 +489,12 @@ U3, U4 and U6) are listed under ``DESIGN REVIEW FINDINGS STILL OPEN`` in ``signo
        KLU runs on every deck of the whole top, the settling run stops once settled, and the pump
        fault is aimed at the short bandwidth bench.
      - CI prints each bench's CPU at each corner, each fault's CPU, the specification phase's and
-       the fault phase's wall time and the signoff phase's total, and the README records them.
+       the fault phase's wall time and the signoff phase's total. The CI run of db1a25e took 3047 s
+       (5713 s for 69f4f4e): the specification rows 2130 s, with the transistor bench first at
+       20.9, 18.2 and 25.2 CPU minutes a corner, and the faults 856 s and 28.5 CPU minutes, the
+       pump-mirror fault on the bandwidth bench at 1.6 to 1.9 a corner (caught at 1009, 897 and
+       1129 kHz). The signoff phase used 275.2 CPU minutes against the plan's 250, and every bench
+       over its share is in ``signoff/pending``.
    * - T11
      - moderate
      - ``settle_us`` measured the entry into the 1 ns lock window, which the 286 ps start error is
@@ -499,7 +503,7 @@ U3, U4 and U6) are listed under ``DESIGN REVIEW FINDINGS STILL OPEN`` in ``signo
        averaged over 8 cycles) stays within 20 ps of its mean over the last 2 us, with the lock
        flag's 256 cycles and the drift check met. ngspice runs in pipe mode, pauses every 0.5 us
        from 4.5 us and stops once settled, at most at 10 us.
-     - Settling bench under ``signoff sim``: settled at tt, ss and ff, settling times 3.16, 0.45
+     - Settling bench, CI run of db1a25e: settled at tt, ss and ff, settling times 3.16, 0.45
        and 3.64 us, runs of 6.5, 4.5 and 7.0 us, model_agreement 11.96, 6.52 and 15.14 %. With
        the pump's UP and DN inputs swapped the run read settled = 0 (mean error 298 ps). Unit
        tests on synthetic records in ``tests/test_settling.py``.
@@ -524,9 +528,10 @@ U3, U4 and U6) are listed under ``DESIGN REVIEW FINDINGS STILL OPEN`` in ``signo
        the filter, and the Kvco at the lock point of the code nearest 3.00 GHz, and gives the
        crossover and phase margin of the exact third-order loop, with the DC-current crossover
        beside it. The pump-mirror fault aims at loop_bandwidth.
-     - Bandwidth bench under ``signoff sim``: 581.5, 517.3 and 633.4 kHz at tt, ss and ff (DC
+     - Bandwidth bench, CI run of db1a25e: 581.5, 517.3 and 633.4 kHz at tt, ss and ff (DC
        current 467.6, 431.0 and 504.4 kHz), margin 65.7, 64.9 and 66.2 degrees, the slope 1.26,
-       1.22 and 1.28 times the DC current. The pump-mirror fault at tt read 1009 kHz. A known
+       1.22 and 1.28 times the DC current. The pump-mirror fault at tt read 1009 kHz under
+       ``signoff sim``. A known
        Z(s) and gain check the crossover in ``tests/test_bandwidth.py``.
    * - U5
      - serious

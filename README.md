@@ -28,22 +28,20 @@ were simulated from their layout's extraction (capacitance only) and every other
 schematic. Jitter and phase noise are estimates from simulated device noise and sensitivities,
 because ngspice has no periodic noise analysis. The tables give tt, ss and ff in that order. "CI
 run" is `.ci/run` on a clean clone of commit 69f4f4e; the logic bench, the flow and every block
-bench printed the same figures there as in the CI run of f27a975. "signoff sim" is a single bench run
-with `signoff sim signoff/dropinsynth.toml BENCH --corner C` while the loop was split into the
-transistor, settling and bandwidth benches (the transistor bench at ss and ff one version before
-db1a25e, whose ratios the table gives as recomputed from their records by db1a25e's definition).
+bench printed the same figures there as in the CI run of f27a975. The transistor, settling and
+bandwidth benches' rows come from the CI run of db1a25e (the same on commit db1a25e).
 
 | Figure | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|
-| Ten cycles of the whole top on transistors, started in lock at N = 30: locked (counts of 30, correction sign +1, every cycle's pump charge within 30 % of the charge deck at its error, oscillator's response ratio within 0.75-1.33) | 1 | 1 | 1 | transistor bench, signoff sim | extracted oscillator |
-| Response ratio (f_top - f_idle) / (f_replay - f_idle), each run's change from before the first measured edge; idle drift as a share of the replay's response | 0.88; 0.03 | 0.95; 0.11 | 0.85; 0.02 | transistor bench, signoff sim (ss and ff recomputed from their records) | extracted oscillator |
-| Worst cycle's pump charge against the charge deck, as a share of the 30 % allowed | 0.31 | 0.46 | 0.18 | transistor bench, signoff sim | schematic pump, extracted oscillator |
-| Code nearest 3.000 GHz and its lock voltage | 32, 0.853 V | 27, 0.810 V | 36, 0.929 V | transistor bench, signoff sim | extracted oscillator |
-| Supply power of the transistor loop (logic not included) | 19.55 mW | 16.37 mW | 24.47 mW | transistor bench, signoff sim | extracted oscillator |
-| Settling run at N = 30.25 from the window centre: settled, settling time to within 20 ps of the final mean, length of the run | 1, 3.16 us, 6.5 us | 1, 0.45 us, 4.5 us | 1, 3.64 us, 7.0 us | settling bench, signoff sim | schematic PFD, pump, filter, bias, lock window; oscillator and dividers fitted to the extracted oscillator |
-| Model against transistors on the settling run's phase step, largest difference over 4 us | 11.96 % | 6.52 % | 15.14 % | settling bench, signoff sim | model and extracted oscillator |
-| Loop's own crossover at the code nearest 3.00 GHz (pump's slope near lock), with the DC current's beside it; phase margin there | 581.5 (467.6) kHz; 65.7 deg | 517.3 (431.0) kHz; 64.9 deg | 633.4 (504.4) kHz; 66.2 deg | bandwidth bench, signoff sim | schematic pump and filter, extracted oscillator |
-| Pump's charge slope within 20 ps of lock against its DC current | 126.6 / 100.3 uA | 97.0 / 79.7 uA | 160.5 / 125.8 uA | bandwidth bench, signoff sim | schematic |
+| Ten cycles of the whole top on transistors, started in lock at N = 30: locked (counts of 30, correction sign +1, every cycle's pump charge within 30 % of the charge deck at its error, oscillator's response ratio within 0.75-1.33) | 1 | 1 | 1 | transistor bench, CI run | extracted oscillator |
+| Response ratio (f_top - f_idle) / (f_replay - f_idle), each run's change from before the first measured edge; idle drift as a share of the replay's response | 0.884; 0.029 | 0.916; 0.114 | 0.881; 0.015 | transistor bench, CI run | extracted oscillator |
+| Worst cycle's pump charge against the charge deck, as a share of the 30 % allowed | 0.31 | 0.46 | 0.18 | transistor bench, CI run | schematic pump, extracted oscillator |
+| Code nearest 3.000 GHz and its lock voltage | 32, 0.853 V | 27, 0.810 V | 36, 0.929 V | transistor bench, CI run | extracted oscillator |
+| Supply power of the transistor loop (logic not included) | 19.55 mW | 16.37 mW | 24.47 mW | transistor bench, CI run | extracted oscillator |
+| Settling run at N = 30.25 from the window centre: settled, settling time to within 20 ps of the final mean, length of the run | 1, 3.16 us, 6.5 us | 1, 0.45 us, 4.5 us | 1, 3.64 us, 7.0 us | settling bench, CI run | schematic PFD, pump, filter, bias, lock window; oscillator and dividers fitted to the extracted oscillator |
+| Model against transistors on the settling run's phase step, largest difference over 4 us | 11.96 % | 6.52 % | 15.14 % | settling bench, CI run | model and extracted oscillator |
+| Loop's own crossover at the code nearest 3.00 GHz (pump's slope near lock), with the DC current's beside it; phase margin there | 581.5 (467.6) kHz; 65.7 deg | 517.3 (431.0) kHz; 64.9 deg | 633.4 (504.4) kHz; 66.2 deg | bandwidth bench, CI run | schematic pump and filter, extracted oscillator |
+| Pump's charge slope within 20 ps of lock against its DC current | 126.6 / 100.3 uA | 97.0 / 79.7 uA | 160.5 / 125.8 uA | bandwidth bench, CI run | schematic |
 | Integrated jitter, 10 kHz to 20 MHz, fractional mode | 1.43 ps | 1.36 ps | 1.46 ps | model bench, CI run | model on the extracted oscillator, estimate |
 | Jitter of the pump and PFD / MASH / oscillator / supply (20 nV/rtHz on vdd_osc) | 1.00 / 0.85 / 0.29 / 0.30 ps | 1.08 / 0.62 / 0.27 / 0.25 ps | 0.90 / 0.96 / 0.34 / 0.35 ps | model bench, CI run | model on the extracted oscillator, estimate |
 | Least phase margin over the 64 codes at their lowest and highest slope | 62.5 deg | 60.7 deg | 56.0 deg | model bench, CI run | model on the extracted oscillator |
@@ -75,7 +73,8 @@ The logic bench's cases and figures are in `doc/logic.rst`, the crossings of the
 `doc/corners.rst`. The phase margin at ff, open on the schematic oscillator, is met on the
 finalised and extracted one, whose tuning curve no longer flattens at the low end of the window
 when cold. The rows still open (device stress in the core at ff, temperature hold at ss and ff,
-and the spread-spectrum rows, not built yet) are in `signoff/pending` with the CPU items.
+and the spread-spectrum rows and phase_margin_temperature, not built yet) are in `signoff/pending`
+with the CPU items.
 
 ## Design
 
@@ -182,17 +181,29 @@ and the oscillator's response), and the second runs the tests:
 `.ci/run` builds everything from source, runs the tests and then `signoff run` on each
 configuration in `signoff/`, and prints each bench's CPU time and the open items.
 
-The specification gives CI 30 minutes on 8 cores. On a clean clone with 8 cores and nothing else
-running, the last whole run (commit 69f4f4e) took 5713 s and exited 0: the oscillator's
-configuration SIGNOFF PASS, and `signoff/dropinsynth.toml` SIGNOFF OPEN, every failing row on the
-pending list (device stress at ff, temperature hold at ss and ff, and the four spread-spectrum rows
-not built yet) and all eight faults caught. No bench starts processes side by side, and CI prints
-each bench's CPU at each corner from the bench's own CPU line. The signoff phase used 373.8 CPU
-minutes (494 before this work) against the plan's 215, in 5626 s: the specification rows 3525 s,
-set by the loop bench at 43 to 50 CPU minutes a corner, and the faults 2100 s, set by the
-pump-mirror fault, which reruns the model bench at the three corners in turn. On two cores the run
-would take about 373.8 / 2 + 49.6 = 237 minutes (the total CPU over two plus the longest bench),
-over CI's 120-minute limit. `signoff/pending` lists every bench over its CPU target.
+The specification gives CI 30 minutes, and CI needs an 8-core machine to stay within its
+120-minute limit. On a clean clone with 8 cores, the last whole run (commit db1a25e) took 3047 s and
+exited 0: the oscillator's configuration SIGNOFF PASS, and `signoff/dropinsynth.toml` SIGNOFF OPEN,
+every failing row on the pending list (device stress at ff, temperature hold at ss and ff, the four
+spread-spectrum rows and phase_margin_temperature, not built yet) and all nine faults caught. The
+signoff phase used 275.2 CPU minutes against the plan's 250 in 2987 s: the specification rows 2130 s
+(235.8 CPU minutes of benches, led by the transistor bench at 18 to 25 a corner, which starts first)
+and the faults 856 s (28.5 CPU minutes). The CI run of 69f4f4e took 5713 s and 373.8 CPU minutes.
+On 4 cores or fewer `.ci/run` gives the synthesizer's configuration every core and runs the
+oscillator's after it, but that branch has not been run. On two cores a whole run would take about
+275.2 / 2 + 25.2 = 163 minutes (the total CPU over two plus the longest bench), over CI's limit. No
+bench starts processes side by side, and CI prints each bench's CPU at each corner from the bench's
+own CPU line, each fault's CPU, and the specification and fault phases' wall time.
+`signoff/pending` lists every bench over its CPU target.
+
+Against the CI run of 69f4f4e, the model, osc, spur and offset_nominal benches printed the same
+figures to their last digit. The figures of the split loop moved by design: the transistor run now
+sits at the code nearest 3.000 GHz (32 at tt, where 30 was chosen for N = 30.25), so its power rose
+by 0.5 to 0.6 %, and the settling run stops once settled, so its mean error and drift are taken over
+spans that end at 4.5 to 7.0 us instead of 12 us. model_agreement moved from 11.8, 6.7 and 14.5 %
+to 11.96, 6.52 and 15.14 %. The settling deck now uses KLU with device bypass, which moves its
+divided edges by up to 3 ps, and at tt a run of the old deck against the new one traced the change
+(11.79 against 11.96 %) to the bypass. At ss and ff the cause was not separated.
 
 A release check of the drawn oscillator, `signoff run signoff/oscillator.toml --release` on a
 clean clone of f27a975, gave SIGNOFF PASS (DRC, LVS, extraction, band coverage and the layout
@@ -225,8 +236,9 @@ fault). The release check of `signoff/dropinsynth.toml` has not been run, and `r
 - `doc/layout_vco_core.png`, `doc/layout_cap_bank.png`, `doc/layout_varactor_bank.png`: the drawn
   cells, from `layout/plot_layout.py` (`make layout-plots`).
 
-Each names its run on the plot: the loop, tuning and phase-noise plots come from the CI run of
-d67c0a0 on the extracted oscillator (phase noise at ff, the corner with the most jitter).
+Each names its run on the plot: the loop plots come from the CI run of db1a25e (settling and
+transistor benches at tt), the tuning and phase-noise plots from the CI run of d67c0a0 on the
+extracted oscillator (phase noise at ff, the corner with the most jitter).
 `benches/plot_loop.py`, `benches/plot_tuning.py` and `benches/plot_noise.py` generate them
 (`make plots RUNS=... RUN_NAME=...`).
 
