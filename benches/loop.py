@@ -71,18 +71,21 @@ def preset(corner, target):
     raise BenchError(f"no preset code after {SEARCH_DECKS} search runs: {sorted(tried.items())}")
 
 
-def tuning_at(corner, state, code, frequency):
-    """Quadratic tuning curve about the centre and the varactors' load on vctrl, from the rig at one code."""
+def tuning_at(corner, state, code, frequency, varactor=True):
+    """Quadratic tuning curve about the centre and, unless varactor is False, the varactors' load on vctrl.
+
+    The load takes two more runs of the rig, about two thirds of the deck; without it None is returned.
+    """
     import model_osc
 
     band = code // 8
-    text = run_deck(corner, "osc_varactor", model_osc.ideal_deck(corner, state, code, frequency, {band: code}),
-                    minutes=10)
+    bands = {band: code} if varactor else {}
+    text = run_deck(corner, "osc_varactor", model_osc.ideal_deck(corner, state, code, frequency, bands), minutes=10)
     checks = model_osc.read_checks(text, ["ideal_low", "ideal_centre", "ideal_high"])
     volts = np.array([checks[name][1] for name in ("ideal_low", "ideal_centre", "ideal_high")])
     frequencies = [checks[name][0] for name in ("ideal_low", "ideal_centre", "ideal_high")]
     k2, k1, f0 = np.polyfit(volts - corner.centre, frequencies, 2)
-    return (code, f0, k1, k2), model_osc.read_charges(text, [band])[band]
+    return (code, f0, k1, k2), (model_osc.read_charges(text, [band])[band] if varactor else None)
 
 
 def lock_voltage(f0, k1, k2, centre, target):

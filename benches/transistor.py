@@ -16,7 +16,9 @@ TRANSISTOR_RATIO = 30
 PRESET_PHASE = 300e-12                # divided clock lags the reference at the start
 TRANSISTOR_CYCLES = 10
 STEPS_PER_CYCLE = 25                  # shared by the top, the calibration and the rig runs
-SOLVER = ".options klu\n"             # transient decks only, because KLU breaks .noise
+# Transient decks only, because KLU breaks .noise. Device bypass is not used: it leaves stale the
+# drain currents that the bench reads (doc/notes/transistor-bench-cpu.md).
+SOLVER = ".options klu\n"
 
 # Drain currents of the pump's output switches. ngspice gives an nfet's id as the current into its
 # drain and a pfet's as the current out of its drain, so the current into the filter is the DN
@@ -36,9 +38,11 @@ START_TOLERANCE = 20e-12              # on the preset phase at the first measure
 TRANSISTOR_MINUTES = 36
 
 # START STATE
-CALIBRATION_TIME = 200e-9             # the oscillator still settles with about 45 ns at 60 ns
+# The varactor gate bias network settles with a time constant of about 34 ns at tt and more at ss. At
+# 200 ns the idle run at ss drifted 0.114 of the replay's response, at 240 ns 0.080, under a tenth.
+CALIBRATION_TIME = 240e-9
 CALIBRATION_KEPT = 2e-9               # of the calibration's end, written with every node
-CALIBRATION_MINUTES = 8
+CALIBRATION_MINUTES = 11              # about 5 on a loaded machine at ff
 SETTLE_RESISTANCE = 1e3
 SKIPPED_NODES = ("xosc.xcoil.mid",)   # behind the coil's inductance, which the operating point shorts
 
@@ -598,13 +602,12 @@ def transistor_bench(corner):
     before = cpu_minutes()
     target = FREF * TRANSISTOR_RATIO
     guess, code, frequency = preset(corner, target)
-    fit, varactor = tuning_at(corner, guess, code, frequency)
+    fit, _ = tuning_at(corner, guess, code, frequency, varactor=False)
     code, f0, k1, k2 = fit
     vlock = lock_voltage(f0, k1, k2, corner.centre, target)
     print(f"preset_code = {code}")
     print(f"f_centre_ghz = {f0 / 1e9:.5f}")
     print(f"kvco_mhz_v = {k1 / 1e6:.2f}")
-    print(f"varactor_pf = {varactor * 1e12:.4f}")
     print(f"lock_voltage_v = {vlock:.4f}")
     print(f"lock_offset_mv = {(vlock - corner.centre) * 1e3:.1f}")
     print(f"time_step_ps = {time_step() * 1e12:.3f}")

@@ -43,7 +43,8 @@ fitted slope, and the oscillator's start drift and start pull are the same in al
 ## Start state
 
 The top and both rig runs start from one state, calibrated on the rig at the preset code with the
-pump node held at the lock voltage and vctrl held through 1 kOhm for 200 ns. Every node of the
+pump node held at the lock voltage and vctrl held through 1 kOhm for 240 ns (200 ns until the CI run
+of db1a25e, doc/notes/transistor-start-state.md). Every node of the
 oscillator instance is taken (tank, core, bank, decoder, varactor gate buses, park node and the
 cells' internal nodes, 148 in all with the extracted cells), with vctrl, at the point just ahead of
 the last rising zero crossing where the coil's own voltage is zero. At tt the idle run then drifts

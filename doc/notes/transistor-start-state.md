@@ -28,3 +28,13 @@ that the operating point gives it its real energy. On the idle rig alone (tt, ov
 second run's top) the drift fell to -0.043 MHz, under 4 % of that run's replay response, for
 3.2 CPU minutes of calibration against 1.6. The drift is printed (idle_drift_mhz, idle_drift_share)
 and is not part of `locked`.
+
+## 240 ns
+
+In the CI run of db1a25e the 200 ns calibration left the idle run at ss drifting -0.105 MHz against
+the replay's 0.920 MHz, 0.114 of it (0.029 at tt, 0.015 at ff). A 300 ns run of the calibration at
+tt named the slow part: the varactor gate bias network (gp, gn and gbias behind their bias
+resistors) settles with a time constant of about 34 ns, while the tank's swing has settled by 60 ns
+(doc/notes/transistor-bench-cpu.md). At 240 ns, under `signoff sim` of the whole bench at ss, the
+idle drift was -0.074 MHz against a replay response of 0.924 MHz, 0.080 of it, with the ratio at
+0.918 (0.916 at 200 ns). The calibration now runs 240 ns, about 0.6 CPU minutes more a corner.
