@@ -42,7 +42,7 @@ TRANSISTOR_MINUTES = 36
 # 200 ns the idle run at ss drifted 0.114 of the replay's response, at 240 ns 0.080, under a tenth.
 CALIBRATION_TIME = 240e-9
 CALIBRATION_KEPT = 2e-9               # of the calibration's end, written with every node
-CALIBRATION_MINUTES = 11              # about 5 on a loaded machine at ff
+CALIBRATION_MINUTES = 12              # 5.7 at ff on a loaded machine
 SETTLE_RESISTANCE = 1e3
 SKIPPED_NODES = ("xosc.xcoil.mid",)   # behind the coil's inductance, which the operating point shorts
 
