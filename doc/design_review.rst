@@ -494,7 +494,9 @@ U3, U4 and U6) are listed under ``DESIGN REVIEW FINDINGS STILL OPEN`` in ``signo
        20.9, 18.2 and 25.2 CPU minutes a corner, and the faults 856 s and 28.5 CPU minutes, the
        pump-mirror fault on the bandwidth bench at 1.6 to 1.9 a corner (caught at 1009, 897 and
        1129 kHz). The signoff phase used 275.2 CPU minutes against the plan's 250, and every bench
-       over its share is in ``signoff/pending``.
+       over its share is in ``signoff/pending``. Where the transistor bench's CPU goes, from
+       ngspice's own counts, and six attempts to cut it, of which one was kept, are in
+       ``doc/notes/transistor-bench-cpu.md``.
    * - T11
      - moderate
      - ``settle_us`` measured the entry into the 1 ns lock window, which the 286 ps start error is
@@ -538,5 +540,9 @@ U3, U4 and U6) are listed under ``DESIGN REVIEW FINDINGS STILL OPEN`` in ``signo
      - .ci/run gave the synthesizer's configuration ``cores - 1`` jobs, one on a 2-core machine.
      - On 4 cores or fewer the synthesizer's configuration takes every core and the oscillator's
        runs after it. The README states that CI needs 8 cores.
-     - Not yet run: a clean-clone run pinned to two cores (``timed_two_core_run`` in
-       ``signoff/pending``).
+     - A clean clone of 8dbf42b run by ``.ci/run`` under ``taskset -c 6,7``: ``nproc`` read 2,
+       the 4-cores-or-fewer branch ran, and CI exited 0 in 8689 s with the same verdicts (the
+       oscillator's configuration SIGNOFF PASS, the synthesizer's SIGNOFF OPEN with every failing
+       row on the pending list, 9 of 9 faults caught). The signoff phase took 8616 s and 276.0 CPU
+       minutes: the synthesizer's specification rows 6967 s, its faults 1132 s, the oscillator's
+       configuration 529 s after them. 145 minutes is over CI's 120, as the README states.

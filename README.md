@@ -190,8 +190,11 @@ signoff phase used 275.2 CPU minutes against the plan's 250 in 2987 s: the speci
 (235.8 CPU minutes of benches, led by the transistor bench at 18 to 25 a corner, which starts first)
 and the faults 856 s (28.5 CPU minutes). The CI run of 69f4f4e took 5713 s and 373.8 CPU minutes.
 On 4 cores or fewer `.ci/run` gives the synthesizer's configuration every core and runs the
-oscillator's after it, but that branch has not been run. On two cores a whole run would take about
-275.2 / 2 + 25.2 = 163 minutes (the total CPU over two plus the longest bench), over CI's limit. No
+oscillator's after it. A clean clone of 8dbf42b run with `taskset -c 6,7` (two cores) took 8689 s
+and exited 0 with the same verdicts: the signoff phase 8616 s and 276.0 CPU minutes, the
+synthesizer's specification rows 6967 s, its faults 1132 s and the oscillator's configuration 529 s
+after them. That is 145 minutes against CI's 120 (the estimate, total CPU over two plus the longest
+bench, was 163), so CI needs 8 cores. No
 bench starts processes side by side, and CI prints each bench's CPU at each corner from the bench's
 own CPU line, each fault's CPU, and the specification and fault phases' wall time.
 `signoff/pending` lists every bench over its CPU target.
