@@ -28,7 +28,9 @@ rig and a temperature hold that judges both sides of the search error. The spur 
 is now read over a few cycles after a supply step on that rig (-142 against -182 MHz/V at tt), and
 the slow nodes' part of it, about 20 % more after 40 cycles, is left out (design note "Spur bench: Kvco and pushing on the loaded oscillator rig").
 "CI run of db1a25e" is the same on the design whose loop bench was split into the transistor,
-settling and bandwidth benches.
+settling and bandwidth benches. The CI run of 9b0f40a, whose transistor bench calibrates its start
+state for 240 ns instead of 200, printed the same values in every row below that names the CI run
+of db1a25e.
 
 Block diagram
 -------------

@@ -464,7 +464,8 @@ U3, U4 and U6) are listed under ``DESIGN REVIEW FINDINGS STILL OPEN`` in ``signo
      - New fault ``varactors_on_cal_level`` (the oscillator's vctrl pin on the pump's calibration
        level) aimed at lock_transistor_typical. In the CI run of db1a25e it reads locked = 0 at tt: the
        tank ran 3.47 MHz slower than the idle rig where the replay ran 1.29 MHz faster (ratio -2.70,
-       sign -1). ``tests/faults/vctrl_open_at_varactors.patch`` run once the same way: ratio 0.25,
+       sign -1); in the CI run of 9b0f40a, with the 240 ns start state, ratio -2.699 and sign -1
+       again. ``tests/faults/vctrl_open_at_varactors.patch`` run once the same way: ratio 0.25,
        locked = 0, with the counts, the sign and every cycle's charge right.
    * - T2
      - serious
@@ -477,7 +478,10 @@ U3, U4 and U6) are listed under ``DESIGN REVIEW FINDINGS STILL OPEN`` in ``signo
      - Transistor bench at every corner prints r, the idle drift and the replay's response.
        CI run of db1a25e (extracted oscillator): locked = 1 at tt, ss and ff with ratios 0.884,
        0.916 and 0.881, start offsets 0.07, 0.03 and 0.61 MHz taken out, idle drift 0.029, 0.114
-       and 0.015 of the replay's response, worst charge cycle 0.31, 0.46 and 0.18 of the allowed. At 50 steps a tank cycle the ratio at tt moved from 0.96 to 1.38
+       and 0.015 of the replay's response, worst charge cycle 0.31, 0.46 and 0.18 of the allowed.
+       CI run of 9b0f40a, start state calibrated for 240 ns: locked = 1 at every corner, ratios
+       0.883, 0.918 and 0.921, idle drift 0.020, 0.080 and 0.022, worst charge cycle 0.311, 0.455
+       and 0.181 of the allowed (``doc/notes/transistor-start-state.md``). At 50 steps a tank cycle the ratio at tt moved from 0.96 to 1.38
        with the first start state, which the start offset now taken out brings to 1.24
        (``doc/notes/transistor-time-step.md``).
    * - T10
@@ -494,7 +498,10 @@ U3, U4 and U6) are listed under ``DESIGN REVIEW FINDINGS STILL OPEN`` in ``signo
        20.9, 18.2 and 25.2 CPU minutes a corner, and the faults 856 s and 28.5 CPU minutes, the
        pump-mirror fault on the bandwidth bench at 1.6 to 1.9 a corner (caught at 1009, 897 and
        1129 kHz). The signoff phase used 275.2 CPU minutes against the plan's 250, and every bench
-       over its share is in ``signoff/pending``. Where the transistor bench's CPU goes, from
+       over its share is in ``signoff/pending``. The CI run of 9b0f40a took 3891 s on a slower
+       machine: 348.3 CPU minutes, the transistor bench 25.7, 22.1 and 29.3 a corner, the
+       settling bench, unchanged, 11.5, 7.6 and 14.4 for the same figures. Where the transistor
+       bench's CPU goes, from
        ngspice's own counts, and six attempts to cut it, of which one was kept, are in
        ``doc/notes/transistor-bench-cpu.md``.
    * - T11

@@ -29,13 +29,15 @@ schematic. Jitter and phase noise are estimates from simulated device noise and 
 because ngspice has no periodic noise analysis. The tables give tt, ss and ff in that order. "CI
 run" is `.ci/run` on a clean clone of commit 69f4f4e; the logic bench, the flow and every block
 bench printed the same figures there as in the CI run of f27a975. The transistor, settling and
-bandwidth benches' rows come from the CI run of db1a25e (the same on commit db1a25e).
+bandwidth benches' rows come from the CI run of db1a25e (the same on commit db1a25e); the CI run of
+9b0f40a printed the same figures in them, but for the transistor bench's ratio, idle drift and worst
+charge cycle, which come from it (its start state now calibrates 240 ns instead of 200).
 
 | Figure | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|
 | Ten cycles of the whole top on transistors, started in lock at N = 30: locked (counts of 30, correction sign +1, every cycle's pump charge within 30 % of the charge deck at its error, oscillator's response ratio within 0.75-1.33) | 1 | 1 | 1 | transistor bench, CI run | extracted oscillator |
-| Response ratio (f_top - f_idle) / (f_replay - f_idle), each run's change from before the first measured edge; idle drift as a share of the replay's response | 0.884; 0.029 | 0.916; 0.114 | 0.881; 0.015 | transistor bench, CI run | extracted oscillator |
-| Worst cycle's pump charge against the charge deck, as a share of the 30 % allowed | 0.31 | 0.46 | 0.18 | transistor bench, CI run | schematic pump, extracted oscillator |
+| Response ratio (f_top - f_idle) / (f_replay - f_idle), each run's change from before the first measured edge; idle drift as a share of the replay's response | 0.883; 0.020 | 0.918; 0.080 | 0.921; 0.022 | transistor bench, CI run of 9b0f40a | extracted oscillator |
+| Worst cycle's pump charge against the charge deck, as a share of the 30 % allowed | 0.31 | 0.46 | 0.18 | transistor bench, CI run of 9b0f40a | schematic pump, extracted oscillator |
 | Code nearest 3.000 GHz and its lock voltage | 32, 0.853 V | 27, 0.810 V | 36, 0.929 V | transistor bench, CI run | extracted oscillator |
 | Supply power of the transistor loop (logic not included) | 19.55 mW | 16.37 mW | 24.47 mW | transistor bench, CI run | extracted oscillator |
 | Settling run at N = 30.25 from the window centre: settled, settling time to within 20 ps of the final mean, length of the run | 1, 3.16 us, 6.5 us | 1, 0.45 us, 4.5 us | 1, 3.64 us, 7.0 us | settling bench, CI run | schematic PFD, pump, filter, bias, lock window; oscillator and dividers fitted to the extracted oscillator |
@@ -182,13 +184,17 @@ and the oscillator's response), and the second runs the tests:
 configuration in `signoff/`, and prints each bench's CPU time and the open items.
 
 The specification gives CI 30 minutes, and CI needs an 8-core machine to stay within its
-120-minute limit. On a clean clone with 8 cores, the last whole run (commit db1a25e) took 3047 s and
+120-minute limit. On a clean clone with 8 cores, the last whole run (commit 9b0f40a) took 3891 s and
 exited 0: the oscillator's configuration SIGNOFF PASS, and `signoff/dropinsynth.toml` SIGNOFF OPEN,
 every failing row on the pending list (device stress at ff, temperature hold at ss and ff, the four
 spread-spectrum rows and phase_margin_temperature, not built yet) and all nine faults caught. The
-signoff phase used 275.2 CPU minutes against the plan's 250 in 2987 s: the specification rows 2130 s
-(235.8 CPU minutes of benches, led by the transistor bench at 18 to 25 a corner, which starts first)
-and the faults 856 s (28.5 CPU minutes). The CI run of 69f4f4e took 5713 s and 373.8 CPU minutes.
+signoff phase used 348.3 CPU minutes against the plan's 250 in 3816 s: the specification rows 2688 s
+(294.0 CPU minutes of benches, led by the transistor bench at 22 to 29 a corner, which starts first)
+and the faults 1126 s (39.3 CPU minutes). That machine ran slower than the one of the CI run of
+db1a25e (3047 s, 275.2 CPU minutes): the settling and model benches, whose code did not change and
+which printed the figures in the tables above to their last digit, took 33.5 and 39.8 CPU minutes
+for three corners against 22.9 and 32.6. The transistor bench's CPU and the attempts to cut it are in
+`doc/notes/transistor-bench-cpu.md`.
 On 4 cores or fewer `.ci/run` gives the synthesizer's configuration every core and runs the
 oscillator's after it. A clean clone of 8dbf42b run with `taskset -c 6,7` (two cores) took 8689 s
 and exited 0 with the same verdicts: the signoff phase 8616 s and 276.0 CPU minutes, the
