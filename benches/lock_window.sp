@@ -3,19 +3,14 @@ lock window bench
 .options method=trap
 
 * SOURCES
-* fdiv's edge moves against ref's every cycle. After two aligned cycles come a 2 ns pair and a
-* 0.35 ns pair, then the error steps up from 0.55 ns in 20 ps. Within each pair fdiv lags, then
-* leads (DN pulses), so the pump's charge cancels and vctrl stays near the centre.
-.param period=10n edge=100p first=0.55n step=20p pairs=56 tstep=20p
-.csparam period={period} first={first} step={step} pairs={pairs} level={vdd/2}
-+ stop={(2*pairs + 7)*period} tstep={tstep}
-.func pair(t) {floor(t/period/2)}
-.func size(j) {j < 1 ? 0 : (j < 2 ? 2n : (j < 3 ? 0.35n : first + (j - 3)*step))}
-.func error(t) {(floor(t/period) - 2*pair(t) < 0.5 ? 1 : -1)*size(pair(t))}
-.func ramp(x) {min(max(x/edge, 0), 1)}
-.func phase(t) {t - period*floor(t/period)}
+* fdiv's edge moves against ref's every cycle, and every edge is a breakpoint of fdiv's PWL.
+* Each pair of cycles has fdiv lag, then lead (DN pulses), by the same error, so the pump's
+* charge cancels and vctrl stays near the centre.
+.param period=10n edge=100p first=0.55n top=1.65n coarse=100p step=20p tstep=20p
+.csparam period={period} edge={edge} first={first} top={top} coarse={coarse} step={step}
++ tstep={tstep} high={vdd} level={vdd/2}
 vref refs 0 pulse(0 {vdd} 3n {edge} {edge} {period/2 - edge} {period})
-bfdiv fdivs 0 v={vdd*(ramp(phase(time) - 3n - error(time)) - ramp(phase(time) - 8n))}
+vfdiv fdivs 0 pwl(0 0 1n 0)
 rref refs ref 50
 rfdiv fdivs fdiv 50
 vdd vdd 0 {vdd}
@@ -39,68 +34,141 @@ cwire in_window 0 5f
 
 .control
 set num_threads=1
-tran $&tstep $&stop 0 50p
+option klu bypass=1
 
-* WINDOWS
-* The supply windows end at 40 ns and the last verdict is read 2 ns into the cycle after
-* the sweep's last pair. A sample past the end of the run would read a clipped vector.
-let last_sample = 2*(pairs + 3)*period + 2n
-let run_end = time[length(time) - 1]
-if run_end lt last_sample
-  echo "Error: the run ends at $&run_end s, before its last verdict at $&last_sample s"
-  quit 1
-end
-
-* SUPPLY
-* An aligned cycle stands for lock, the 2 ns pair for a loop far out of the window.
-meas tran supply_aligned avg i(vwindow) from=10n to=20n
-meas tran supply_2ns avg i(vwindow) from=20n to=40n
-let supply_lock_ua = -supply_aligned*1e6
-let supply_out_ua = -supply_2ns*1e6
-print supply_lock_ua
-print supply_out_ua
-
-linearize v(in_window)
-
-* SAMPLES
-* Each cycle's verdict is read 2 ns into the next cycle, before that cycle's pulse ends.
+* PAIRS
+* The first run takes an aligned pair, a 2 ns pair, a 0.35 ns pair and errors from 0.55 to
+* 1.65 ns in 100 ps. The second takes an aligned pair and the errors in 20 ps steps above the
+* largest coarse error that left in_window high, up to the smallest that set it low.
+let coarse_count = floor((top - first)/coarse + 0.5) + 1
+let pair_size = vector(coarse_count + 3)*coarse - 3*coarse + first
+let pair_size[0] = 0
+let pair_size[1] = 2n
+let pair_size[2] = 0.35n
+* Results are kept in the constant plot, so that both runs can reach them. An error side with
+* no flag in the sweep reads 99 ns.
+let lag_window = 99n
+let lead_window = 99n
 let lag_big = 0
 let lead_big = 0
 let lag_small = 0
 let lead_small = 0
-* An error side with no flag in the sweep reads 99 ns.
-let lag_window = 99n
-let lead_window = 99n
-let cycle = 2
-while cycle lt 2*(pairs + 3)
-  let index = floor(((cycle + 1)*period + 2n)/tstep + 0.5)
-  let flagged = v(in_window)[index] lt level
-  let pair_index = floor(cycle/2)
-  let lag = (cycle - 2*pair_index) lt 0.5
-  let size = first + (pair_index - 3)*step
-  if pair_index eq 1
-    if lag
-      let lag_big = flagged
+let supply_lock_ua = 0
+let supply_out_ua = 0
+let run = 1
+while run le 2
+
+  * FDIV EDGES
+  * fdiv rises at 3 ns plus the cycle's error and falls with ref. The cycle after the last pair
+  * is aligned, and the last verdict is read in it.
+  let pairs = length(pair_size)
+  let cycles = 2*pairs + 1
+  let corners = vector(8*cycles + 2)*0
+  let cycle = 0
+  while cycle lt cycles
+    let error = 0
+    if cycle lt 2*pairs
+      let error = pair_size[floor(cycle/2)]
+    end
+    if cycle - 2*floor(cycle/2) gt 0.5
+      let error = -error
+    end
+    let point = 8*cycle + 2
+    let corners[point] = cycle*period + 3n + error
+    let corners[point + 2] = cycle*period + 3n + error + edge
+    let corners[point + 3] = high
+    let corners[point + 4] = cycle*period + period/2 + 3n
+    let corners[point + 5] = high
+    let corners[point + 6] = cycle*period + period/2 + 3n + edge
+    let cycle = cycle + 1
+  end
+  alter @vfdiv[pwl] = corners
+  let stop = cycles*period
+  tran $&tstep $&stop 0 50p
+
+  * WINDOWS
+  * Each cycle's verdict is read 2 ns into the next cycle, before that cycle's pulse ends. A
+  * sample past the end of the run would read a clipped vector.
+  let last_sample = 2*pairs*period + 2n
+  let run_end = time[length(time) - 1]
+  if run_end lt last_sample
+    echo "Error: the run ends at $&run_end s, before its last verdict at $&last_sample s"
+    quit 1
+  end
+  * An aligned cycle stands for lock, the 2 ns pair for a loop far out of the window.
+  if run eq 1
+    meas tran supply_aligned avg i(vwindow) from=10n to=20n
+    meas tran supply_2ns avg i(vwindow) from=20n to=40n
+    let supply_lock_ua = -supply_aligned*1e6
+    let supply_out_ua = -supply_2ns*1e6
+  end
+  linearize v(in_window)
+  let flagged = vector(2*pairs)*0 - 1
+  let cycle = 0
+  while cycle lt 2*pairs
+    let index = floor(((cycle + 1)*period + 2n)/tstep + 0.5)
+    let flagged[cycle] = v(in_window)[index] lt level
+    let cycle = cycle + 1
+  end
+  if vecmin(flagged) lt 0
+    echo "Error: in_window could not be read in every cycle"
+    quit 1
+  end
+
+  * FIRST RUN
+  if run eq 1
+    let lag_big = flagged[2]
+    let lead_big = flagged[3]
+    let lag_small = flagged[4]
+    let lead_small = flagged[5]
+    let fine_from = top
+    let fine_to = first
+    foreach side 0 1
+      let below = first - step
+      let above = 0
+      let index = 3
+      while index lt pairs
+        if above eq 0
+          if flagged[2*index + $side]
+            let above = pair_size[index]
+          else
+            let below = pair_size[index]
+          end
+        end
+        let index = index + 1
+      end
+      if above gt 0
+        if below lt fine_from
+          let fine_from = below
+        end
+        if above gt fine_to
+          let fine_to = above
+        end
+      end
+    end
+    let fine_count = floor((fine_to - fine_from)/step + 0.5)
+    if fine_count lt 1
+      let run = 2
     else
-      let lead_big = flagged
+      let pair_size = vector(fine_count + 1)*step + fine_from
+      let pair_size[0] = 0
     end
   end
-  if pair_index eq 2
-    if lag
-      let lag_small = flagged
-    else
-      let lead_small = flagged
+
+  * SECOND RUN
+  if run eq 2
+    let index = pairs - 1
+    while index gt 0
+      if flagged[2*index]
+        let lag_window = pair_size[index]
+      end
+      if flagged[2*index + 1]
+        let lead_window = pair_size[index]
+      end
+      let index = index - 1
     end
   end
-  if (pair_index gt 2) and flagged
-    if lag and (size lt lag_window)
-      let lag_window = size
-    end
-    if (not lag) and (size lt lead_window)
-      let lead_window = size
-    end
-  end
-  let cycle = cycle + 1
+  let run = run + 1
 end
 
 * FIGURES
@@ -112,6 +180,8 @@ if window_lead_ns lt window_lag_ns
 end
 let flag_2ns = lag_big*lead_big
 let pass_035ns = (1 - lag_small)*(1 - lead_small)
+print supply_lock_ua
+print supply_out_ua
 print window_lag_ns
 print window_lead_ns
 print window_ns

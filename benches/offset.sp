@@ -1,13 +1,13 @@
 static phase offset of the PFD and pump
 
-* KLU cut the CPU time by about 15 % and moved no figure in its sixth digit.
-.options method=trap num_threads=1 klu
-.param phase=20p
-.param edge=100p
+* The step is set by the truncation error, with the charge tolerance at 1 fC and reltol
+* at 1e-4; at the defaults a 100 ps step limit moved the charge a cycle by several fC.
+* Direct Newton fails at the operating point, so noopiter starts gmin stepping at once.
+.options method=trap num_threads=1 klu reltol=1e-4 chgtol=1e-15 noopiter
 
 * RIG
 * One PFD, pump and bias, so that the runs at the centre and at both window edges,
-* and at both phases, see the same mismatch sample. The pump node is held through
+* and at every phase, see the same mismatch sample. The pump node is held through
 * vsense; the filter's C1 holds it within a millivolt over a cycle in lock.
 vsupply vdd 0 {vdd}
 xbias 0 iref_pump iref_cml vdd 0 bias
@@ -24,84 +24,138 @@ cwire_ref ref 0 15f
 cwire_fdiv fdiv 0 15f
 cwire_iref_pump iref_pump 0 20f
 
+* PFD IDLE AT THE OPERATING POINT
+* With mismatch the operating point can latch UP, DN or both, and the pump then runs
+* until the first edge; the recovery moved the third cycle's charge by 0.2 fC at ss.
+* The latches are held in their reset state while the operating point is solved.
+.ic v(xpfd.ub)={vdd} v(xpfd.db)={vdd} v(xpfd.a6)={vdd} v(xpfd.b6)={vdd}
++ v(xpfd.a2)=0 v(xpfd.b2)=0 v(xpfd.a7)=0 v(xpfd.b7)=0
+
 * HELD LEVEL
-* The centre first; the control block moves it to the window's edges.
 vhold held 0 {vdd/2}
 
 * CLOCKS THROUGH 50 OHM
-* The reference rises at 2 ns + k 10 ns. The divided clock leads by {phase} in cycles
-* 0 to 3 and lags by {phase} in cycles 4 and 5. Cycles 3 and 5 are integrated. With
-* mismatch the operating point can leave the PFD in a state whose recovery still moves
-* the charge of cycle 1 by several fC, so three cycles are left to settle.
-vref refs 0 pulse(0 {vdd} {2n-edge/2} {edge} {edge} {5n-edge} 10n)
-vfdiv fdivs 0 pwl(0 0
-+ {2n-phase-edge/2} 0 {2n-phase+edge/2} {vdd} {7n-phase-edge/2} {vdd} {7n-phase+edge/2} 0
-+ {12n-phase-edge/2} 0 {12n-phase+edge/2} {vdd} {17n-phase-edge/2} {vdd} {17n-phase+edge/2} 0
-+ {22n-phase-edge/2} 0 {22n-phase+edge/2} {vdd} {27n-phase-edge/2} {vdd} {27n-phase+edge/2} 0
-+ {32n-phase-edge/2} 0 {32n-phase+edge/2} {vdd} {37n-phase-edge/2} {vdd} {37n-phase+edge/2} 0
-+ {42n+phase-edge/2} 0 {42n+phase+edge/2} {vdd} {47n+phase-edge/2} {vdd} {47n+phase+edge/2} 0
-+ {52n+phase-edge/2} 0 {52n+phase+edge/2} {vdd} {57n+phase-edge/2} {vdd} {57n+phase+edge/2} 0)
+* The reference rises at 2 ns + k 10 ns. The control block moves the divided clock's
+* edges by the phase of each run.
+vref refs 0 pulse(0 {vdd} 1.95n 100p 100p 4.9n 10n)
+vfdiv fdivs 0 pulse(0 {vdd} 1.95n 100p 100p 4.9n 10n)
 rref refs ref 50
 rfdiv fdivs fdiv 50
 
 .control
 set num_threads=1
 
-* NET CHARGE INTO THE FILTER
-* i(vsense) is the current out of the pump into the held node, so DN gives positive
-* charge. A 10 ps step limit keeps the PFD's edges within a few tenths of a ps; at
-* 20 ps the offset moved by 2 ps.
-* Results are copied into variables, since each tran opens a new plot.
-* ngspice clips an integral whose window runs past the end of the run, or returns 0
-* for one that starts after it, with no error, so each run is checked against
-* the last window and fails with an error line otherwise.
-set lead_from = 29n
-set lead_to = 39n
-set lag_from = 49n
-set lag_to = 59n
-tran 2p 60n 0 10p
-let run_end = time[length(time) - 1]
-if run_end lt $lag_to
-  echo "Error: the run ends at $&run_end s, before the lagging window's end at $lag_to s"
-  quit 1
-end
-meas tran lead integ i(vsense) from=$lead_from to=$lead_to
-meas tran lag integ i(vsense) from=$lag_from to=$lag_to
-set lead_c = "$&lead"
-set lag_c = "$&lag"
-let high = v(vdd)[0] - 0.4
-set high = "$&high"
-alter vhold dc = 0.4
-tran 2p 60n 0 10p
-let run_end = time[length(time) - 1]
-if run_end lt $lag_to
-  echo "Error: the run ends at $&run_end s, before the lagging window's end at $lag_to s"
-  quit 1
-end
-meas tran lead integ i(vsense) from=$lead_from to=$lead_to
-meas tran lag integ i(vsense) from=$lag_from to=$lag_to
-set lead_l = "$&lead"
-set lag_l = "$&lag"
-alter vhold dc = $high
-tran 2p 60n 0 10p
-let run_end = time[length(time) - 1]
-if run_end lt $lag_to
-  echo "Error: the run ends at $&run_end s, before the lagging window's end at $lag_to s"
-  quit 1
-end
-meas tran lead integ i(vsense) from=$lead_from to=$lead_to
-meas tran lag integ i(vsense) from=$lag_from to=$lag_to
-set lead_h = "$&lead"
-set lag_h = "$&lag"
+* SETTINGS
+* Each run holds one phase from the operating point. Phases are the divided clock's edge
+* minus the reference edge, so a negative phase is a lead and gives positive charge
+* (DN sources). The span's ends start at the row's 80 ps limit and move out by doubling
+* until their charges differ in sign, so a zero is never extrapolated; past 1.28 ns
+* the deck stops.
+let first_reach = 80e-12
+let last_reach = 1.28e-9
+let supply = @vsupply[dc]
+set supply = "$&supply"
+compose levels values 0 0.4 0
+let levels[0] = supply/2
+let levels[2] = supply - 0.4
+let zero = vector(3)
+let reaches = vector(3)
+let charge = vector(9)
+let reach = 0
+let phase = 0
+let phase_chord = 0
+let qa = 0
+let qb = 0
+let qc = 0
+let window_from = 0
+let window_to = 0
 
-* ZERO CROSSING
-* The offset is the divided clock's edge minus the reference edge at which the net
-* charge a cycle is zero, on the straight line between the two phases. span must
-* be twice the phase parameter.
-let span = 40e-12
-let offset_c = 1e12*(-span/2 + span*$lead_c/($lead_c - $lag_c))
-let offset_l = 1e12*(-span/2 + span*$lead_l/($lead_l - $lag_l))
-let offset_h = 1e12*(-span/2 + span*$lead_h/($lead_h - $lag_h))
+let level = 0
+while level lt 3
+  let hold = levels[level]
+  set hold = "$&hold"
+  alter vhold dc = $hold
+
+  * THREE RUNS A LEVEL
+  * Runs 0 and 1 are the span's ends and integrate the first cycle, whose charge is
+  * within 3 % of the settled one. Run 2 is placed at the chord's zero and integrates
+  * the second cycle, and the zero is read on the chord from run 2 to the end of
+  * opposite charge, so the ends' error reaches it scaled by run 2's small charge.
+  let reach = first_reach
+  let run = 0
+  while run lt 3
+    if run eq 0
+      let phase = -reach
+      let window_from = 0
+    end
+    if run eq 1
+      let phase = reach
+    end
+    if run eq 2
+      let qa = charge[3*level]
+      let qb = charge[3*level + 1]
+      let phase = -reach + 2*reach*qa/(qa - qb)
+      let phase_chord = phase
+      let window_from = 10e-9
+    end
+    let window_to = window_from + 10e-9
+    let delay = 2e-9 + phase - 50e-12
+    set delay = "$&delay"
+    alter @vfdiv[pulse] = [ 0 $supply $delay 100p 100p 4.9n 10n ]
+
+    * NET CHARGE INTO THE FILTER
+    * i(vsense) is the current out of the pump into the held node. integ() is the
+    * trapezoidal rule, as in the simulator's own step; meas integ switches to
+    * Simpson's rule on equal steps, which moved a cycle's charge by 0.06 fC.
+    * ngspice returns a wrong value, with no error, for a window past the run's end.
+    let run_to = window_to + 0.5e-9
+    set run_to = "$&run_to"
+    tran 2p $run_to 0 1n
+    let run_end = time[length(time) - 1]
+    if run_end lt window_to
+      echo "Error: the run ends at $&run_end s, before the window's end at $&window_to s"
+      quit 1
+    end
+    set window_from = "$&window_from"
+    set window_to = "$&window_to"
+    let total = integ(vsense#branch)
+    meas tran total_from find total at=$window_from
+    meas tran total_to find total at=$window_to
+    let charge[3*level + run] = total_to - total_from
+    let run = run + 1
+
+    * BRACKET
+    if run eq 2
+      let qa = charge[3*level]
+      let qb = charge[3*level + 1]
+      if qa*qb ge 0
+        if reach ge last_reach
+          echo "Error: held level $hold V: charge $&qa C at $&reach s lead and $&qb C at $&reach s lag, so the zero lies outside the span"
+          quit 1
+        end
+        let reach = 2*reach
+        let run = 0
+      end
+    end
+  end
+  let reaches[level] = reach
+
+  * ZERO CROSSING
+  let qa = charge[3*level]
+  let qb = charge[3*level + 1]
+  let qc = charge[3*level + 2]
+  if qc*qa gt 0
+    let zero[level] = phase_chord + (reach - phase_chord)*qc/(qc - qb)
+  else
+    let zero[level] = -reach + (phase_chord + reach)*qa/(qa - qc)
+  end
+  let level = level + 1
+end
+
+* FIGURES
+let offset_c = 1e12*zero[0]
+let offset_l = 1e12*zero[1]
+let offset_h = 1e12*zero[2]
 let worst = abs(offset_c)
 if abs(offset_l) > worst
   let worst = abs(offset_l)
@@ -109,9 +163,9 @@ end
 if abs(offset_h) > worst
   let worst = abs(offset_h)
 end
-let lead_fc = 1e15*$lead_c
-let lag_fc = 1e15*$lag_c
-let gain_ua = 1e6*($lead_c - $lag_c)/span
+let lead_fc = 1e15*charge[0]
+let lag_fc = 1e15*charge[1]
+let gain_ua = 1e6*(charge[0] - charge[1])/(2*reaches[0])
 echo "static_phase_ps = $&worst"
 echo "offset_centre_ps = $&offset_c"
 echo "offset_low_ps = $&offset_l"

@@ -1,6 +1,6 @@
 charge pump bench
 
-* KLU nearly halves the cost of a step of the five rigs and moved no figure by more than 0.1 %.
+* KLU nearly halves the cost of a step and moved no figure by more than 0.1 %.
 .options method=trap num_threads=1 klu
 
 * RIG
@@ -13,106 +13,195 @@ xpfd ref fdiv up upb dn dnb vsup 0 pfd
 xcp up upb dn dnb pump hold0 hold1 pump_en iref_p vsup 0 charge_pump
 .ends
 
-* SOURCES
+* ONE RIG FOR EVERY RUN
+* Every rig in the netlist is evaluated at every step of every run, although each run reads one,
+* so one rig serves the start-up, hold, current and op runs in turn. The netlist holds the
+* start-up and hold set-up, and the control block alters the sources for the other runs.
 vbuf vbuf 0 {vdd}
-vlow hlow 0 0
-vhigh hhigh 0 {vdd}
-
-* Reference and divider edges through 50 ohm. Two reference edges leave UP set,
-* the first divider edge resets to idle, the second leaves DN set.
-vref refs 0 pwl(0 0 2n 0 2.1n {vdd} 7n {vdd} 7.1n 0 12n 0 12.1n {vdd} 17n {vdd} 17.1n 0)
-vfdiv fdivs 0 pwl(0 0 45n 0 45.1n {vdd} 50n {vdd} 50.1n 0 90n 0 90.1n {vdd} 95n {vdd} 95.1n 0)
+vsup sup 0 pwl(0 0 10u {vdd})
+vh0 h0 0 pwl(0 0 11u 0 11.01u {vdd} 31u {vdd} 31.01u 0 51u 0 51.01u {vdd})
+vh1 h1 0 pwl(0 0 31u 0 31.01u {vdd})
+vpd pd 0 0
+vref refs 0 0
+vfdiv fdivs 0 0
 rref refs ref 50
 rfdiv fdivs fdiv 50
+x ref fdiv pump sup vbuf ib ip cb cd h0 h1 sup pd rig
+vi ip ib 0
+vc cd cb 0
 
-* CURRENT RIGS, pump held at the window centre and edges
-vsupc supc 0 {vdd}
-vwinc pumpc 0 {vdd/2}
-xc ref fdiv pumpc supc vbuf ibc ipc cbc cdc hlow hlow hhigh hlow rig
-vic ipc ibc 0
-vcc cdc cbc 0
-
-vsupl supl 0 {vdd}
-vwinl pumpl 0 0.4
-xl ref fdiv pumpl supl vbuf ibl ipl cbl cdl hlow hlow hhigh hlow rig
-vil ipl ibl 0
-vcl cdl cbl 0
-
-vsuph suph 0 {vdd}
-vwinh pumph 0 {vdd-0.4}
-xh ref fdiv pumph suph vbuf ibh iph cbh cdh hlow hlow hhigh hlow rig
-vih iph ibh 0
-vch cdh cbh 0
+* The pump node sees the loop filter, with an estimate of the varactor load on vctrl, or the
+* ideal source vwin, and the side not in use is left on 1 Tohm. vwin sits at 0 V in the hold
+* run, because at VDD/2 it charged the unpowered pump node through that path, and gmin and
+* source stepping failed in the op at zero supply.
+rfilter pump pumpf 1m
+xfilter pumpf vctrl 0 loop_filter
+cvar vctrl 0 1p
+rwin pump pumpw 1e12
+vwin pumpw 0 0
 
 * R2 REPLICA
 * Same geometry as the filter's R2, 0.1 V across it, read at this corner.
 vr2 r2a 0 0.1
 xr2 0 r2a 0 sky130_fd_pr__res_high_po_1p41 L=40.52 mult=1 m=1
 
-* POWER-DOWN RIG
-vsupp supp 0 {vdd}
-vwinp pumpp 0 {vdd/2}
-xp ref fdiv pumpp supp vbuf ibp ipp cbp cdp hlow hlow hhigh hhigh rig
-vip ipp ibp 0
-vcp cdp cbp 0
-
-* HOLD RIG
-* Supply ramps over 10 us, then hold steps through calibration level, low edge and high edge
-* with the loop filter and an estimate of the varactor load on vctrl. Each step lasts
-* 20 us because the filter's zero capacitor settles through R2 in about 2 us a time constant.
-vsupr supr 0 pwl(0 0 10u {vdd})
-vh0 h0 0 pwl(0 0 11u 0 11.01u {vdd} 31u {vdd} 31.01u 0 51u 0 51.01u {vdd})
-vh1 h1 0 pwl(0 0 31u 0 31.01u {vdd})
-ven en 0 pwl(0 0 10u {vdd})
-rgnd refr 0 50
-xr refr refr pumpr supr vbuf ibr ipr cbr cdr h0 h1 en hlow rig
-vir ipr ibr 0
-vcr cdr cbr 0
-xfilter pumpr vctrl 0 loop_filter
-cvar vctrl 0 1p
-
 .control
 set num_threads=1
 
-* CURRENTS AND OFFSET
-tran 20p 140n 0 0.2n
+* START-UP AND HOLD LEVELS
+* Supply and pump enable ramp over 10 us, then hold steps through calibration level, low edge
+* and high edge. Each step lasts 20 us because the filter's zero capacitor settles through R2
+* in about 2 us a time constant. Trapezoidal steps longer than 20 ns leave a ringing on vcal
+* (31 uV at ss with 40 ns), so this run integrates with gear, whose levels at 40 and 80 ns agree
+* with trap at 10 ns. Device bypass is not used, because it let the held node's last millivolts
+* of settling pass unevaluated.
+option method=gear
+tran 20p 71u 0 80n
+option method=trap
+let run_end = time[length(time) - 1]
+if run_end lt 70.9e-6
+  echo "Error: the run ends at $&run_end s, before its last sample at 70.9 us"
+  quit 1
+end
+meas tran iref_ramp avg i(vi) from=10.5e-6 to=11e-6
+meas tran icml_ramp avg i(vc) from=10.5e-6 to=11e-6
+meas tran hold_c find v(pump) at=30.9e-6
+meas tran cal_held find v(x.xcp.vcal) at=30.9e-6
+meas tran hold_l find v(pump) at=50.9e-6
+meas tran hold_h find v(pump) at=70.9e-6
+meas tran supply_h find v(sup) at=70.9e-6
+let iref_start = iref_ramp*1e6
+let cml_start = icml_ramp*1e6
+echo "iref_pump_after_ramp_ua = $&iref_start"
+echo "iref_cml_after_ramp_ua = $&cml_start"
+let hold_cal_error = (hold_c - cal_held)*1e3
+echo "hold_cal_v = $&hold_c"
+echo "hold_cal_error_mv = $&hold_cal_error"
+
+* Settling is the last time after the step at 11 us that the pump node is 5 mV or more
+* from its value at 30.9 us.
+let hold_window = (time gt 11e-6) and (time lt 30.9e-6)
+let hold_far = abs(v(pump) - hold_c) ge 5e-3
+let hold_last = vecmax(time*hold_window*hold_far)
+let hold_settle = (hold_last - 11e-6)*1e6
+echo "hold_cal_settle_us = $&hold_settle"
+echo "hold_low_v = $&hold_l"
+echo "hold_high_v = $&hold_h"
+let hold_room = supply_h - hold_h
+echo "hold_high_below_vdd_v = $&hold_room"
+
+* Each later run opens a new plot, so what they combine with is carried over as strings.
+set iref_started = "$&iref_start"
+set cml_started = "$&cml_start"
+let vsupply = v(vbuf)[0]
+let centre = vsupply/2
+let high = vsupply - 0.4
+set vdd_run = "$&vsupply"
+set win_centre = "$&centre"
+set win_high = "$&high"
+
+* CURRENT RUNS
+* Supply and enable steady, holds low, pump node on vwin. Two reference edges leave UP set,
+* the first divider edge resets to idle, the second leaves DN set. Each window point has a run
+* of its own from an op, because after a step of vwin the currents took longer than the run to
+* settle (the high edge's match at tt read 2.2 % against 0.15 %).
+alter @vsup[pwl] = [ 0 $vdd_run 1 $vdd_run ]
+alter @vh0[pwl] = [ 0 0 1 0 ]
+alter @vh1[pwl] = [ 0 0 1 0 ]
+alter rfilter = 1e12
+alter rwin = 1m
+alter @vref[pwl] = [ 0 0 2n 0 2.1n $vdd_run 7n $vdd_run 7.1n 0 12n 0 12.1n $vdd_run 17n $vdd_run 17.1n 0 ]
+alter @vfdiv[pwl] = [ 0 0 45n 0 45.1n $vdd_run 50n $vdd_run 50.1n 0 90n 0 90.1n $vdd_run 95n $vdd_run 95.1n 0 ]
+
+* Match is 100*(Iup-Idn)/mean, signed, and offset is dump less pump in idle.
+alter vwin dc = $win_centre
+tran 20p 140n 0 0.5n
 let run_end = time[length(time) - 1]
 if run_end lt 125e-9
   echo "Error: the run ends at $&run_end s, before its last window at 125 ns"
   quit 1
 end
-let sink_c = -i(vwinc)
-let sink_l = -i(vwinl)
-let sink_h = -i(vwinh)
-meas tran iup_c avg sink_c from=30e-9 to=40e-9
-meas tran iup_l avg sink_l from=30e-9 to=40e-9
-meas tran iup_h avg sink_h from=30e-9 to=40e-9
-meas tran idn_c avg i(vwinc) from=115e-9 to=125e-9
-meas tran idn_l avg i(vwinl) from=115e-9 to=125e-9
-meas tran idn_h avg i(vwinh) from=115e-9 to=125e-9
-let dump_c = v(xc.xcp.dump)-v(pumpc)
-let dump_l = v(xl.xcp.dump)-v(pumpl)
-let dump_h = v(xh.xcp.dump)-v(pumph)
-meas tran off_c avg dump_c from=78e-9 to=88e-9
-meas tran off_l avg dump_l from=78e-9 to=88e-9
-meas tran off_h avg dump_h from=78e-9 to=88e-9
-let supply_c = -i(vsupc)
-meas tran isup avg supply_c from=78e-9 to=88e-9
-meas tran iref_run avg i(vic) from=78e-9 to=88e-9
-meas tran icml_run avg i(vcc) from=78e-9 to=88e-9
-meas tran vref_pin avg v(ipc) from=78e-9 to=88e-9
-meas tran vcml_pin avg v(cbc) from=78e-9 to=88e-9
-meas tran cal_run avg v(xc.xcp.vcal) from=78e-9 to=88e-9
-meas tran supply_run avg v(supc) from=78e-9 to=88e-9
-let supply_p = -i(vsupp)
-meas tran isup_pd avg supply_p from=78e-9 to=88e-9
-meas tran iref_pd avg i(vip) from=78e-9 to=88e-9
-meas tran icml_pd avg i(vcp) from=78e-9 to=88e-9
+let sink = -i(vwin)
+let dump = v(x.xcp.dump) - v(pump)
+meas tran iup avg sink from=30e-9 to=40e-9
+meas tran idn avg i(vwin) from=115e-9 to=125e-9
+meas tran offset avg dump from=78e-9 to=88e-9
+let match = 200*(iup - idn)/(iup + idn)
+set match_c = "$&match"
+set off_c = "$&offset"
+let supply = -i(vsup)
+meas tran isup avg supply from=78e-9 to=88e-9
+meas tran iref_run avg i(vi) from=78e-9 to=88e-9
+meas tran icml_run avg i(vc) from=78e-9 to=88e-9
+meas tran vref_pin avg v(ip) from=78e-9 to=88e-9
+meas tran vcml_pin avg v(cb) from=78e-9 to=88e-9
+meas tran cal_run avg v(x.xcp.vcal) from=78e-9 to=88e-9
+meas tran ir2 avg i(vr2) from=30e-9 to=40e-9
+let r2_kohm = -0.1/ir2*1e-3
+let icp_r2 = (iup + idn)/2*(-0.1/ir2)
+* Icp R2 at tt from this bench (schematic, signoff sim pump --corner tt)
+let icp_r2_tt = 0.964
+let icp_r2_ratio = icp_r2/icp_r2_tt
+let up_ua = iup*1e6
+let dn_ua = idn*1e6
+echo "icp_up_ua = $&up_ua"
+echo "icp_dn_ua = $&dn_ua"
+echo "r2_kohm = $&r2_kohm"
+echo "icp_r2_v = $&icp_r2"
+echo "icp_r2_ratio = $&icp_r2_ratio"
+let supply_ua = isup*1e6
+let iref_ua = iref_run*1e6
+let cml_ua = icml_run*1e6
+echo "supply_ua = $&supply_ua"
+echo "iref_pump_ua = $&iref_ua"
+echo "iref_cml_ua = $&cml_ua"
+echo "iref_pin_v = $&vref_pin"
+echo "iref_cml_pin_v = $&vcml_pin"
+let cal_room = $vdd_run - cal_run
+echo "cal_level_v = $&cal_run"
+echo "cal_below_vdd_v = $&cal_room"
+let start_ratio_cml = $cml_started/cml_ua
+let start_ratio_pump = $iref_started/iref_ua
+echo "start_ratio_cml = $&start_ratio_cml"
+echo "start_ratio_pump = $&start_ratio_pump"
 
-* Match is 100*(Iup-Idn)/mean, signed, and the worst is the one of largest magnitude.
-let match_c = 200*(iup_c-idn_c)/(iup_c+idn_c)
-let match_l = 200*(iup_l-idn_l)/(iup_l+idn_l)
-let match_h = 200*(iup_h-idn_h)/(iup_h+idn_h)
+alter vwin dc = 0.4
+tran 20p 140n 0 0.5n
+let run_end = time[length(time) - 1]
+if run_end lt 125e-9
+  echo "Error: the run ends at $&run_end s, before its last window at 125 ns"
+  quit 1
+end
+let sink = -i(vwin)
+let dump = v(x.xcp.dump) - v(pump)
+meas tran iup avg sink from=30e-9 to=40e-9
+meas tran idn avg i(vwin) from=115e-9 to=125e-9
+meas tran offset avg dump from=78e-9 to=88e-9
+let match = 200*(iup - idn)/(iup + idn)
+set match_l = "$&match"
+set off_l = "$&offset"
+
+alter vwin dc = $win_high
+tran 20p 140n 0 0.5n
+let run_end = time[length(time) - 1]
+if run_end lt 125e-9
+  echo "Error: the run ends at $&run_end s, before its last window at 125 ns"
+  quit 1
+end
+let sink = -i(vwin)
+let dump = v(x.xcp.dump) - v(pump)
+meas tran iup avg sink from=30e-9 to=40e-9
+meas tran idn avg i(vwin) from=115e-9 to=125e-9
+meas tran offset avg dump from=78e-9 to=88e-9
+let match = 200*(iup - idn)/(iup + idn)
+set match_h = "$&match"
+set off_h = "$&offset"
+
+* WORST MATCH AND OFFSET
+* The worst is the one of largest magnitude, with its sign.
+let match_c = $match_c
+let match_l = $match_l
+let match_h = $match_h
 let match_w = match_c
 if abs(match_l) > abs(match_w)
   let match_w = match_l
@@ -120,33 +209,16 @@ end
 if abs(match_h) > abs(match_w)
   let match_w = match_h
 end
-let off_w = off_c
-if abs(off_l) > abs(off_w)
-  let off_w = off_l
+let off_c_mv = $off_c*1e3
+let off_l_mv = $off_l*1e3
+let off_h_mv = $off_h*1e3
+let off_w_mv = off_c_mv
+if abs(off_l_mv) > abs(off_w_mv)
+  let off_w_mv = off_l_mv
 end
-if abs(off_h) > abs(off_w)
-  let off_w = off_h
+if abs(off_h_mv) > abs(off_w_mv)
+  let off_w_mv = off_h_mv
 end
-meas tran ir2 avg i(vr2) from=30e-9 to=40e-9
-let r2_kohm = -0.1/ir2*1e-3
-let icp_r2 = (iup_c + idn_c)/2*(-0.1/ir2)
-* Icp R2 at tt from this bench (schematic, signoff sim pump --corner tt)
-let icp_r2_tt = 0.964
-let icp_r2_ratio = icp_r2/icp_r2_tt
-let up_ua = iup_c*1e6
-let dn_ua = idn_c*1e6
-let off_w_mv = off_w*1e3
-let off_c_mv = off_c*1e3
-let off_l_mv = off_l*1e3
-let off_h_mv = off_h*1e3
-let supply_ua = isup*1e6
-let iref_ua = iref_run*1e6
-let cml_ua = icml_run*1e6
-echo "icp_up_ua = $&up_ua"
-echo "icp_dn_ua = $&dn_ua"
-echo "r2_kohm = $&r2_kohm"
-echo "icp_r2_v = $&icp_r2"
-echo "icp_r2_ratio = $&icp_r2_ratio"
 echo "match_center_pct = $&match_c"
 echo "match_low_pct = $&match_l"
 echo "match_high_pct = $&match_h"
@@ -155,80 +227,43 @@ echo "amp_offset_mv = $&off_w_mv"
 echo "amp_offset_center_mv = $&off_c_mv"
 echo "amp_offset_low_mv = $&off_l_mv"
 echo "amp_offset_high_mv = $&off_h_mv"
-echo "supply_ua = $&supply_ua"
-echo "iref_pump_ua = $&iref_ua"
-echo "iref_cml_ua = $&cml_ua"
-echo "iref_pin_v = $&vref_pin"
-echo "iref_cml_pin_v = $&vcml_pin"
+
+* POWER-DOWN
+* pd high at the window centre, read in idle after the same edges. An op alone can leave the
+* PFD's latches at their metastable point with both outputs high, which drew 9.7 uA against
+* 5.3 uA at ss and -40 C.
+alter vwin dc = $win_centre
+alter vpd dc = $vdd_run
+tran 20p 90n 0 0.5n
+let run_end = time[length(time) - 1]
+if run_end lt 88e-9
+  echo "Error: the run ends at $&run_end s, before its last window at 88 ns"
+  quit 1
+end
+let supply = -i(vsup)
+meas tran isup_pd avg supply from=78e-9 to=88e-9
+meas tran iref_pd avg i(vi) from=78e-9 to=88e-9
+meas tran icml_pd avg i(vc) from=78e-9 to=88e-9
 let supply_pd_ua = isup_pd*1e6
 let iref_pd_ua = iref_pd*1e6
 let cml_pd_ua = icml_pd*1e6
-let cal_room = supply_run - cal_run
-echo "cal_level_v = $&cal_run"
-echo "cal_below_vdd_v = $&cal_room"
 echo "pd_supply_ua = $&supply_pd_ua"
 echo "pd_iref_pump_ua = $&iref_pd_ua"
 echo "pd_iref_cml_ua = $&cml_pd_ua"
-
-* The started levels are the running rig's, carried over as strings because the next
-* tran opens a new plot.
-set cml_running = "$&cml_ua"
-set pump_running = "$&iref_ua"
-
-* START-UP AND HOLD LEVELS
-* Device bypass would cut this run by about 40 %, but it let the held node's last millivolts of
-* settling pass unevaluated, and a 50 ns step limit cut the settling time at -40 C from 7.9 to
-* 1.5 us, so neither is used.
-tran 20p 71u 0 20n
-let run_end = time[length(time) - 1]
-if run_end lt 70.9e-6
-  echo "Error: the run ends at $&run_end s, before its last sample at 70.9 us"
-  quit 1
-end
-meas tran iref_ramp avg i(vir) from=10.5e-6 to=11e-6
-meas tran icml_ramp avg i(vcr) from=10.5e-6 to=11e-6
-meas tran hold_c find v(pumpr) at=30.9e-6
-meas tran cal_held find v(xr.xcp.vcal) at=30.9e-6
-meas tran hold_l find v(pumpr) at=50.9e-6
-meas tran hold_h find v(pumpr) at=70.9e-6
-let iref_start = iref_ramp*1e6
-let cml_start = icml_ramp*1e6
-echo "iref_pump_after_ramp_ua = $&iref_start"
-echo "iref_cml_after_ramp_ua = $&cml_start"
-let start_ratio_cml = cml_start/$cml_running
-let start_ratio_pump = iref_start/$pump_running
-echo "start_ratio_cml = $&start_ratio_cml"
-echo "start_ratio_pump = $&start_ratio_pump"
-let hold_cal_error = (hold_c - cal_held)*1e3
-echo "hold_cal_v = $&hold_c"
-echo "hold_cal_error_mv = $&hold_cal_error"
-
-* Settling is the last time after the step at 11 us that the pump node is 5 mV or more
-* from its value at 30.9 us.
-let hold_window = (time gt 11e-6) and (time lt 30.9e-6)
-let hold_far = abs(v(pumpr) - hold_c) ge 5e-3
-let hold_last = vecmax(time*hold_window*hold_far)
-let hold_settle = (hold_last - 11e-6)*1e6
-echo "hold_cal_settle_us = $&hold_settle"
-echo "hold_low_v = $&hold_l"
-echo "hold_high_v = $&hold_h"
-meas tran supply_h find v(supr) at=70.9e-6
-let hold_room = supply_h - hold_h
-echo "hold_high_below_vdd_v = $&hold_room"
+alter vpd dc = 0
 
 * CALIBRATION LEVEL OVER TEMPERATURE
 * The temperature stays set after these runs, so they come last. Every op re-evaluates the
 * models at the new temperature, and at ss and ff one of them repeats the corner's own.
 option temp=-40
 op
-set cal_cold = "$&v(xc.xcp.vcal)"
-set vdd_run = "$&v(supc)"
+set cal_cold = "$&v(x.xcp.vcal)"
 option temp=40
 op
-set cal_mid = "$&v(xc.xcp.vcal)"
+set cal_mid = "$&v(x.xcp.vcal)"
 option temp=125
 op
-set cal_hot = "$&v(xc.xcp.vcal)"
+set cal_hot = "$&v(x.xcp.vcal)"
 let cold = $cal_cold
 let mid = $cal_mid
 let hot = $cal_hot

@@ -151,14 +151,15 @@ DECKS = ["buffer", "divider", "filter", "lock_window", "offset", "pfd", "prescal
 CPU_LINE = re.compile(r"^shell exec python3 -c .*ngspice CPU time \(seconds\): %\.2f", re.M)
 
 
-@pytest.mark.parametrize("name", ["offset", "pfd", "pump"])
+@pytest.mark.parametrize("name", ["pfd", "pump"])
 def test_the_literal_windows_of_a_deck_lie_inside_its_runs(name):
     assert window_problems((ROOT / "benches" / f"{name}.sp").read_text(), "") == []
 
 
-def test_a_shortened_offset_run_is_found():
-    deck = (ROOT / "benches" / "offset.sp").read_text().replace("tran 2p 60n 0 10p", "tran 2p 50n 0 10p", 1)
-    assert "to=$lag_to lies outside its run" in " ".join(window_problems(deck, ""))
+def test_the_offset_deck_s_computed_windows_are_left_to_its_own_check():
+    # Each offset run's window follows the phase it holds, so only the deck itself can check it.
+    problems = window_problems((ROOT / "benches" / "offset.sp").read_text(), "")
+    assert problems and all("cannot be checked" in problem for problem in problems)
 
 
 @pytest.mark.parametrize("name", DECKS)

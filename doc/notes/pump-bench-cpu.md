@@ -10,3 +10,5 @@ We made two changes:
 With bypass in the hold run the two runs of a corner took 223, 250 and 213 s at tt, ss and ff. With KLU alone ss took 310 s on the loaded machine, about 10 s over the 5 minutes, and that is the deck as it stands.
 
 Bypass moved the held node's slow final approach. hold_cal_settle_us, which no row reads, went from 10.8 to 7.9 us at ss and -40 C and from 5.48 to 5.41 us at ff, and hold_cal_error_mv (pump_hold_cal) from -3.90 to -3.74 mV at ss and -40 C and from -2.83 to -2.86 mV at tt and -40 C. The settling time is the last time the node is 5 mV or more from its final level, and near the end the node moves by a few mV over microseconds, which is the change that bypass lets pass without a new evaluation. With KLU alone neither figure moved. A 50 ns step limit in the hold run would have halved that run again, but at -40 C it cut the settling time from 7.9 to 1.5 us, so the limit stays at 20 ns.
+
+The deck has since become a single rig (doc/notes/pump-bench-one-rig.md), which brought the two runs of a corner to about 20 s.
