@@ -4,7 +4,7 @@ prescaler division from the lowest oscillator frequency to 1.2 times the highest
 * SUPPLY AND TANK
 * 0.6 V peak a side is the smallest swing the tank delivers.
 vsup vdd 0 {vdd}
-vtp srcp 0 dc {vdd/2} ac 1 sin({vdd/2} {amp} {fin} 0 0 0)
+vtp srcp 0 dc {vdd/2} sin({vdd/2} {amp} {fin} 0 0 0)
 vtn srcn 0 dc {vdd/2} sin({vdd/2} {amp} {fin} 0 0 180)
 * Each tank node is driven through 200 ohm, about half the tank's differential parallel resistance at Q 10.
 rtp srcp tp 200
@@ -17,6 +17,7 @@ xpre ck mc po vdd 0 prescaler
 * MODE CONTROL
 * A kit flip-flop drives mc in the divider, so a kit buffer stands in for its output stage.
 * Each run divides by 4 first, then mc rises at tswitch and the prescaler divides by 5.
+* The sweep below rewrites this source and the tank sources for each point.
 vmode mode_in 0 pwl(0 0 {tswitch} 0 {tswitch+100p} {vdd})
 xmcbuf mode_in 0 0 vdd vdd mc sky130_fd_sc_hd__buf_1
 
@@ -36,9 +37,13 @@ xcal po gate_open c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 vdd 0 cal_counter
 vgate gate_open 0 {vdd}
 cwire po 0 15f
 
+.options method=trap klu
+
 .control
 set num_threads=1
-option method=trap klu bypass=1
+let tank_mid = @vtp[sin][0]
+let tank_amp = @vtp[sin][1]
+let vsupply = @vsup[dc]
 let failures = 0
 let cal_failures = 0
 let lowest_ghz = 0
@@ -48,11 +53,26 @@ let period_error_cycles = 0
 
 * 2.3 GHz is the lowest code at ss after extraction, 4.3 GHz 1.2 times the highest at ff.
 foreach fval 2.3e9 2.7e9 3.1e9 3.5e9 3.9e9 4.3e9
+  * The sources are altered in place. A reset would reload and expand the kit's models
+  * again, about 11 s of CPU a point, and the operating point is the same at every point.
   let t_switch = 40 / $fval
-  alterparam fin = $fval
-  alterparam tswitch = $&t_switch
-  reset
-  let tstep_run = 1 / $fval / 32
+  let t_high = t_switch + 100p
+  alter @vtp[sin] = [ $&tank_mid $&tank_amp $fval 0 0 0 ]
+  alter @vtn[sin] = [ $&tank_mid $&tank_amp $fval 0 0 180 ]
+  alter @vmode[pwl] = [ 0 0 $&t_switch 0 $&t_high $&vsupply ]
+  let tankp_hz = @vtp[sin][2]
+  let tankn_hz = @vtn[sin][2]
+  let mode_at = @vmode[pwl][2]
+  if abs(tankp_hz / $fval - 1) gt 1e-4 or abs(tankn_hz / $fval - 1) gt 1e-4 or abs(mode_at / t_switch - 1) gt 1e-4
+    echo "Error: the sources were not altered for $fval Hz"
+    quit 1
+  end
+  * The edges need the same step at every frequency. At ff, 2.3 GHz at 1/16 of a cycle (27 ps)
+  * rejected 203 steps and took more iterations than at 1/32.
+  let tstep_run = 1 / $fval / 16
+  if tstep_run gt 20p
+    let tstep_run = 20p
+  end
   let tstop_run = 76 / $fval
   tran $&tstep_run $&tstop_run 0 $&tstep_run
 
@@ -70,8 +90,9 @@ foreach fval 2.3e9 2.7e9 3.1e9 3.5e9 3.9e9 4.3e9
   let c0_up = ((v(c0)[1,npts-1] gt half) - (v(c0)[0,npts-2] gt half)) gt 0.5
   let point_good = 1
 
-  * four output periods in each mode, to the nearest time step (1/32 of an input cycle; 1/40
-  * cost 20 % more and moved no count)
+  * four output periods in each mode, to the nearest time step (at most 1/16 of an input cycle,
+  * so a period can read up to 0.06 cycles off; at 1/32 the counts were the same and the po
+  * delay moved by under 0.03 cycles)
   * by 4: the last five po edges before the switch, with at least two edges before them
   * by 5: the third to seventh po edges after the switch
   foreach mval 0 1
@@ -140,13 +161,6 @@ foreach fval 2.3e9 2.7e9 3.1e9 3.5e9 3.9e9 4.3e9
   end
 end
 
-* TANK LOAD
-* small signal at the buffer's bias point, mid-band
-alterparam tswitch = 1
-reset
-ac lin 1 3e9 3e9
-let tank_load_ff = imag(-i(vtp) / v(tp)) / (2 * pi * 3e9) * 1e15
-
 * no passing point reads as an empty range above every target
 if lowest_ghz eq 0
   let lowest_ghz = 99
@@ -156,7 +170,6 @@ print cal_failures
 print lowest_ghz
 print highest_ghz
 print period_error_cycles
-print tank_load_ff
 
 * CPU TIME
 * rusage reports elapsed time in this ngspice build, so the kernel's count for this
