@@ -33,6 +33,7 @@ STRESS_SETTLE_CYCLES = 4
 COLD = -40.0
 HOT = 125.0
 TEMPERATURE_SETTLE_CYCLES = 1.5
+COLD_NEWTON = 0.0                     # at or below this temperature (C) swept points skip direct Newton
 SEARCH_ERROR = 10.6e6                 # worst band-search error at the calibration level
 LEAST_PUMP_SUPPLY = 20e-6             # bias, pump and amplifier in hold draw far more once started
 SAVE_CHUNK = 16                       # vectors a wrdata line
@@ -66,6 +67,7 @@ class Point:
     window: int = WINDOW_CYCLES       # cycles measured
     room: float = GUESS_ROOM
     supply: float | None = None       # vdd_osc, None keeps the corner's supply
+    swept: bool = False               # a point of the code sweep
 
 
 # The drawn cells alone, without the band decoder, which stays a schematic of kit gates: the bench
@@ -115,7 +117,7 @@ def loaded_rig(corner):
     return rig
 
 
-def point_deck(corner, state, circuit, points, precharges, saves=()):
+def point_deck(corner, state, circuit, points, precharges, saves=(), solver="sparse"):
     """One ngspice run over the points, each its own transient from the operating point.
 
     The pump node starts above the level by a precharge, because the oscillation pulls vctrl down as it
@@ -127,8 +129,8 @@ def point_deck(corner, state, circuit, points, precharges, saves=()):
 
     # At ff most operating points of the loaded rig fail direct Newton, and source stepping then takes
     # about a third of the iterations of gmin stepping, so gmin stepping is switched off.
-    lines = [".options noinit gminsteps=0", ".save " + " ".join(saved), ".control", "set num_threads=1",
-             "set wr_singlescale"]
+    options = ".options noinit gminsteps=0" + (" klu" if solver == "klu" else "")
+    lines = [options, ".save " + " ".join(saved), ".control", "set num_threads=1", "set wr_singlescale"]
     names = {}
     for point in points:
         key = point_key(corner, point)
@@ -136,7 +138,7 @@ def point_deck(corner, state, circuit, points, precharges, saves=()):
             names[key] = f"precharge_{len(names)}"
             lines.append(f"let {names[key]} = {nearest_precharge(precharges, key, state['precharge']):.6f}")
 
-    code, temp, supply = None, None, corner.vdd
+    code, temp, supply, direct = None, None, corner.vdd, True
     for point in points:
         if point.code != code:
             lines.append(model_osc.code_alters(point.code, corner.vdd))
@@ -145,6 +147,10 @@ def point_deck(corner, state, circuit, points, precharges, saves=()):
         if wanted != temp:
             lines.append(f"option temp={wanted:g}")
             temp = wanted
+        wanted = not skips_direct_newton(point, temp)
+        if wanted != direct:
+            lines.append(f"option noopiter={int(not wanted)}")
+            direct = wanted
         wanted = corner.vdd if point.supply is None else point.supply
         if wanted != supply:
             lines.append(f"alter vsupply_osc dc = {wanted:.5f}")
@@ -170,6 +176,17 @@ def point_deck(corner, state, circuit, points, precharges, saves=()):
         lines.append("destroy all")
     lines.append(".endc")
     return circuit + model_osc.initial_conditions(state) + "\n".join(lines) + "\n"
+
+
+def skips_direct_newton(point, temp):
+    """Whether the point's operating point goes straight to source stepping.
+
+    In the tt and ff models the kit's nfet, on with its drain near its source, makes direct Newton
+    cycle at and below 0 C, and every swept point at ff spent its 100 direct iterations for nothing.
+    Only swept points skip it: source stepping alone failed at code 0 of the oscillator alone at ff,
+    where direct Newton converges.
+    """
+    return point.swept and temp <= COLD_NEWTON
 
 
 def point_key(corner, point):
@@ -213,14 +230,14 @@ def read_points(text, tags):
 class Runner:
     """Point decks of one rig, one after another, sharing the precharge of each level from deck to deck."""
 
-    def __init__(self, corner, state, circuit, ledger=None):
-        self.corner, self.state, self.circuit = corner, state, circuit
+    def __init__(self, corner, state, circuit, ledger=None, solver="sparse"):
+        self.corner, self.state, self.circuit, self.solver = corner, state, circuit, solver
         self.ledger = ledger if ledger is not None else Ledger()
         self.precharges = {(round(corner.centre, 6), corner.temp): state["precharge"]}
 
     def run(self, name, points, saves=(), minutes=30, precharges=None):
         known = dict(self.precharges if precharges is None else precharges)
-        body = point_deck(self.corner, self.state, self.circuit, points, known, saves)
+        body = point_deck(self.corner, self.state, self.circuit, points, known, saves, self.solver)
         text = self.ledger.run(self.corner, name, body, minutes, len(points))
         found = read_points(text, [point.tag for point in points])
         for point in points:
@@ -684,7 +701,7 @@ def extremes(runner, saves=(), record=False):
 
 
 def code_points(codes, levels, predicted):
-    return [Point(f"k{code}l{index}", code, level, float(predicted[code]), room=SWEEP_ROOM)
+    return [Point(f"k{code}l{index}", code, level, float(predicted[code]), room=SWEEP_ROOM, swept=True)
             for code in codes for index, level in enumerate(levels)]
 
 
@@ -737,8 +754,6 @@ def temperature_hold(runner, levels, code, step, report):
     points = []
     for temp, other in ((COLD, HOT), (HOT, COLD)):
         points += [Point(f"s{int(temp)}", chosen[temp], level[temp], guess, temp=temp, settle=TEMPERATURE_SETTLE_CYCLES,
-                         room=1),
-                   Point(f"o{int(temp)}", chosen[temp], level[temp], guess, temp=other, settle=TEMPERATURE_SETTLE_CYCLES,
                          room=1)]
         points += [Point(f"r{int(temp)}l{index}", chosen[temp], value, guess, temp=other, settle=TEMPERATURE_SETTLE_CYCLES,
                          room=1)
@@ -752,9 +767,9 @@ def temperature_hold(runner, levels, code, step, report):
         voltages, frequencies = [volts for _, volts in rows], [hertz for hertz, _ in rows]
         margin, request = worst_search_error(voltages, frequencies, chosen_frequency, corner.vdd)
         margins[name] = margin * 1e3
-        report(f"# {name}: code {chosen[temp]} gives {chosen_frequency / 1e9:.5f} GHz at {level[temp]:.4f} V and {temp:g} C "
-               f"({found[f'o{int(temp)}'][0] / 1e9:.5f} GHz at {other:g} C), worst request {request / 1e9:.5f} GHz, "
-               f"lock point {lock_point(voltages, frequencies, request):.4f} V at {other:g} C")
+        report(f"# {name}: code {chosen[temp]} gives {chosen_frequency / 1e9:.5f} GHz at {level[temp]:.4f} V and {temp:g} C, "
+               f"worst request {request / 1e9:.5f} GHz, lock point {lock_point(voltages, frequencies, request):.4f} V "
+               f"at {other:g} C")
     return margins
 
 
@@ -770,7 +785,8 @@ def main_bench(corner):
     levels = calibration_levels(ledger.run(corner, "osc_level", level_deck(corner), minutes=5))
     state = ledger.call("osc_calibration", model_osc.calibration, corner)
 
-    runner = Runner(corner, state, circuit, ledger)
+    # KLU only on the loaded rig: on the oscillator alone at ff it made source stepping fail at code 0.
+    runner = Runner(corner, state, circuit, ledger, solver="klu")
     low, high, predicted, recorded = extremes(runner, saves, record=True)
 
     # Temperature runs from the predicted code nearest the target, then the code sweep. The sweep

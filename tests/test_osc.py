@@ -343,6 +343,21 @@ def test_ledger_counts_each_deck_in_turn():
     assert len(ledger.decks) == 2
 
 
+def test_point_deck_skips_direct_newton_only_for_cold_swept_points():
+    points = [osc.Point("a", 5, 0.4, 3e9, swept=True), osc.Point("b", 5, 0.4, 3e9, temp=-40.0, swept=True),
+              osc.Point("c", 5, 0.4, 3e9, temp=-40.0), osc.Point("d", 5, 0.4, 3e9, temp=0.0, swept=True),
+              osc.Point("e", 5, 0.4, 3e9, temp=125.0, swept=True)]
+    deck = osc.point_deck(FakeCorner(), STATE, "* rig\n", points, {}, solver="klu")
+    assert "klu" not in osc.point_deck(FakeCorner(), STATE, "* rig\n", points, {})
+    switches = [(found.start(), found[1]) for found in re.finditer(r"^option noopiter=(\d)$", deck, re.M)]
+    assert [value for _, value in switches] == ["1", "0", "1", "0"]
+    starts = [deck.index(f'echo "point {tag}') for tag in "abcde"]
+    assert starts[0] < switches[0][0] < starts[1] < switches[1][0] < starts[2] < switches[2][0] < starts[3]
+    assert starts[3] < switches[3][0] < starts[4]
+    assert re.search(r"^\.options .*\bklu\b", deck, re.M)
+    assert all(point.swept for point in osc.code_points([30, 31], [0.4, 1.4], np.full(64, 3e9)))
+
+
 def test_point_deck_sets_supply_and_window():
     points = [osc.Point("a", 5, 0.9, 3e9, window=10), osc.Point("b", 5, 0.9, 3e9, supply=1.85),
               osc.Point("c", 5, 0.9, 3e9)]
