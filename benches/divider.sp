@@ -12,7 +12,10 @@ rtn srcn tn 200
 
 * CALIBRATION GATE
 * 8 reference cycles (80 ns) in place of the search's 64, so the exact count is 60.
-vgate gate_src 0 pulse(0 {vdd} 6n 100p 100p 80n 1u)
+* The gate opens after 10 cycles at 3 GHz and the sequencer is released after 251. Moving
+* either by other than a whole po period (4 cycles) or fdiv period (28 cycles) changes the
+* phase at which the window and the first mode-control edges fall, and with it the figures.
+vgate gate_src 0 pulse(0 {vdd} 3.333n 100p 100p 80n 1u)
 rgate gate_src cal_gate 50
 
 * MODULUS SEQUENCER
@@ -20,7 +23,7 @@ rgate gate_src cal_gate 50
 * falling fdiv edges once released, so (P, S) steps (7, 0), (7, 1), (7, 2), (7, 3), (8, 0):
 * N = 28 to 32 in consecutive fdiv periods. The count 4 is held, so N stays 32 after that.
 * Held in reset, P = 7 and S = 0 through the calibration window.
-vrel rel_src 0 pwl(0 0 93n 0 93.1n {vdd})
+vrel rel_src 0 pwl(0 0 83.667n 0 83.767n {vdd})
 rrel rel_src release 50
 xfdivb fdiv 0 0 vdd vdd fdiv_b sky130_fd_sc_hd__inv_1
 xseq0 fdiv_b seq0_d release 0 0 vdd vdd div_s0 seq0_b sky130_fd_sc_hd__dfrbp_1
@@ -57,10 +60,10 @@ set num_threads=1
 * Device bypass halves the cost of a step. The figures at tt agree with a run without it.
 option method=trap klu bypass=1
 
-* One run of 153 ns. Edges are counted, not timed to a fraction of a step, so the step is
+* One run of 140 ns. Edges are counted, not timed to a fraction of a step, so the step is
 * held to 10 a cycle and the truncation error control refines it on the edges.
 let tstep_run = 1 / 3e9 / 10
-tran $&tstep_run 153n 0 $&tstep_run
+tran $&tstep_run 140n 0 $&tstep_run
 let half = v(vdd)[0] / 2
 let npts = length(time)
 let failures = 0
@@ -68,14 +71,14 @@ let failures = 0
 * RATIOS
 * fdiv's first fall after the release moves the sequencer to 1. The rise before it starts the
 * last period at N = 28, and the next four periods run at 29 to 32.
-meas tran seq_first when v(fdiv)=$&half fall=1 td=93n
+meas tran seq_first when v(fdiv)=$&half fall=1 td=83.667n
 let t_from = seq_first - 2.5n
 
-* The five periods at N = 28 to 32 take 150 cycles at 3 GHz from t_from. A when measure
-* past the end of the run would keep its last value.
+* The five periods at N = 28 to 32 take 150 cycles at 3 GHz and start before seq_first. A
+* when measure past the end of the run would keep its last value.
 let run_end = time[length(time) - 1]
-if run_end lt t_from + 150/3e9
-  echo "Error: the run ends at $&run_end s, before the five periods from $&t_from s end"
+if run_end lt seq_first + 150/3e9
+  echo "Error: the run ends at $&run_end s, before the five periods from $&seq_first s end"
   quit 1
 end
 let rise_time = vector(6)
@@ -121,12 +124,12 @@ print mode_loop_periods
 * give or take one. The counter must hold exactly the edges that its gated clock delivered after
 * the clear, read once the window has closed and again at the end of the run.
 let clock_up = ((v(xdiv.xcal.count_clock)[1,npts-1] gt half) - (v(xdiv.xcal.count_clock)[0,npts-2] gt half)) gt 0.5
-meas tran clear_end when v(xdiv.xcal.clear_b)=$&half rise=1 td=6n
+meas tran clear_end when v(xdiv.xcal.clear_b)=$&half rise=1 td=3n
 let gated_edges = floor(mean(clock_up * (time_all gt clear_end)) * length(clock_up) + 0.5)
 let cal_count = 0
 let cal_late = 0
 let weight = 1
-let closed_index = vecmax((time lt 100n) * vector(npts))
+let closed_index = vecmax((time lt 97n) * vector(npts))
 foreach bit 0 1 2 3 4 5 6 7 8 9 10
   if v(q$bit)[npts-1] gt half
     let cal_count = cal_count + weight
