@@ -46,7 +46,7 @@ CHARGE_START = 1.5e-9                # after the start-up, whose own charge move
 CHARGE_BANDS = (0, 7)                # charged at every corner, with the preset's band
 CHARGE_MIDDLE = 4                    # also charged when the preset's band is 0 or 7
 SOLVER = ".options klu\n"            # transient decks only, because KLU breaks .noise
-KICKS = 24
+KICKS = 24                           # phases of one cycle, each kicked once
 KICK_SPACING = 8                     # cycles between kicks
 KICK_START = 2e-9
 KICK_WIDTH = 10e-12
@@ -591,21 +591,6 @@ destroy all
 """
 
 
-def pushing_deck(corner, state, code, frequency):
-    """vdd_osc 50 mV either side of nominal at the preset code, vctrl through R3 and C3 at the centre."""
-    start = corner.centre + state["precharge"]
-    body = rig(corner) + initial_conditions(state) + SOLVER + f"""
-.save v(tp) v(tn) v(vctrl) i(vsupply_osc)
-.control
-set num_threads=1
-{code_alters(code, corner.vdd)}
-alter @vdrive[pwl] = [ 0 {start:.5f} 1p {corner.centre:.5f} ]
-"""
-    for name, supply in (("push_low", corner.vdd - PUSH_STEP), ("push_high", corner.vdd + PUSH_STEP)):
-        body += f"alter vsupply_osc dc = {supply:.4f}\n" + point_lines(name, 3, 2 * WINDOW_CYCLES, frequency)
-    return body + ".endc\n"
-
-
 def ideal_deck(corner, state, code, frequency, bands):
     """vctrl forced at the pin: the Kvco check at the preset code, and the varactor charge step of each band.
 
@@ -698,14 +683,28 @@ def corrected(frequency, vctrl, target, slope):
 
 
 # PHASE NOISE (ESTIMATE)
+def simulated_frequency(frequency):
+    """The frequency a run at STEPS_PER_CYCLE steps a cycle oscillates at, low by the trapezoidal rule's (2 pi / M)^2 / 12."""
+    return frequency * (1 - (2 * math.pi / STEPS_PER_CYCLE) ** 2 / 12)
+
+
 def kick_times(frequency, start):
-    """One kick every KICK_SPACING cycles, each a further 1/KICKS of a cycle late, so they cover one cycle."""
-    period = 1 / frequency
+    """One kick every KICK_SPACING cycles, each a further 1/KICKS of a cycle late, so they cover one cycle.
+
+    The trapezoidal rule runs the tank slow, so the schedule follows the simulated period. At the expected
+    period each kick fell 0.011 of a cycle short of its phase at tt, and 24 kicks spanned only 0.71 of the
+    cycle, which biased the ISF's mean.
+    """
+    period = 1 / simulated_frequency(frequency)
     return [start + (index * KICK_SPACING + index / KICKS) * period for index in range(KICKS)]
 
 
 def kick_deck(corner, state, code, frequency, charge):
-    """The unkicked and the kicked run at the preset code, each written out for its crossings."""
+    """Pushing at the preset code, then the unkicked and the kicked run, each written out for its crossings.
+
+    The pushing points share the kick runs' rig and start, so they run first in the same deck, with
+    vdd_osc 50 mV either side of nominal and vctrl through R3 and C3 at the centre.
+    """
     times = kick_times(frequency, KICK_START)
     stop = times[-1] + (KICK_SPACING + 1) / frequency
     points = ["0 0"]
@@ -715,13 +714,17 @@ def kick_deck(corner, state, code, frequency, charge):
     step = 1 / (STEPS_PER_CYCLE * frequency)
     start = corner.centre + state["precharge"]
     body = rig(corner) + initial_conditions(state) + SOLVER + f"""
-* Differential charge kicks into the tank, zero in the reference run
+* Differential charge kicks into the tank, zero in the pushing and reference runs
 ikick tn tp pwl(0 0 1 0)
-.save v(tp) v(tn)
+.save v(tp) v(tn) v(vctrl) i(vsupply_osc)
 .control
 set num_threads=1
 {code_alters(code, corner.vdd)}
 alter @vdrive[pwl] = [ 0 {start:.5f} 1p {corner.centre:.5f} ]
+"""
+    for name, supply in (("push_low", corner.vdd - PUSH_STEP), ("push_high", corner.vdd + PUSH_STEP)):
+        body += f"alter vsupply_osc dc = {supply:.4f}\n" + point_lines(name, 3, 2 * WINDOW_CYCLES, frequency)
+    body += f"""alter vsupply_osc dc = {corner.vdd:.4f}
 tran {step:.4e} {stop:.4e} 0 {step:.4e}
 wrdata kick_reference.txt v(tp) v(tn)
 destroy all
@@ -905,16 +908,12 @@ def measure_oscillator(corner, report=print):
     report(f"preset_code = {code}")
     report(f"preset_ghz = {frequency / 1e9:.5f}")
 
-    # PUSHING
-    text = run_deck(corner, "osc_pushing", pushing_deck(corner, state, code, frequency), minutes=10)
+    # PUSHING AND PHASE NOISE
+    _, charge = kick_sizes(frequency, state["swing"])
+    text = run_deck(corner, "osc_kicks", kick_deck(corner, state, code, frequency, charge)[0], minutes=20)
     found = read_checks(text, ["push_low", "push_high"])
     push = [corrected(*found[name][:2], corner.centre, slope) for name in ("push_low", "push_high")]
-    part_done("pushing")
-
-    # PHASE NOISE
-    _, charge = kick_sizes(frequency, state["swing"])
-    run_deck(corner, "osc_kicks", kick_deck(corner, state, code, frequency, charge)[0], minutes=20)
-    part_done("kicks")
+    part_done("pushing and kicks")
     oscillation, points_of_cycle = bias_points(corner.folder)
     run_deck(corner, "osc_noise", noise_deck(corner, state, code, oscillation, points_of_cycle), minutes=20)
     noise = phase_noise_figures(corner.folder, code, frequency, state["swing"], report)

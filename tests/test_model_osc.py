@@ -441,14 +441,43 @@ def test_klu_on_the_transient_decks_only():
     state = dict(STATE, nodeset={"xbias.bn": 0.76})
     bands = {band: model_osc.band_code(band) for band in model_osc.charged_bands(4)}
     transient = [model_osc.point_deck(FakeCorner(), STATE, [(36, 3)]),
-                 model_osc.pushing_deck(FakeCorner(), STATE, 36, 3.0e9),
                  model_osc.kick_deck(FakeCorner(), STATE, 36, 3.0e9, 25e-15)[0],
                  model_osc.ideal_deck(FakeCorner(), STATE, 36, 3.0e9, bands)]
     assert all(deck.count(".options klu") == 1 for deck in transient)
     noise = model_osc.noise_deck(FakeCorner(), state, 36, 3.0e9, [(0.9, 0.7)])
     assert "klu" not in noise and ".options sparse" in noise
-    assert transient[3].count("charge 0 up") == 1 and transient[3].count("charge 4 down") == 1
-    assert "charge 1 up" not in transient[3]
+    assert transient[2].count("charge 0 up") == 1 and transient[2].count("charge 4 down") == 1
+    assert "charge 1 up" not in transient[2]
+
+
+# PUSHING AND KICKS
+def test_trapezoidal_frequency_is_low_by_its_known_share():
+    assert model_osc.simulated_frequency(3.0e9) == pytest.approx(3.0e9 * (1 - 1.31595e-3), rel=1e-7)
+
+
+def test_kicks_cover_one_simulated_cycle_evenly():
+    frequency = 3.0e9
+    times = np.array(model_osc.kick_times(frequency, model_osc.KICK_START))
+    assert times.size == model_osc.KICKS and np.all(np.diff(times) > 0)
+    cycles = (times - model_osc.KICK_START) * model_osc.simulated_frequency(frequency)
+    assert np.allclose(cycles % 1, np.arange(model_osc.KICKS) / model_osc.KICKS, atol=1e-9)
+    assert np.allclose(np.floor(cycles + 1e-9), np.arange(model_osc.KICKS) * model_osc.KICK_SPACING)
+
+    # at the expected period the same schedule falls short of a whole cycle
+    drifted = ((times - model_osc.KICK_START) * frequency) % 1
+    assert drifted[-1] < (model_osc.KICKS - 1) / model_osc.KICKS - 0.1
+
+
+def test_kick_deck_runs_pushing_first_at_nominal_supply_after():
+    deck, times = model_osc.kick_deck(FakeCorner(), STATE, 36, 3.0e9, 25e-15)
+    low, high = deck.index("echo \"check push_low"), deck.index("echo \"check push_high")
+    restore = deck.index(f"alter vsupply_osc dc = {VDD:.4f}")
+    reference, kicked = deck.index("wrdata kick_reference.txt"), deck.index("wrdata kick_kicked.txt")
+    assert low < high < restore < reference < kicked
+    assert f"alter vsupply_osc dc = {VDD - model_osc.PUSH_STEP:.4f}" in deck[:low]
+    assert f"alter vsupply_osc dc = {VDD + model_osc.PUSH_STEP:.4f}" in deck[low:high]
+    assert deck.count("alter @ikick[pwl]") == 1 and deck.index("alter @ikick[pwl]") > reference
+    assert f"{times[0]:.5e} 0 " in deck and f"{times[-1]:.5e} 0 " in deck
 
 
 # THE EXTRACTED TANK AT TT

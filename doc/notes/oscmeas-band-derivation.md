@@ -119,3 +119,7 @@ CPU minutes at tt under `signoff sim`, the first cut's parts read from each ngsp
 The ss and ff runs of the first cut are those of the section above, at a load of about 12, and the second cut ran them side by side at a load of 4 to 10. No figure of the model moved at any corner, jitter terms, lock time and fractional spur included. At tt the only printed value that moved is kvco_r3c3_shift_pct, from −3.804 to −3.774 %, which is one unit in the last digit that the deck echoes for each Kvco point's frequency.
 
 The bench is still over its 8-minute target on a loaded machine. The kicks and the band deck are now most of it, and neither can be cut further without moving the ISF or the derivation.
+
+## Kick schedule
+
+The kick runs above placed their kicks at the expected period, while a run at 50 steps a cycle oscillates 0.13 % slow. The 24 kicks therefore spanned only 0.71 of the cycle at tt, and the part they covered changed with the count and the spacing, which accounts for most of the 15 and 22 % moves of the ISF's mean in the section on phase-noise kicks. With the kicks placed at the simulated period the ISF's mean is 0.045 at tt, and 16 kicks 8 cycles apart agree with 24 within 0.3 % in the ISF's rms, the 1/f³ corner and jitter_oscillator at tt, but read jitter_oscillator 7.1 % high at ss, so the bench keeps 24. Kicks 5 cycles apart still lower jitter_oscillator by 1.5 %, so the spacing stays at 8 cycles. The runs and the bench's CPU are in "Model bench: CPU time".

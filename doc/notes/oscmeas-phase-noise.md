@@ -9,3 +9,5 @@ The oscillator's phase noise is estimated at the code nearest 3.0 GHz with the t
 Weighting the summed flicker noise instead of each source put the 1/f^3 corner at about half its value (470 kHz against 920 kHz at tt), because the two halves of the core are noisy in opposite halves of the cycle, where the sensitivity has opposite signs, and their contributions then cancel on paper although the sources are independent.
 
 The estimate omits the gate buses' and park node's own swing at the bias points (they sit at their DC values in .noise), and the supply, which the model adds as its own term through the pushing figure.
+
+The kicks are now placed at the period that the run oscillates at, 0.13 % slower than the expected one at 50 steps a cycle, so that the 24 kicks cover one whole cycle (doc/notes/model-bench-cpu.md). This moved the ISF's mean at tt from 0.322 to 0.045 and the 1/f^3 corner from 1418 to 1225 kHz.
