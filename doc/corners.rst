@@ -335,6 +335,8 @@ The divider's two testbenches ran once at four crossings of the specification's 
 
 The prescaler testbench drives the buffer from a differential sine through 200 Ω a side at 0.6 V peak, checks four output periods in division by 4 and four in division by 5 at 2.3, 2.7, 3.1, 3.5, 3.9 and 4.3 GHz, and counts a point as failed when a period is more than 0.4 input cycles off.
 
+The table below was made with the bench as it stood before commit e70182c, which took out its AC run, so the bench no longer measures the tank load. In the CI run of 71eef54 the bench gave the same failures and range at tt, ss and ff in 3.8, 3.5 and 4.2 CPU minutes.
+
 .. list-table:: Prescaler testbench
    :header-rows: 1
 

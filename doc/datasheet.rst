@@ -587,22 +587,23 @@ stretch row is printed and gates nothing. Rows that run at one corner show n/a a
    * - static_phase, worst of 10 fixed-seed mismatch samples, no trim
      - at most 80 ps
      - 32.8 ps
-     - 42.3 ps
-     - 25.8 ps
-     - Schematic, offset bench, CI run of d67c0a0
+     - 41.6 ps
+     - 27.1 ps
+     - Schematic, offset bench, CI run of 71eef54
    * - duty_cycle at the serializer's clock input, 10 fixed-seed mismatch samples, no trim
      - 45 to 55 %
-     - 49.26 to 50.15 %
-     - 49.28 to 50.44 %
-     - 47.58 to 48.20 %
-     - Schematic buffer driven from a tank model, biased by the bias cell and loaded by the
-       schematic serializer, buffer bench, CI run of 69f4f4e
+     - 49.20 to 50.21 %
+     - 49.56 to 50.99 %
+     - 46.62 to 47.24 %
+     - Schematic buffer driven from a tank model at the extracted oscillator's swing at codes 0
+       and 63, biased by the bias cell and loaded by the schematic serializer, worse of clk_out
+       and clk_outb, buffer bench, CI run of 71eef54
    * - jitter, integrated from 10 kHz to 20 MHz in fractional mode
      - at most 1.7 ps
      - 1.43 ps
      - 1.36 ps
-     - 1.45 ps
-     - Model on the extracted oscillator, estimate, model bench, CI run of d67c0a0
+     - 1.43 ps
+     - Model on the extracted oscillator, estimate, model bench, CI run of 71eef54
    * - phase_margin, least over the 64 codes at their lowest and highest slope
      - at least 55 deg
      - 62.6 deg

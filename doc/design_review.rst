@@ -441,8 +441,9 @@ Review of the CPU landing and of the fourth revision
 
 The landing of 69f4f4e was rerun as CI runs it and its benches and logic were read again (T1 to
 T11), and the fourth revision of the plan was reviewed with short calculations (U1 to U6). The
-rows below are the findings that the split of the loop bench covers. The other findings (T3 to T9,
-U3, U4 and U6) are listed under ``DESIGN REVIEW FINDINGS STILL OPEN`` in ``signoff/pending``.
+rows below are the findings that the split of the loop bench and the work on the other benches'
+CPU cover. The other findings (T3,
+T5 to T9, U3 and U6) are listed under ``DESIGN REVIEW FINDINGS STILL OPEN`` in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -484,6 +485,24 @@ U3, U4 and U6) are listed under ``DESIGN REVIEW FINDINGS STILL OPEN`` in ``signo
        and 0.181 of the allowed (``doc/notes/transistor-start-state.md``). At 50 steps a tank cycle the ratio at tt moved from 0.96 to 1.38
        with the first start state, which the start offset now taken out brings to 1.24
        (``doc/notes/transistor-time-step.md``).
+   * - T4
+     - moderate
+     - The buffer bench drove the buffer at 0.59 V peak differential, where the CI run's
+       oscillator swings 1.43 V (ss, code 63) to 2.06 V (ff, code 0), and read clk_out alone. At
+       the real swing the review read the nominal ff duty at 46.64 % against 47.98 %.
+     - The tank model is driven at the swing that the osc bench measured on the extracted
+       oscillator at each corner at codes 0 and 63 (1.897 and 1.721 V at tt, 1.724 and 1.433 V at
+       ss, 2.060 and 1.942 V at ff, CI run of 9b0f40a), one after the other in one run. The duty of
+       clk_out and clk_outb is read over four cycles at each swing, and duty_pct is the farthest of
+       the four from 50 %. A corner the deck does not know, a missed swing or a short window fails
+       the run.
+     - Buffer bench, CI run of 71eef54: 49.20-50.21, 49.56-50.99 and 46.62-47.24 % at tt, ss and
+       ff, least margin 1.62 points (ff sample 2, clk_outb at code 0). The review's 46.64 % was read
+       before the duty settled; it drifts for about 12 ns at the real swing
+       (``doc/notes/buffer-tank-swing.md``). With clk_outb's output PMOS shrunk from 16 to 4 um (a
+       scratch copy run once at tt) clk_outb read 37.04 % and duty_pct 37.04 %, where the old
+       deck, reading clk_out alone, passes. Known clocks in both orders of the worse output
+       (``tests/test_buffer_windows.py``).
    * - T10
      - serious
      - The clean-clone rerun of b531dcb took 9320 s, past CI's 120 minutes. The loop bench took
@@ -542,6 +561,24 @@ U3, U4 and U6) are listed under ``DESIGN REVIEW FINDINGS STILL OPEN`` in ``signo
        1.22 and 1.28 times the DC current. The pump-mirror fault at tt read 1009 kHz under
        ``signoff sim``. A known
        Z(s) and gain check the crossover in ``tests/test_bandwidth.py``.
+   * - U4
+     - serious
+     - The per-bench targets summed to 172 CPU minutes, the faults cost 55 to 70, and the
+       realistic total was about 266 to 296 against 215.
+     - One table that sums to about 250. The offset deck holds one phase a run from an operating
+       point with the PFD's latches held, steps by truncation error and brackets every level's
+       zero (the span doubles up to 1.28 ns, and past that the run fails); the pump bench runs one
+       rig; the prescaler bench alters its sources in place instead of resetting; the lock-window
+       sweep runs coarse then fine; the osc bench's loaded rig runs on KLU; the model's kick deck
+       carries the pushing points.
+     - CI prints each bench's CPU at each corner, each fault's, and the phases' wall time and
+       total. CI run of 71eef54: 3467 s, the signoff phase 293.2 CPU minutes (348.3 for 9b0f40a),
+       the specification's benches 247.8 and the faults 31.4. The transistor, settling, model,
+       osc, spur, bandwidth, prescaler and divider benches, offset_nominal and the band coverage
+       stay over their shares, each with its figures in ``signoff/pending``. Tests on a toy pump
+       with known zeros, a zero past the first span and past the widest, and a run short of its
+       window (``tests/test_offset_bench.py``); the lock-window sweep on an ideal window cell in
+       both orders of unequal thresholds (``tests/test_lock_window_bench.py``).
    * - U5
      - serious
      - .ci/run gave the synthesizer's configuration ``cores - 1`` jobs, one on a 2-core machine.

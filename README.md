@@ -44,8 +44,8 @@ charge cycle, which come from it (its start state now calibrates 240 ns instead 
 | Model against transistors on the settling run's phase step, largest difference over 4 us | 11.96 % | 6.52 % | 15.14 % | settling bench, CI run | model and extracted oscillator |
 | Loop's own crossover at the code nearest 3.00 GHz (pump's slope near lock), with the DC current's beside it; phase margin there | 581.5 (467.6) kHz; 65.7 deg | 517.3 (431.0) kHz; 64.9 deg | 633.4 (504.4) kHz; 66.2 deg | bandwidth bench, CI run | schematic pump and filter, extracted oscillator |
 | Pump's charge slope within 20 ps of lock against its DC current | 126.6 / 100.3 uA | 97.0 / 79.7 uA | 160.5 / 125.8 uA | bandwidth bench, CI run | schematic |
-| Integrated jitter, 10 kHz to 20 MHz, fractional mode | 1.43 ps | 1.36 ps | 1.46 ps | model bench, CI run | model on the extracted oscillator, estimate |
-| Jitter of the pump and PFD / MASH / oscillator / supply (20 nV/rtHz on vdd_osc) | 1.00 / 0.85 / 0.29 / 0.30 ps | 1.08 / 0.62 / 0.27 / 0.25 ps | 0.90 / 0.96 / 0.34 / 0.35 ps | model bench, CI run | model on the extracted oscillator, estimate |
+| Integrated jitter, 10 kHz to 20 MHz, fractional mode | 1.43 ps | 1.36 ps | 1.43 ps | model bench, CI run of 71eef54 | model on the extracted oscillator, estimate |
+| Jitter of the pump and PFD / MASH / oscillator / supply (20 nV/rtHz on vdd_osc) | 1.00 / 0.85 / 0.29 / 0.30 ps | 1.08 / 0.62 / 0.29 / 0.25 ps | 0.90 / 0.96 / 0.23 / 0.35 ps | model bench, CI run of 71eef54 | model on the extracted oscillator, estimate |
 | Least phase margin over the 64 codes at their lowest and highest slope | 62.5 deg | 60.7 deg | 56.0 deg | model bench, CI run | model on the extracted oscillator |
 | Crossover at the code nearest 3.0 GHz | 517 kHz | 428 kHz | 523 kHz | model bench, CI run | model on the extracted oscillator |
 | Lock from reset, band search included (RTL around the plant model) | 11.1 us | 10.8 us | 10.6 us | model bench, CI run | model and RTL |
@@ -53,20 +53,20 @@ charge cycle, which come from it (its start state now calibrates 240 ns instead 
 | Tuning derived from bands and LSB weights against six codes measured directly: frequency, Kvco | 0.56 MHz, 1.0 % | 0.73 MHz, 0.51 % | 0.74 MHz, 0.76 % | model bench, CI run | extracted oscillator |
 | Reference spur (Kvco of the extracted oscillator at the preset code) | -102.5 dBc | -105.3 dBc | -99.3 dBc | spur bench, CI run | schematic pump, extracted oscillator |
 | Ripple on vdd_osc at 100 MHz that reaches -45 dBc (pushing over a few cycles) | 7.9 mV | 10.3 mV | 7.0 mV | spur bench, CI run | extracted oscillator |
-| Static phase error, worst of 10 fixed-seed mismatch samples | 32.8 ps | 42.3 ps | 25.8 ps | offset bench, CI run | schematic |
-| Static phase offset with no mismatch, worst of the window's centre and edges | 9.9 ps | 11.0 ps | 12.9 ps | offset bench, CI run | schematic |
+| Static phase error, worst of 10 fixed-seed mismatch samples | 32.8 ps | 41.6 ps | 27.1 ps | offset bench, CI run of 71eef54 | schematic |
+| Static phase offset with no mismatch, worst of the window's centre and edges | 10.2 ps | 11.0 ps | 10.0 ps | offset bench, CI run of 71eef54 | schematic |
 | Pump current, up/down at the window centre; Icp x R2 against tt | 100.4 / 100.4 uA; 1.000 | 0.952 | 1.049 | pump bench, CI run | schematic |
-| Pump up/down match, worst over the window | 0.25 % | -1.01 % | 0.43 % | pump bench, CI run | schematic |
+| Pump up/down match, worst over the window | 0.25 % | -1.00 % | 0.43 % | pump bench, CI run of 71eef54 | schematic |
 | Calibration level at 125 C, and its slope | 0.594 V, -3.57 mV/C | 0.586 V, -3.58 mV/C | 0.601 V, -3.56 mV/C | pump bench, CI run | schematic |
 | PFD reset pulse | 253 ps | 329 ps | 206 ps | pfd bench, CI run | schematic |
 | Loop filter zero, first and second pole | 82.9 kHz, 2.38, 15.2 MHz | 61.6 kHz, 1.81, 12.1 MHz | 112 kHz, 3.13, 19.0 MHz | filter bench, CI run | schematic |
-| Lock window, late and early fdiv | 0.97 / 0.97 ns | 1.33 / 1.33 ns | 0.75 / 0.73 ns | lock-window bench, CI run | schematic |
+| Lock window, late and early fdiv | 0.99 / 0.97 ns | 1.33 / 1.33 ns | 0.75 / 0.73 ns | lock-window bench, CI run of 71eef54 | schematic |
 | Prescaler range divided correctly | 2.3-4.3 GHz | 2.3-4.3 GHz | 2.3-4.3 GHz | prescaler bench, CI run | schematic |
 | Divider: counts for N = 28 to 32, 8-cycle calibration window at 3.00 GHz, mode-control loop | right, 60, 1.50 periods | right, 60, 2.07 periods | right, 60, 1.19 periods | divider bench, CI run | schematic |
 | Oscillator range over the window (osc bench, see below) | 2.627-3.544 GHz | 2.543-3.535 GHz | 2.703-3.514 GHz | osc bench, CI run | extracted oscillator |
 | Start-up loop gain at code 63, high edge; same at -40 C | 5.98; 6.59 | 3.57; 4.04 | 9.22; 9.22 | startup bench, CI run | extracted oscillator |
 | Logic bench and reset test | 0 failures, 0 unknowns | | | logic bench, CI run | RTL |
-| Duty cycle at the serializer's clock input, 10 fixed-seed mismatch samples, buffer driven from a tank model and biased by the bias cell | 49.26-50.15 % | 49.28-50.44 % | 47.58-48.20 % | buffer bench, CI run | schematic bias, buffer and serializer |
+| Duty cycle at the serializer's clock input, worse of clk_out and clk_outb, 10 fixed-seed mismatch samples, buffer driven from a tank model at the corner's swing at codes 0 and 63 and biased by the bias cell | 49.20-50.21 % | 49.56-50.99 % | 46.62-47.24 % | buffer bench, CI run of 71eef54 | schematic bias, buffer and serializer; swings from the extracted oscillator |
 | Serializer at 6 Gb/s: bit errors in 40, least distance from a crossing to a bit centre | 0, 81.0 ps | 0, 76.6 ps | 0, 79.8 ps | serializer bench, CI run | schematic |
 | Routed logic: worst setup and hold slack at the flow's slow and fast corners, routing and antenna violations | 0.16 ns, 0.09 ns, 0, 0 | | | flow bench, CI run | routed sky130hd logic |
 | Logic power, slow and fast corner of the flow (plan's line 1 mA) | 1.02 mA, 1.49 mA | | | flow bench, CI run | routed sky130hd logic |
@@ -184,26 +184,44 @@ and the oscillator's response), and the second runs the tests:
 configuration in `signoff/`, and prints each bench's CPU time and the open items.
 
 The specification gives CI 30 minutes, and CI needs an 8-core machine to stay within its
-120-minute limit. On a clean clone with 8 cores, the last whole run (commit 9b0f40a) took 3891 s and
+120-minute limit. On a clean clone with 8 cores, the last whole run (commit 71eef54) took 3467 s and
 exited 0: the oscillator's configuration SIGNOFF PASS, and `signoff/dropinsynth.toml` SIGNOFF OPEN,
 every failing row on the pending list (device stress at ff, temperature hold at ss and ff, the four
 spread-spectrum rows and phase_margin_temperature, not built yet) and all nine faults caught. The
-signoff phase used 348.3 CPU minutes against the plan's 250 in 3816 s: the specification rows 2688 s
-(294.0 CPU minutes of benches, led by the transistor bench at 22 to 29 a corner, which starts first)
-and the faults 1126 s (39.3 CPU minutes). That machine ran slower than the one of the CI run of
-db1a25e (3047 s, 275.2 CPU minutes): the settling and model benches, whose code did not change and
-which printed the figures in the tables above to their last digit, took 33.5 and 39.8 CPU minutes
-for three corners against 22.9 and 32.6. The transistor bench's CPU and the attempts to cut it are in
-`doc/notes/transistor-bench-cpu.md`.
+signoff phase used 293.2 CPU minutes against the plan's 250 in 3373 s: the specification rows 2268 s
+(247.8 CPU minutes of benches, led by the transistor bench at 25 to 31 a corner, which starts first)
+and the faults 1087 s (31.4 CPU minutes). The CI run of 9b0f40a before it took 3891 s and 348.3 CPU
+minutes; the offset, pump, lock-window, prescaler, divider, osc and model benches took about 50 CPU
+minutes less between them (their notes are under `doc/notes/`). The transistor bench's CPU and the attempts to cut
+it are in `doc/notes/transistor-bench-cpu.md`.
+
 On 4 cores or fewer `.ci/run` gives the synthesizer's configuration every core and runs the
-oscillator's after it. A clean clone of 8dbf42b run with `taskset -c 6,7` (two cores) took 8689 s
-and exited 0 with the same verdicts: the signoff phase 8616 s and 276.0 CPU minutes, the
-synthesizer's specification rows 6967 s, its faults 1132 s and the oscillator's configuration 529 s
-after them. That is 145 minutes against CI's 120 (the estimate, total CPU over two plus the longest
-bench, was 163), so CI needs 8 cores. No
-bench starts processes side by side, and CI prints each bench's CPU at each corner from the bench's
-own CPU line, each fault's CPU, and the specification and fault phases' wall time.
+oscillator's after it. On two cores the run of 71eef54 would take about 178 minutes by the estimate
+(total CPU over two plus the longest bench run), against CI's 120; a clean clone of 8dbf42b run with
+`taskset -c 6,7` took 8689 s (the estimate was 163 minutes) and exited 0 with the same verdicts. CI
+therefore needs 8 cores. No bench starts processes side by side, and CI prints each bench's CPU at
+each corner from the bench's own CPU line, each fault's CPU, and the specification and fault
+phases' wall time.
 `signoff/pending` lists every bench over its CPU target.
+
+Against the CI run of 9b0f40a, every row kept its figure within 1 % except these:
+- duty_cycle, by design: the buffer is now driven at each corner's own tank swing at codes 0 and 63
+  and read on both outputs, and ff fell from 47.58-48.20 % to 46.62-47.24 %
+  (`doc/notes/buffer-tank-swing.md`).
+- static_phase, static_phase_nominal and offset_charge_sign: the old deck integrated with ngspice's
+  `meas integ`, which switches to Simpson's rule on equal steps, read the lag cycle before it had
+  settled, let 9 of 30 samples start with a latched PFD output, and extrapolated the zero at 0.4 V
+  outside its 20 ps span. The new zeros lie within 0.3 ps of 2 ps-step references, and the samples
+  moved by up to 3.1 ps (ff sample 8). The pump gain is now the chord over 160 ps, not 40 ps, so it
+  reads 121.5, 97.4 and 151.0 uA instead of 135.3, 102.2 and 164.7 (`doc/notes/offset-bench-cpu.md`).
+- jitter at ff, 1.455 to 1.435 ps: the phase-noise kicks now follow the period the run oscillates at,
+  so the 24 kicks cover one whole cycle instead of 0.71 of it; the oscillator's term moved from 0.34
+  to 0.23 ps at ff and 0.27 to 0.29 ps at ss (`doc/notes/model-bench-cpu.md`).
+- lock_window_lag at tt, 0.97 to 0.99 ns: fdiv is now a PWL source whose edges are breakpoints, and
+  the threshold sits within a few ps of 0.99 ns; finer steps give 0.99 (`doc/notes/lock-window-runtime.md`).
+- mode_control_loop at ff, 1.193 to 1.226 periods: the divider run now starts and releases earlier;
+  at ff the figure moves by about 0.1 period with the step alone, against a limit of 3
+  (`doc/notes/divider-window-runtime.md`).
 
 Against the CI run of 69f4f4e, the model, osc, spur and offset_nominal benches printed the same
 figures to their last digit. The figures of the split loop moved by design: the transistor run now
