@@ -496,7 +496,7 @@ T5 to T9, U3 and U6) are listed under ``DESIGN REVIEW FINDINGS STILL OPEN`` in `
        clk_out and clk_outb is read over four cycles at each swing, and duty_pct is the farthest of
        the four from 50 %. A corner the deck does not know, a missed swing or a short window fails
        the run.
-     - Buffer bench, CI run of 71eef54: 49.20-50.21, 49.56-50.99 and 46.62-47.24 % at tt, ss and
+     - Buffer bench (schematic bias, buffer and serializer), CI run of 71eef54: 49.20-50.21, 49.56-50.99 and 46.62-47.24 % at tt, ss and
        ff, least margin 1.62 points (ff sample 2, clk_outb at code 0). The review's 46.64 % was read
        before the duty settled; it drifts for about 12 ns at the real swing
        (``doc/notes/buffer-tank-swing.md``). With clk_outb's output PMOS shrunk from 16 to 4 um (a

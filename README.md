@@ -214,7 +214,7 @@ Against the CI run of 9b0f40a, every row kept its figure within 1 % except these
   outside its 20 ps span. The new zeros lie within 0.3 ps of 2 ps-step references, and the samples
   moved by up to 3.1 ps (ff sample 8). The pump gain is now the chord over 160 ps, not 40 ps, so it
   reads 121.5, 97.4 and 151.0 uA instead of 135.3, 102.2 and 164.7 (`doc/notes/offset-bench-cpu.md`).
-- jitter at ff, 1.455 to 1.435 ps: the phase-noise kicks now follow the period the run oscillates at,
+- jitter at ff, 1.455 to 1.435 ps (model on the extracted oscillator, estimate): the phase-noise kicks now follow the period the run oscillates at,
   so the 24 kicks cover one whole cycle instead of 0.71 of it; the oscillator's term moved from 0.34
   to 0.23 ps at ff and 0.27 to 0.29 ps at ss (`doc/notes/model-bench-cpu.md`).
 - lock_window_lag at tt, 0.97 to 0.99 ns: fdiv is now a PWL source whose edges are breakpoints, and
