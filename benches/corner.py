@@ -11,6 +11,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CELLS = ["pfd", "charge_pump", "loop_filter", "bias", "lock_window", "vco_core", "cap_bank", "band_decoder",
          "varactor_bank", "div_buffer", "prescaler", "main_counter", "swallow_counter",
          "cal_counter", "out_buffer"]
+# Schematics built of kit cells. signoff supplies the kit cells, extracted, and these levels above them
+# are included here, since a cell that signoff netlists would hide its children's layout.
+ABOVE_KIT = ["pfd", "charge_pump", "lock_window", "band_decoder", "main_counter", "swallow_counter", "cal_counter"]
 
 
 class BenchError(Exception):
@@ -51,7 +54,13 @@ class Corner:
             self.temp = float(os.environ["SIGNOFF_TEMP"])
             self.folder = Path(os.environ["SIGNOFF_DIR"])
             self.header = Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            parts = [Path(os.environ["SIGNOFF_NETLIST"])]
+            parts += [ROOT / "build" / "xschem" / f"{cell}.spice" for cell in ABOVE_KIT]
+            missing = [str(part) for part in parts if not part.is_file()]
+            if missing:
+                raise BenchError("missing netlists: " + " ".join(missing))
+            self.netlist = self.folder / "netlist.spice"
+            self.netlist.write_text("".join(f".include {part}\n" for part in parts))
 
     @property
     def centre(self):

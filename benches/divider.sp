@@ -38,6 +38,10 @@ xnext2 div_s0 div_s1 div_p3 0 0 vdd vdd seq2_d sky130_fd_sc_hd__a21o_1
 xdiv tp tn div_p0 div_p0 div_p0 div_p3 div_s0 div_s1 cal_gate
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 fdiv vdd 0 divider
 .include $ROOT/spice/divider.spice
+* The schematic levels above the kit's cells; signoff supplies each kit cell extracted.
+.include $ROOT/build/xschem/main_counter.spice
+.include $ROOT/build/xschem/swallow_counter.spice
+.include $ROOT/build/xschem/cal_counter.spice
 
 * LOADS
 * fdiv feeds one PFD gate and the logic's clock input, estimated as 10 fF.

@@ -29,6 +29,10 @@ cvar vctrl 0 1p
 * The cell has its own supply source, so that its current can be read.
 vwindow vdd_window 0 {vdd}
 xwindow up dn in_window vdd_window 0 lock_window
+* The schematic levels above the kit's cells; signoff supplies each kit cell extracted.
+.include $ROOT/build/xschem/pfd.spice
+.include $ROOT/build/xschem/charge_pump.spice
+.include $ROOT/build/xschem/lock_window.spice
 * The synchroniser's first flop and the route to the logic, an estimate
 cwire in_window 0 5f
 

@@ -14,6 +14,9 @@ xbias 0 iref_pump iref_cml vdd 0 bias
 xdiode iref_cml iref_cml vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=4 m=4
 xpfd ref fdiv up upb dn dnb vdd 0 pfd
 xpump up upb dn dnb pump 0 0 vdd iref_pump vdd 0 charge_pump
+* The schematic levels above the kit's cells; signoff supplies each kit cell extracted.
+.include $ROOT/build/xschem/pfd.spice
+.include $ROOT/build/xschem/charge_pump.spice
 vsense pump held 0
 
 * WIRE LOADS, ESTIMATES AS ON THE TOP

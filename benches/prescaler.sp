@@ -34,6 +34,8 @@ xload7 po 0 0 0 vdd vdd load_q7 sky130_fd_sc_hd__dfxtp_2
 xload8 po 0 0 0 vdd vdd load_q8 sky130_fd_sc_hd__dfxtp_2
 * The calibration gate is held open, so its first stage must toggle on every po edge.
 xcal po gate_open c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 vdd 0 cal_counter
+* The schematic levels above the kit's cells; signoff supplies each kit cell extracted.
+.include $ROOT/build/xschem/cal_counter.spice
 vgate gate_open 0 {vdd}
 cwire po 0 15f
 

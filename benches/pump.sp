@@ -11,6 +11,9 @@ xbias pd iref_b cml_b vsup 0 bias
 xdiode cml_d cml_d vbuf vbuf sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=4 m=4
 xpfd ref fdiv up upb dn dnb vsup 0 pfd
 xcp up upb dn dnb pump hold0 hold1 pump_en iref_p vsup 0 charge_pump
+* The schematic levels above the kit's cells; signoff supplies each kit cell extracted.
+.include $ROOT/build/xschem/pfd.spice
+.include $ROOT/build/xschem/charge_pump.spice
 .ends
 
 * ONE RIG FOR EVERY RUN
