@@ -52,9 +52,7 @@ N 420 880 420 800 {lab=b7}
 N 420 800 440 800 {lab=b7}
 N 260 1000 360 1000 {lab=r0}
 N 440 1000 560 1000 {lab=r1}
-N 640 1000 760 1000 {lab=r2}
-N 840 1000 960 1000 {lab=r3}
-N 1040 1000 1100 1000 {lab=rd}
+N 640 1000 700 1000 {lab=rd}
 N 40 1300 160 1300 {lab=uq}
 N 240 1300 460 1300 {lab=ui}
 N 540 1300 640 1300 {lab=up}
@@ -123,14 +121,19 @@ C {devices/lab_pin.sym} 140 1060 0 0 {name=l18 lab=b6}
 T {minimum, resets when both sides are set} 140 1080 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 400 1000 0 0 {name=xr1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {sky130_stdcells/inv_1.sym} 600 1000 0 0 {name=xr2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/inv_1.sym} 800 1000 0 0 {name=xr3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/inv_1.sym} 1000 1000 0 0 {name=xr4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-T {reset delay, four inv_1: pulse 255 ps tt, 330 ps ss, 208 ps ff} 380 1040 0 0 0.2 0.2 {}
+T {reset delay, two inv_1 and MR1: with the kit cells
+extracted, four inv_1 gave 442 ps at ss against 400} 380 1040 0 0 0.2 0.2 {}
+N 480 1000 480 1160 {lab=r1}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1160 0 0 {name=MR1 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 1130 0 1 {name=l93 lab=vss}
+C {devices/lab_pin.sym} 520 1190 0 1 {name=l94 lab=vss}
+C {devices/lab_pin.sym} 520 1160 0 1 {name=l95 lab=vss}
+T {MR1 gate load on r1, about 4 fF: sets the
+pulse that the pump's switches need to settle,
+367 ps ss, 224 ps ff} 560 1150 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 300 1000 0 1 {name=l19 lab=r0}
 C {devices/lab_pin.sym} 500 1000 0 1 {name=l20 lab=r1}
-C {devices/lab_pin.sym} 700 1000 0 1 {name=l21 lab=r2}
-C {devices/lab_pin.sym} 900 1000 0 1 {name=l22 lab=r3}
-C {devices/lab_pin.sym} 1100 1000 0 1 {name=l23 lab=rd}
+C {devices/lab_pin.sym} 700 1000 0 1 {name=l21 lab=rd}
 C {sky130_stdcells/inv_1.sym} 0 1300 0 0 {name=xuo1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} -40 1300 0 0 {name=l24 lab=ub}
 T {minimum, true path} -40 1240 0 0 0.2 0.2 {}
@@ -202,12 +205,6 @@ C {devices/lab_pin.sym} 1300 330 0 0 {name=l61 lab=vss}
 C {devices/capa.sym} 1450 300 0 0 {name=C12 m=1 value=1f}
 C {devices/lab_pin.sym} 1450 270 0 0 {name=l62 lab=r1}
 C {devices/lab_pin.sym} 1450 330 0 0 {name=l63 lab=vss}
-C {devices/capa.sym} 1600 300 0 0 {name=C13 m=1 value=1f}
-C {devices/lab_pin.sym} 1600 270 0 0 {name=l64 lab=r2}
-C {devices/lab_pin.sym} 1600 330 0 0 {name=l65 lab=vss}
-C {devices/capa.sym} 1750 300 0 0 {name=C14 m=1 value=1f}
-C {devices/lab_pin.sym} 1750 270 0 0 {name=l66 lab=r3}
-C {devices/lab_pin.sym} 1750 330 0 0 {name=l67 lab=vss}
 C {devices/capa.sym} 1900 300 0 0 {name=C15 m=1 value=3f}
 C {devices/lab_pin.sym} 1900 270 0 0 {name=l68 lab=rd}
 C {devices/lab_pin.sym} 1900 330 0 0 {name=l69 lab=vss}
