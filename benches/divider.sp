@@ -1,5 +1,5 @@
-divider ratios 28 to 32, mode-control loop and a calibration window at 3 GHz
-.param fin=3e9 amp=0.6
+divider ratios 28 to 32, mode-control loop and a calibration window at 3 GHz, ratios at the band edges
+.param fin=3e9 amp=0.6 release_at=83.667n gate_level=1
 
 * SUPPLY AND TANK
 * 0.6 V peak a side is the smallest swing the tank delivers.
@@ -15,7 +15,7 @@ rtn srcn tn 200
 * The gate opens after 10 cycles at 3 GHz and the sequencer is released after 251. Moving
 * either by other than a whole po period (4 cycles) or fdiv period (28 cycles) changes the
 * phase at which the window and the first mode-control edges fall, and with it the figures.
-vgate gate_src 0 pulse(0 {vdd} 3.333n 100p 100p 80n 1u)
+vgate gate_src 0 pulse(0 {vdd*gate_level} 3.333n 100p 100p 80n 1u)
 rgate gate_src cal_gate 50
 
 * MODULUS SEQUENCER
@@ -23,7 +23,7 @@ rgate gate_src cal_gate 50
 * falling fdiv edges once released, so (P, S) steps (7, 0), (7, 1), (7, 2), (7, 3), (8, 0):
 * N = 28 to 32 in consecutive fdiv periods. The count 4 is held, so N stays 32 after that.
 * Held in reset, P = 7 and S = 0 through the calibration window.
-vrel rel_src 0 pwl(0 0 83.667n 0 83.767n {vdd})
+vrel rel_src 0 pwl(0 0 {release_at} 0 {release_at + 100p} {vdd})
 rrel rel_src release 50
 xfdivb fdiv 0 0 vdd vdd fdiv_b sky130_fd_sc_hd__inv_1
 xseq0 fdiv_b seq0_d release 0 0 vdd vdd div_s0 seq0_b sky130_fd_sc_hd__dfrbp_1
@@ -75,53 +75,82 @@ let failures = 0
 * RATIOS
 * fdiv's first fall after the release moves the sequencer to 1. The rise before it starts the
 * last period at N = 28, and the next four periods run at 29 to 32.
-meas tran seq_first when v(fdiv)=$&half fall=1 td=83.667n
-let t_from = seq_first - 2.5n
-
-* The five periods at N = 28 to 32 take 150 cycles at 3 GHz and start before seq_first. A
-* when measure past the end of the run would keep its last value.
-let run_end = time[length(time) - 1]
-if run_end lt seq_first + 150/3e9
-  echo "Error: the run ends at $&run_end s, before the five periods from $&seq_first s end"
-  quit 1
-end
-let rise_time = vector(6)
-foreach k 1 2 3 4 5 6
-  meas tran fdiv_rise when v(fdiv)=$&half rise=$k td=$&t_from
-  let rise_time[$k - 1] = fdiv_rise
-end
-foreach k 0 1 2 3 4
-  let nval = 28 + $k
-  let count_$&nval = (rise_time[$k + 1] - rise_time[$k]) * 3e9
-  print count_$&nval
-  if abs(count_$&nval - nval) gt 0.25
-    let failures = failures + 1
+* The edges are counted from the vectors first, because a when measure that finds no edge voids
+* the run. A dead fdiv counts as five wrong ratios and leaves the mode-control loop unmeasured.
+let time_all = time[1,npts-1]
+let fdiv_up = ((v(fdiv)[1,npts-1] gt half) - (v(fdiv)[0,npts-2] gt half)) gt 0.5
+let fdiv_down = ((v(fdiv)[0,npts-2] gt half) - (v(fdiv)[1,npts-1] gt half)) gt 0.5
+let fdiv_alive = 0
+if mean(fdiv_down * (time_all gt 83.667n)) gt 0
+  meas tran seq_first when v(fdiv)=$&half fall=1 td=83.667n
+  let t_from = seq_first - 2.5n
+  let rises_after = floor(mean(fdiv_up * (time_all gt t_from)) * length(fdiv_up) + 0.5)
+  if rises_after ge 6
+    let fdiv_alive = 1
   end
+end
+
+if fdiv_alive
+  * The five periods at N = 28 to 32 take 150 cycles at 3 GHz and start before seq_first. A
+  * when measure past the end of the run would keep its last value.
+  let run_end = time[length(time) - 1]
+  if run_end lt seq_first + 150/3e9
+    echo "Error: the run ends at $&run_end s, before the five periods from $&seq_first s end"
+    quit 1
+  end
+  let rise_time = vector(6)
+  foreach k 1 2 3 4 5 6
+    meas tran fdiv_rise when v(fdiv)=$&half rise=$k td=$&t_from
+    let rise_time[$k - 1] = fdiv_rise
+  end
+  foreach k 0 1 2 3 4
+    let nval = 28 + $k
+    let count_$&nval = (rise_time[$k + 1] - rise_time[$k]) * 3e9
+    print count_$&nval
+    if abs(count_$&nval - nval) gt 0.25
+      let failures = failures + 1
+    end
+  end
+else
+  echo "fdiv has fewer than six rises after the release: ratios 28 to 32 not divided"
+  let failures = failures + 5
 end
 
 * MODE-CONTROL LOOP
 * from the ck edge that raises po to the mc edge it causes, first rise and first fall after the release
-meas tran mc_rise when v(xdiv.mc)=$&half rise=1 td=$&t_from
-meas tran mc_fall when v(xdiv.mc)=$&half fall=1 td=mc_rise
-let time_all = time[1,npts-1]
-let po_up = ((v(xdiv.po)[1,npts-1] gt half) - (v(xdiv.po)[0,npts-2] gt half)) gt 0.5
-let ck_up = ((v(xdiv.ck)[1,npts-1] gt half) - (v(xdiv.ck)[0,npts-2] gt half)) gt 0.5
-let mode_loop_periods = 0
-let mc_edges = vector(2)
-let mc_edges[0] = mc_rise
-let mc_edges[1] = mc_fall
-foreach k 0 1
-  let t_mc = mc_edges[$k]
-  let t_po = vecmax(time_all * po_up * (time_all lt t_mc))
-  let t_ck = vecmax(time_all * ck_up * (time_all lt t_po))
-  let t_search = t_ck - 50p
-  meas tran ck_edge when v(xdiv.ck)=$&half rise=1 td=$&t_search
-  let loop_periods = (t_mc - ck_edge) * 3e9
-  if loop_periods gt mode_loop_periods
-    let mode_loop_periods = loop_periods
+let mc_up = ((v(xdiv.mc)[1,npts-1] gt half) - (v(xdiv.mc)[0,npts-2] gt half)) gt 0.5
+let mc_down = ((v(xdiv.mc)[0,npts-2] gt half) - (v(xdiv.mc)[1,npts-1] gt half)) gt 0.5
+let mc_alive = 0
+if fdiv_alive
+  let mc_first_up = vecmin(time_all + 1 - mc_up * (time_all gt t_from))
+  if mean(mc_down * (time_all gt mc_first_up)) gt 0
+    let mc_alive = 1
   end
 end
-print mode_loop_periods
+if mc_alive
+  meas tran mc_rise when v(xdiv.mc)=$&half rise=1 td=$&t_from
+  meas tran mc_fall when v(xdiv.mc)=$&half fall=1 td=mc_rise
+  let po_up = ((v(xdiv.po)[1,npts-1] gt half) - (v(xdiv.po)[0,npts-2] gt half)) gt 0.5
+  let ck_up = ((v(xdiv.ck)[1,npts-1] gt half) - (v(xdiv.ck)[0,npts-2] gt half)) gt 0.5
+  let mode_loop_periods = 0
+  let mc_edges = vector(2)
+  let mc_edges[0] = mc_rise
+  let mc_edges[1] = mc_fall
+  foreach k 0 1
+    let t_mc = mc_edges[$k]
+    let t_po = vecmax(time_all * po_up * (time_all lt t_mc))
+    let t_ck = vecmax(time_all * ck_up * (time_all lt t_po))
+    let t_search = t_ck - 50p
+    meas tran ck_edge when v(xdiv.ck)=$&half rise=1 td=$&t_search
+    let loop_periods = (t_mc - ck_edge) * 3e9
+    if loop_periods gt mode_loop_periods
+      let mode_loop_periods = loop_periods
+    end
+  end
+  print mode_loop_periods
+else
+  echo "mc has no rise and fall after the release: mode-control loop not measured"
+end
 
 * CALIBRATION WINDOW
 * The gate opens and closes at an arbitrary phase of po, so the window holds 60 gated po edges
@@ -158,6 +187,75 @@ if cal_late ne cal_count
   echo calibration count moved after the window closed
 end
 print failures
+
+* BAND EDGES
+* Ratios 28 to 32 at 2.92 and 3.06 GHz, each a case that fails when no period at its ratio is
+* seen or one is not N cycles long. A dead fdiv fails all ten. The calibration gate stays shut.
+* The sequencer is released at 5 ns, after the first po edge has ended any fdiv pulse left from
+* the operating point, so it holds N = 28 until the first fall that follows a rise. The ratio
+* of each period is read from the sequencer at the rise that starts it, so a release that lands
+* on an fdiv edge costs nothing but a period. 230 cycles hold the longest count from the
+* operating point to the first rise (16 po periods) and the 150 cycles of the five ratios.
+destroy all
+alterparam release_at=5n
+alterparam gate_level=0
+set band_errors = 0
+foreach band_hz 2.92e9 3.06e9
+  alterparam fin=$band_hz
+  reset
+  option method=trap klu bypass=1
+  let band_fin = $band_hz
+  let band_ghz = band_fin / 1e9
+  let tstep_band = 1 / band_fin / 10
+  let band_stop = 230 / band_fin
+  tran $&tstep_band $&band_stop 0 $&tstep_band
+  let half = v(vdd)[0] / 2
+  let npts = length(time)
+  let time_all = time[1,npts-1]
+  let level = v(fdiv)
+  let level_before = level[0,npts-2]
+  let level_after = level[1,npts-1]
+  let time_before = time[0,npts-2]
+  let rising = ((level_after gt half) - (level_before gt half)) gt 0.5
+  let rise_count = floor(mean(rising) * length(rising) + 0.5)
+
+  * Interpolated crossings, with every other sample moved a second past the run.
+  let crossing = time_before + (half - level_before) * (time_all - time_before) / (abs(level_after - level_before) + 1 - rising)
+  let rise_at = crossing * rising + (time_all + 1) * (1 - rising)
+  let set_ratio = 4 * (7 * (v(div_p0) gt half) + 8 * (v(div_p3) gt half)) + (v(div_s0) gt half) + 2 * (v(div_s1) gt half)
+  let ratio_after = set_ratio[1,npts-1]
+
+  * one period for each pair of successive rises
+  let seen = vector(5) * 0
+  let wrong = vector(5) * 0
+  let t_now = vecmin(rise_at)
+  let k = 1
+  while k lt rise_count
+    let n_now = vecmax(ratio_after * (rise_at eq t_now))
+    let t_next = vecmin(rise_at + (rise_at le t_now))
+    let cycles = (t_next - t_now) * band_fin
+    echo "band $&band_ghz GHz: a period of $&cycles cycles at N $&n_now from $&t_now s"
+    if n_now ge 28
+      if n_now le 32
+        let slot = n_now - 28
+        let seen[$&slot] = seen[$&slot] + 1
+        if abs(cycles - n_now) gt 0.25
+          let wrong[$&slot] = wrong[$&slot] + 1
+        end
+      end
+    end
+    let t_now = t_next
+    let k = k + 1
+  end
+  if rise_count lt 2
+    echo "band $&band_ghz GHz: fdiv has $&rise_count rises, no period to count"
+  end
+  let errors_here = mean(((seen eq 0) + (wrong gt 0)) gt 0) * 5 + $band_errors
+  set band_errors = "$&errors_here"
+  destroy all
+end
+let band_count_errors = $band_errors
+print band_count_errors
 
 * CPU TIME
 * rusage reports elapsed time in this ngspice build, so the kernel's count for this
