@@ -124,13 +124,13 @@ C {sky130_stdcells/inv_1.sym} 600 1000 0 0 {name=xr2 VGND=vss VNB=vss VPB=vdd VP
 T {reset delay, two inv_1 and MR1: with the kit cells
 extracted, four inv_1 gave 442 ps at ss against 400} 380 1040 0 0 0.2 0.2 {}
 N 480 1000 480 1160 {lab=r1}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1160 0 0 {name=MR1 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1160 0 0 {name=MR1 L=0.5 W=1.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 1130 0 1 {name=l93 lab=vss}
 C {devices/lab_pin.sym} 520 1190 0 1 {name=l94 lab=vss}
 C {devices/lab_pin.sym} 520 1160 0 1 {name=l95 lab=vss}
-T {MR1 gate load on r1, about 4 fF: sets the
+T {MR1 gate load on r1, about 6 fF: sets the
 pulse that the pump's switches need to settle,
-367 ps ss, 224 ps ff} 560 1150 0 0 0.2 0.2 {}
+390 ps ss, 239 ps ff} 560 1150 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 300 1000 0 1 {name=l19 lab=r0}
 C {devices/lab_pin.sym} 500 1000 0 1 {name=l20 lab=r1}
 C {devices/lab_pin.sym} 700 1000 0 1 {name=l21 lab=rd}
