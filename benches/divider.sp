@@ -131,6 +131,7 @@ if mc_alive
   meas tran mc_rise when v(xdiv.mc)=$&half rise=1 td=$&t_from
   meas tran mc_fall when v(xdiv.mc)=$&half fall=1 td=mc_rise
   let po_up = ((v(xdiv.po)[1,npts-1] gt half) - (v(xdiv.po)[0,npts-2] gt half)) gt 0.5
+  let q1_up = ((v(xdiv.xpre.q1)[1,npts-1] gt half) - (v(xdiv.xpre.q1)[0,npts-2] gt half)) gt 0.5
   let ck_up = ((v(xdiv.ck)[1,npts-1] gt half) - (v(xdiv.ck)[0,npts-2] gt half)) gt 0.5
   let mode_loop_periods = 0
   let mc_edges = vector(2)
@@ -138,8 +139,11 @@ if mc_alive
   let mc_edges[1] = mc_fall
   foreach k 0 1
     let t_mc = mc_edges[$k]
+    * At ss po follows its ck edge by about one period, so the edge is the last one before the
+    * prescaler's own q1 rises, not the last one before po.
     let t_po = vecmax(time_all * po_up * (time_all lt t_mc))
-    let t_ck = vecmax(time_all * ck_up * (time_all lt t_po))
+    let t_q1 = vecmax(time_all * q1_up * (time_all lt t_po))
+    let t_ck = vecmax(time_all * ck_up * (time_all lt t_q1))
     let t_search = t_ck - 50p
     meas tran ck_edge when v(xdiv.ck)=$&half rise=1 td=$&t_search
     let loop_periods = (t_mc - ck_edge) * 3e9
