@@ -213,6 +213,11 @@ foreach band_hz 2.92e9 3.06e9
   let tstep_band = 1 / band_fin / 10
   let band_stop = 230 / band_fin
   tran $&tstep_band $&band_stop 0 $&tstep_band
+  let run_end = time[length(time) - 1]
+  if run_end lt band_stop * 0.999
+    echo "Error: the band run at $&band_ghz GHz ends at $&run_end s, before its $&band_stop s"
+    quit 1
+  end
   let half = v(vdd)[0] / 2
   let npts = length(time)
   let time_all = time[1,npts-1]

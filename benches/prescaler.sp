@@ -15,27 +15,25 @@ xbuf tp tn ck vdd 0 div_buffer
 xpre ck mc po vdd 0 prescaler
 
 * MODE CONTROL
-* A kit flip-flop drives mc in the divider, so a kit buffer stands in for its output stage.
+* The swallow counter drives mc from a static inverter, and a kit buffer stands in for it.
 * Each run divides by 4 first, then mc rises at tswitch and the prescaler divides by 5.
 * The sweep below rewrites this source and the tank sources for each point.
 vmode mode_in 0 pwl(0 0 {tswitch} 0 {tswitch+100p} {vdd})
 xmcbuf mode_in 0 0 vdd vdd mc sky130_fd_sc_hd__buf_1
 
 * OUTPUT LOAD
-* po clocks nine counter flip-flops and the calibration counter, plus the route estimate of 15 fF.
-xload0 po 0 0 0 vdd vdd load_q0 load_qn0 sky130_fd_sc_hd__dfxbp_1
-xload1 po 0 0 0 vdd vdd load_q1 sky130_fd_sc_hd__dfxtp_1
-xload2 po 0 0 0 vdd vdd load_q2 sky130_fd_sc_hd__dfxtp_1
-xload3 po 0 0 0 vdd vdd load_q3 sky130_fd_sc_hd__dfxtp_1
-xload4 po 0 0 0 vdd vdd load_q4 sky130_fd_sc_hd__dfxtp_1
-xload5 po 0 0 0 vdd vdd load_q5 sky130_fd_sc_hd__dfxtp_1
-xload6 po 0 0 0 vdd vdd load_q6 sky130_fd_sc_hd__dfxtp_1
-xload7 po 0 0 0 vdd vdd load_q7 sky130_fd_sc_hd__dfxtp_2
-xload8 po 0 0 0 vdd vdd load_q8 sky130_fd_sc_hd__dfxtp_2
+* po clocks both counters, loaded with P = 7 and S = 0 and counting, the calibration counter,
+* and the route estimate of 15 fF. The swallow counter's mc goes to a dummy node, since the
+* sweep drives the prescaler's mc itself.
+xmain po vdd vdd vdd 0 count_load count_fdiv vdd 0 main_counter
+xswallow po count_load 0 0 count_mc vdd 0 swallow_counter
+ccount_fdiv count_fdiv 0 15f
 * The calibration gate is held open, so its first stage must toggle on every po edge.
 xcal po gate_open c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 vdd 0 cal_counter
 * The schematic levels above the kit's cells; signoff supplies each kit cell extracted.
 .include $ROOT/build/xschem/cal_counter.spice
+.include $ROOT/build/xschem/main_counter.spice
+.include $ROOT/build/xschem/swallow_counter.spice
 vgate gate_open 0 {vdd}
 cwire po 0 15f
 

@@ -12,7 +12,9 @@ crossings that the specification's ranges allow. The crossings used here are:
 * fast transistors with high R and C: ff, 1.89 V, -40 C
 
 Each run is on the schematic netlists, with ``signoff sim`` and a configuration of kind models
-whose corners are the crossings. Two blocks failed at a crossing and were mended: the output buffer
+whose corners are the crossings. The divider's and the PFD's runs were repeated with every kit
+cell simulated from its extracted layout (commit 5132fef on); the other blocks' tables were made
+with the kit's plain netlists. Two blocks failed at a crossing and were mended: the output buffer
 did not switch at slow and cold (``doc/notes/buffer-slow-cold.md``), and the bias core did not
 start at ss and -40 C (``doc/notes/bias-startup-cold.md``, held by the row bias_start_cold). The
 oscillator's own crossings are left to its layout, together with its slow-cold start-up.
@@ -115,7 +117,9 @@ matches the first to 0.1 uA).
 PFD bench
 ~~~~~~~~~
 
-Reset pulse with coincident edges and the pump as load.
+Reset pulse with coincident edges and the pump as load, with the kit cells extracted (``signoff
+sim`` of be905ae at the corners, and of the same PFD from the private configuration at the
+crossings).
 
 .. list-table::
    :header-rows: 1
@@ -123,19 +127,23 @@ Reset pulse with coincident edges and the pump as load.
    * - Corner
      - Reset pulse (ps)
    * - tt
-     - 253
+     - 297
    * - ss
-     - 329
+     - 390
    * - ff
-     - 206
+     - 239
    * - ss_cold
-     - 352
+     - 421
    * - ff_lowv_hot
-     - 246
+     - 286
    * - ss_low_rc
-     - 329
+     - 389
    * - ff_high_rc
-     - 206
+     - 239
+
+At ss_cold the pulse is 21 ps over the 400 ps that the row pfd_reset_pulse allows at the corners,
+and ``signoff/pending`` lists it. The reset line's gate load trades this against the pump's
+linearity near lock at ff (``doc/notes/pfd-reset-extracted-cells.md``).
 
 Filter bench
 ~~~~~~~~~~~~
@@ -335,7 +343,7 @@ The divider's two testbenches ran once at four crossings of the specification's 
 
 The prescaler testbench drives the buffer from a differential sine through 200 Ω a side at 0.6 V peak, checks four output periods in division by 4 and four in division by 5 at 2.3, 2.7, 3.1, 3.5, 3.9 and 4.3 GHz, and counts a point as failed when a period is more than 0.4 input cycles off.
 
-The table below was made with the bench as it stood before commit e70182c, which took out its AC run, so the bench no longer measures the tank load. In the CI run of 71eef54 the bench gave the same failures and range at tt, ss and ff in 3.8, 3.5 and 4.2 CPU minutes.
+The table is from ``signoff sim`` of the working tree after c3a154f, with the kit cells extracted and po loaded by both counters as now drawn (P = 7, S = 0, counting) and the calibration counter, at the corners and from the private configuration at the crossings.
 
 .. list-table:: Prescaler testbench
    :header-rows: 1
@@ -344,106 +352,110 @@ The table below was made with the bench as it stood before commit e70182c, which
      - Failures
      - Range divided correctly
      - Largest period error
-     - Tank load at 3 GHz
      - CPU
    * - tt
      - 0
      - 2.3-4.3 GHz
-     - 0.00 cycles
-     - 3.53 fF
-     - 3.2 min
+     - 0.06 cycles
+     - 2.5 min
    * - ss
      - 0
      - 2.3-4.3 GHz
-     - 0.00 cycles
-     - 4.11 fF
-     - 3.3 min
+     - 0.05 cycles
+     - 1.9 min
    * - ff
      - 0
      - 2.3-4.3 GHz
-     - 0.00 cycles
-     - 2.73 fF
-     - 3.9 min
-   * - ss cold
-     - 0
-     - 2.3-4.3 GHz
-     - 0.05 cycles
-     - 4.83 fF
+     - 0.06 cycles
      - 2.8 min
+   * - ss cold
+     - 1
+     - 2.3-3.9 GHz
+     - 0.06 cycles
+     - 2.2 min
    * - ff hot at low supply
      - 0
      - 2.3-4.3 GHz
-     - 0.00 cycles
-     - 3.08 fF
-     - 3.5 min
+     - 0.06 cycles
+     - 2.1 min
    * - ss with low R and C
      - 0
      - 2.3-4.3 GHz
-     - 0.00 cycles
-     - 3.34 fF
-     - 3.7 min
+     - 0.04 cycles
+     - 1.7 min
    * - ff with high R and C
      - 0
      - 2.3-4.3 GHz
-     - 0.00 cycles
-     - 3.68 fF
-     - 3.8 min
+     - 0.06 cycles
+     - 2.6 min
 
-The divider testbench runs the whole divider at 3.00 GHz. An 8-cycle calibration window with S = 0 comes first, then kit flip-flops clocked by fdiv step N through 28 to 32 in consecutive fdiv periods. The window holds 60 gated po edges, give or take one with the phase of the gate, and the counter must hold exactly the edges it was given. The mode-control loop runs from the ck edge that raises po to the mc edge that follows, in oscillator periods at 3.00 GHz.
+At ss cold the prescaler divides by 5 with mc low at 4.3 GHz, so its range there ends at 3.9 GHz, which still covers the oscillator's highest code (3.54 GHz at ss) by 10 %. With the kit's plain netlists and the first cut's counters it reached 4.3 GHz there. The row prescaler_high holds at the three corners, and ``signoff/pending`` lists the crossing.
+
+The divider testbench runs the whole divider at 3.00 GHz. An 8-cycle calibration window with S = 0 comes first, then kit flip-flops clocked by fdiv step N through 28 to 32 in consecutive fdiv periods. The window holds 60 gated po edges, give or take one with the phase of the gate, and the counter must hold exactly the edges it was given. The mode-control loop runs from the ck edge that raises po (the last one before the prescaler's q1 rises) to the mc edge that follows, in oscillator periods at 3.00 GHz. Two shorter runs then step N through 28 to 32 at 2.92 and 3.06 GHz, and a case fails when no period at its N is seen or one is not N input cycles long.
+
+The table is from ``signoff sim`` of c3a154f, with the kit cells extracted, at the corners and from the private configuration at the crossings. The counters were changed for it (``doc/notes/divider-counter-slow-corner.md``): on the first cut's counters the divider gave no fdiv edge at ss or at ss cold.
 
 .. list-table:: Divider testbench
    :header-rows: 1
 
    * - Run
-     - Counts for N = 28 to 32
+     - Counts for N = 28 to 32 at 3.00 GHz
      - Mode-control loop
      - Calibration count (gated edges)
      - Failures
+     - Band-edge cases wrong, of 10
      - CPU
    * - tt
-     - 28.00, 29.01, 29.99, 31.01, 32.01
-     - 1.50 periods
-     - 60 (60)
-     - 0
-     - 1.5 min
-   * - ss
-     - 28.00, 29.00, 30.00, 31.00, 32.00
-     - 2.07 periods
-     - 60 (60)
-     - 0
-     - 1.8 min
-   * - ff
-     - 27.99, 29.00, 30.01, 30.99, 32.01
-     - 1.19 periods
-     - 60 (60)
-     - 0
-     - 3.5 min
-   * - ss cold
-     - 27.99, 28.99, 30.00, 31.00, 32.00
-     - 2.12 periods
+     - 27.997, 29.003, 30.008, 30.992, 32.004
+     - 1.16 periods
      - 61 (61)
+     - 0
+     - 0
+     - 2.8 min
+   * - ss
+     - 28.01, 29.00, 30.00, 31.00, 32.00
+     - 1.59 periods
+     - 60 (60)
+     - 0
+     - 0
+     - 2.2 min
+   * - ff
+     - 27.99, 29.02, 29.98, 31.02, 31.98
+     - 0.99 periods
+     - 60 (60)
+     - 0
+     - 0
+     - 4.8 min
+   * - ss cold
+     - 28.00, 29.00, 30.00, 31.01, 31.99
+     - 1.66 periods
+     - 60 (60)
+     - 0
      - 0
      - 2.0 min
    * - ff hot at low supply
-     - 28.00, 29.00, 30.01, 31.00, 32.00
-     - 1.40 periods
-     - 60 (60)
-     - 0
-     - 1.7 min
-   * - ss with low R and C
      - 28.00, 29.00, 30.00, 31.00, 32.00
-     - 2.08 periods
-     - 61 (61)
-     - 0
-     - 1.5 min
-   * - ff with high R and C
-     - 28.02, 29.00, 30.00, 31.01, 31.98
-     - 1.33 periods
+     - 1.25 periods
      - 60 (60)
      - 0
-     - 3.6 min
+     - 0
+     - 1.9 min
+   * - ss with low R and C
+     - 28.01, 29.00, 30.00, 31.00, 32.00
+     - 1.60 periods
+     - 60 (60)
+     - 0
+     - 0
+     - 2.0 min
+   * - ff with high R and C
+     - 28.01, 29.00, 30.01, 31.00, 31.99
+     - 1.17 periods
+     - 60 (60)
+     - 0
+     - 0
+     - 4.8 min
 
-Every block works at every crossing. At ss cold the prescaler testbench first flagged 4.3 GHz, because the slow start pushed its check for division by 4 past the switch of mc. The prescaler divided correctly, and the testbench was corrected (see the note on the prescaler check at 4.3 GHz at ss and -40 °C). No block was changed for the crossings.
+With the kit cells extracted, the divider counts right at every crossing and the prescaler divides correctly to 3.9 GHz at ss cold and to 4.3 GHz at the others. Before the extraction, at ss cold the prescaler testbench first flagged 4.3 GHz, because the slow start pushed its check for division by 4 past the switch of mc, and the testbench was corrected (see the note on the prescaler check at 4.3 GHz at ss and -40 °C).
 
 Output buffer at the corners and crossings
 ------------------------------------------

@@ -32,6 +32,12 @@ settling and bandwidth benches. The CI run of 9b0f40a, whose transistor bench ca
 state for 240 ns instead of 200, printed the same values in every row below that names the CI run
 of db1a25e.
 
+Since commit 5132fef every bench simulates each kit standard cell from the kit's layout, extracted
+(capacitance only), so "schematic" means our schematic around extracted kit cells. "signoff sim
+of X" is ``signoff sim signoff/dropinsynth.toml BENCH --corner tt,ss,ff`` run by hand on commit X.
+The rows that the kit cells reach were run again that way on the PFD and counters that the
+extraction needed (commits be905ae and c3a154f).
+
 Block diagram
 -------------
 
@@ -579,17 +585,17 @@ stretch row is printed and gates nothing. Rows that run at one corner show n/a a
      - Extracted, drawn cells alone, osc bench of ``signoff/oscillator.toml``, CI run of d67c0a0
    * - reference_spur
      - at most -45 dBc
-     - -102.5 dBc
-     - -105.3 dBc
-     - -99.3 dBc
+     - -101.4 dBc
+     - -103.6 dBc
+     - -97.4 dBc
      - Schematic PFD and pump with the extracted oscillator's Kvco at the preset code, spur bench,
-       CI run of 69f4f4e
+       signoff sim of be905ae
    * - static_phase, worst of 10 fixed-seed mismatch samples, no trim
      - at most 80 ps
-     - 32.8 ps
-     - 41.6 ps
-     - 27.1 ps
-     - Schematic, offset bench, CI run of 71eef54
+     - 23.2 ps
+     - 34.0 ps
+     - 20.6 ps
+     - Schematic, offset bench, signoff sim of be905ae
    * - duty_cycle at the serializer's clock input, 10 fixed-seed mismatch samples, no trim
      - 45 to 55 %
      - 49.20 to 50.21 %
@@ -600,10 +606,10 @@ stretch row is printed and gates nothing. Rows that run at one corner show n/a a
        and clk_outb, buffer bench, CI run of 71eef54
    * - jitter, integrated from 10 kHz to 20 MHz in fractional mode
      - at most 1.7 ps
-     - 1.43 ps
-     - 1.36 ps
-     - 1.43 ps
-     - Model on the extracted oscillator, estimate, model bench, CI run of 71eef54
+     - 1.48 ps
+     - 1.42 ps
+     - 1.47 ps
+     - Model on the extracted oscillator, estimate, model bench, signoff sim of be905ae
    * - phase_margin, least over the 64 codes at their lowest and highest slope
      - at least 55 deg
      - 62.6 deg
@@ -628,26 +634,26 @@ stretch row is printed and gates nothing. Rows that run at one corner show n/a a
      - 1
      - n/a
      - n/a
-     - Extracted oscillator, transistor bench, CI run of db1a25e
+     - Extracted oscillator, transistor bench, signoff sim of c3a154f
    * - lock_transistor_every_corner, as lock_transistor_typical (1 = locked)
      - 1
      - 1
      - 1
      - 1
-     - Extracted oscillator, transistor bench, CI run of db1a25e
+     - Extracted oscillator, transistor bench, signoff sim of c3a154f
    * - power, supply power of the transistor loop on ``vdd`` and ``vdd_osc``, logic not included
      - at most 70 mW at tt
-     - 19.55 mW
+     - 19.88 mW
      - n/a
      - n/a
-     - Extracted oscillator, transistor bench, CI run of db1a25e
+     - Extracted oscillator, transistor bench, signoff sim of c3a154f
    * - lock_settling_typical, settling run from the window centre reaches and holds lock (1 = settled)
      - 1 at tt
      - 1
      - n/a
      - n/a
      - Schematic loop blocks, oscillator and dividers fitted to the extracted oscillator, settling
-       bench, CI run of db1a25e
+       bench, signoff sim of be905ae
    * - lock_settling_every_corner, as lock_settling_typical (1 = settled)
      - 1
      - 1
@@ -657,17 +663,17 @@ stretch row is printed and gates nothing. Rows that run at one corner show n/a a
    * - model_agreement, model against transistors on the settling run's phase step, largest
        difference over 4 us
      - at most 20 %
-     - 11.96 %
-     - 6.52 %
-     - 15.14 %
-     - Model and extracted oscillator, settling bench, CI run of db1a25e
+     - 14.75 %
+     - 9.27 %
+     - 18.38 %
+     - Model and extracted oscillator, settling bench, signoff sim of be905ae
    * - loop_bandwidth, the loop's own crossover at the code nearest 3.00 GHz from the pump's charge
        slope near lock
      - 375 to 700 kHz
-     - 581.5 kHz
-     - 517.3 kHz
-     - 633.4 kHz
-     - Schematic pump and filter, extracted oscillator, bandwidth bench, CI run of db1a25e
+     - 578.5 kHz
+     - 519.8 kHz
+     - 623.3 kHz
+     - Schematic pump and filter, extracted oscillator, bandwidth bench, signoff sim of be905ae
    * - phase_margin_temperature, least margin at the lock points a code chosen at one end of -40 to
        125 C reaches at the other
      - at least 55 deg
@@ -727,10 +733,10 @@ and is given for supply planning.
      - Source and run
    * - Supply power of the transistor loop on ``vdd`` and ``vdd_osc``, logic not included
      - at most 70 mW at tt (row power), none at ss and ff
-     - 19.55 mW
-     - 16.37 mW
-     - 24.47 mW
-     - Extracted oscillator, transistor bench, CI run of db1a25e
+     - 19.88 mW
+     - 16.67 mW
+     - 24.83 mW
+     - Extracted oscillator, transistor bench, signoff sim of c3a154f
    * - serializer_bit_errors, output bits of 40 at 6 Gb/s that differ from the two PRBS7 streams
      - 0
      - 0

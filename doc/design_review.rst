@@ -590,3 +590,21 @@ T5 to T9, U3 and U6) are listed under ``DESIGN REVIEW FINDINGS STILL OPEN`` in `
        row on the pending list, 9 of 9 faults caught). The signoff phase took 8616 s and 276.0 CPU
        minutes: the synthesizer's specification rows 6967 s, its faults 1132 s, the oscillator's
        configuration 529 s after them. 145 minutes is over CI's 120, as the README states.
+
+Findings of the later runs
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - K1
+     - serious
+     - With the kit cells extracted the main counter missed a po period at ss, so fdiv never rose.
+     - One gate per D input, TSPC load and mc registers.
+     - divider_band_counts at the corners and at ss -40 C: 10 before, 0 after.

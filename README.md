@@ -25,44 +25,45 @@ The datasheet, `doc/datasheet.rst`, gives the pins, the registers, the operating
 Every figure below names the run that made it and says whether it comes from the model, the
 schematic or the extraction. "Extracted oscillator" means that the three drawn oscillator cells
 were simulated from their layout's extraction (capacitance only) and every other block from its
-schematic. Jitter and phase noise are estimates from simulated device noise and sensitivities,
-because ngspice has no periodic noise analysis. The tables give tt, ss and ff in that order. "CI
-run" is `.ci/run` on a clean clone of commit 69f4f4e; the logic bench, the flow and every block
-bench printed the same figures there as in the CI run of f27a975. The transistor, settling and
-bandwidth benches' rows come from the CI run of db1a25e (the same on commit db1a25e); the CI run of
-9b0f40a printed the same figures in them, but for the transistor bench's ratio, idle drift and worst
-charge cycle, which come from it (its start state now calibrates 240 ns instead of 200).
+schematic. Since commit 5132fef every bench also simulates each kit standard cell from the kit's
+layout, extracted (capacitance only), as the chip will have it; "schematic" then means our
+schematic around those cells. Jitter and phase noise are estimates from simulated device noise and
+sensitivities, because ngspice has no periodic noise analysis. The tables give tt, ss and ff in
+that order. "signoff sim of X" is `signoff sim signoff/dropinsynth.toml BENCH --corner tt,ss,ff`
+on commit X, run by hand; "CI run" is `.ci/run` on a clean clone of commit 69f4f4e, for the
+benches that no kit cell reaches (filter, buffer, serializer, logic, flow) and the osc bench, which
+printed the same figures again with the kit cells extracted (signoff sim of a6fd8f6).
 
 | Figure | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|
-| Ten cycles of the whole top on transistors, started in lock at N = 30: locked (counts of 30, correction sign +1, every cycle's pump charge within 30 % of the charge deck at its error, oscillator's response ratio within 0.75-1.33) | 1 | 1 | 1 | transistor bench, CI run | extracted oscillator |
-| Response ratio (f_top - f_idle) / (f_replay - f_idle), each run's change from before the first measured edge; idle drift as a share of the replay's response | 0.883; 0.020 | 0.918; 0.080 | 0.921; 0.022 | transistor bench, CI run of 9b0f40a | extracted oscillator |
-| Worst cycle's pump charge against the charge deck, as a share of the 30 % allowed | 0.31 | 0.46 | 0.18 | transistor bench, CI run of 9b0f40a | schematic pump, extracted oscillator |
-| Code nearest 3.000 GHz and its lock voltage | 32, 0.853 V | 27, 0.810 V | 36, 0.929 V | transistor bench, CI run | extracted oscillator |
-| Supply power of the transistor loop (logic not included) | 19.55 mW | 16.37 mW | 24.47 mW | transistor bench, CI run | extracted oscillator |
-| Settling run at N = 30.25 from the window centre: settled, settling time to within 20 ps of the final mean, length of the run | 1, 3.16 us, 6.5 us | 1, 0.45 us, 4.5 us | 1, 3.64 us, 7.0 us | settling bench, CI run | schematic PFD, pump, filter, bias, lock window; oscillator and dividers fitted to the extracted oscillator |
-| Model against transistors on the settling run's phase step, largest difference over 4 us | 11.96 % | 6.52 % | 15.14 % | settling bench, CI run | model and extracted oscillator |
-| Loop's own crossover at the code nearest 3.00 GHz (pump's slope near lock), with the DC current's beside it; phase margin there | 581.5 (467.6) kHz; 65.7 deg | 517.3 (431.0) kHz; 64.9 deg | 633.4 (504.4) kHz; 66.2 deg | bandwidth bench, CI run | schematic pump and filter, extracted oscillator |
-| Pump's charge slope within 20 ps of lock against its DC current | 126.6 / 100.3 uA | 97.0 / 79.7 uA | 160.5 / 125.8 uA | bandwidth bench, CI run | schematic |
-| Integrated jitter, 10 kHz to 20 MHz, fractional mode | 1.43 ps | 1.36 ps | 1.43 ps | model bench, CI run of 71eef54 | model on the extracted oscillator, estimate |
-| Jitter of the pump and PFD / MASH / oscillator / supply (20 nV/rtHz on vdd_osc) | 1.00 / 0.85 / 0.29 / 0.30 ps | 1.08 / 0.62 / 0.29 / 0.25 ps | 0.90 / 0.96 / 0.23 / 0.35 ps | model bench, CI run of 71eef54 | model on the extracted oscillator, estimate |
-| Least phase margin over the 64 codes at their lowest and highest slope | 62.5 deg | 60.7 deg | 56.0 deg | model bench, CI run | model on the extracted oscillator |
-| Crossover at the code nearest 3.0 GHz | 517 kHz | 428 kHz | 523 kHz | model bench, CI run | model on the extracted oscillator |
-| Lock from reset, band search included (RTL around the plant model) | 11.1 us | 10.8 us | 10.6 us | model bench, CI run | model and RTL |
-| Worst fractional spur | -55.5 dBc | -56.9 dBc | -54.9 dBc | model bench, CI run | model on the extracted oscillator |
-| Tuning derived from bands and LSB weights against six codes measured directly: frequency, Kvco | 0.56 MHz, 1.0 % | 0.73 MHz, 0.51 % | 0.74 MHz, 0.76 % | model bench, CI run | extracted oscillator |
-| Reference spur (Kvco of the extracted oscillator at the preset code) | -102.5 dBc | -105.3 dBc | -99.3 dBc | spur bench, CI run | schematic pump, extracted oscillator |
+| Ten cycles of the whole top on transistors, started in lock at N = 30: locked (counts of 30, correction sign +1, every cycle's pump charge within 30 % of the charge deck at its error, oscillator's response ratio within 0.75-1.33) | 1 | 1 | 1 | transistor bench, signoff sim of c3a154f | extracted oscillator |
+| Response ratio (f_top - f_idle) / (f_replay - f_idle), each run's change from before the first measured edge; idle drift as a share of the replay's response | 0.866; 0.017 | 0.927; 0.002 | 0.974; 0.000 | transistor bench, signoff sim of c3a154f | extracted oscillator |
+| Worst cycle's pump charge against the charge deck, as a share of the 30 % allowed | 0.38 | 0.58 | 0.23 | transistor bench, signoff sim of c3a154f | schematic pump, extracted oscillator |
+| Code nearest 3.000 GHz and its lock voltage | 32, 0.853 V | 27, 0.810 V | 36, 0.929 V | transistor bench, signoff sim of c3a154f | extracted oscillator |
+| Supply power of the transistor loop (logic not included) | 19.88 mW | 16.67 mW | 24.83 mW | transistor bench, signoff sim of c3a154f | extracted oscillator |
+| Settling run at N = 30.25 from the window centre: settled, settling time to within 20 ps of the final mean, length of the run | 1, 2.79 us, 6.0 us | 1, 0.44 us, 4.5 us | 1, 3.57 us, 7.0 us | settling bench, signoff sim of be905ae | schematic PFD, pump, filter, bias, lock window; oscillator and dividers fitted to the extracted oscillator |
+| Model against transistors on the settling run's phase step, largest difference over 4 us | 14.75 % | 9.27 % | 18.38 % | settling bench, signoff sim of be905ae | model and extracted oscillator |
+| Loop's own crossover at the code nearest 3.00 GHz (pump's slope near lock), with the DC current's beside it; phase margin there | 578.5 (467.6) kHz; 65.8 deg | 519.8 (431.0) kHz; 64.8 deg | 623.3 (504.2) kHz; 66.2 deg | bandwidth bench, signoff sim of be905ae | schematic pump and filter, extracted oscillator |
+| Pump's charge slope within 20 ps of lock against its DC current | 125.9 / 100.3 uA | 97.5 / 79.7 uA | 157.8 / 125.8 uA | bandwidth bench, signoff sim of be905ae | schematic |
+| Integrated jitter, 10 kHz to 20 MHz, fractional mode | 1.48 ps | 1.42 ps | 1.47 ps | model bench, signoff sim of be905ae | model on the extracted oscillator, estimate |
+| Jitter of the pump and PFD / MASH / oscillator / supply (20 nV/rtHz on vdd_osc) | 1.06 / 0.85 / 0.30 / 0.30 ps | 1.16 / 0.62 / 0.29 / 0.25 ps | 0.95 / 0.96 / 0.23 / 0.35 ps | model bench, signoff sim of be905ae | model on the extracted oscillator, estimate |
+| Least phase margin over the 64 codes at their lowest and highest slope | 62.5 deg | 60.7 deg | 56.0 deg | model bench, signoff sim of be905ae | model on the extracted oscillator |
+| Crossover at the code nearest 3.0 GHz | 517 kHz | 428 kHz | 523 kHz | model bench, signoff sim of be905ae | model on the extracted oscillator |
+| Lock from reset, band search included (RTL around the plant model) | 11.1 us | 10.8 us | 10.6 us | model bench, signoff sim of be905ae | model and RTL |
+| Worst fractional spur | -55.5 dBc | -56.9 dBc | -54.9 dBc | model bench, signoff sim of be905ae | model on the extracted oscillator |
+| Tuning derived from bands and LSB weights against six codes measured directly: frequency, Kvco | 0.57 MHz, 1.0 % | 0.73 MHz, 0.52 % | 0.75 MHz, 0.80 % | model bench, signoff sim of be905ae | extracted oscillator |
+| Reference spur (Kvco of the extracted oscillator at the preset code) | -101.4 dBc | -103.6 dBc | -97.4 dBc | spur bench, signoff sim of be905ae | schematic pump, extracted oscillator |
 | Ripple on vdd_osc at 100 MHz that reaches -45 dBc (pushing over a few cycles) | 7.9 mV | 10.3 mV | 7.0 mV | spur bench, CI run | extracted oscillator |
-| Static phase error, worst of 10 fixed-seed mismatch samples | 32.8 ps | 41.6 ps | 27.1 ps | offset bench, CI run of 71eef54 | schematic |
-| Static phase offset with no mismatch, worst of the window's centre and edges | 10.2 ps | 11.0 ps | 10.0 ps | offset bench, CI run of 71eef54 | schematic |
-| Pump current, up/down at the window centre; Icp x R2 against tt | 100.4 / 100.4 uA; 1.000 | 0.952 | 1.049 | pump bench, CI run | schematic |
-| Pump up/down match, worst over the window | 0.25 % | -1.00 % | 0.43 % | pump bench, CI run of 71eef54 | schematic |
-| Calibration level at 125 C, and its slope | 0.594 V, -3.57 mV/C | 0.586 V, -3.58 mV/C | 0.601 V, -3.56 mV/C | pump bench, CI run | schematic |
-| PFD reset pulse | 253 ps | 329 ps | 206 ps | pfd bench, CI run | schematic |
+| Static phase error, worst of 10 fixed-seed mismatch samples | 23.2 ps | 34.0 ps | 20.6 ps | offset bench, signoff sim of be905ae | schematic |
+| Static phase offset with no mismatch, worst of the window's centre and edges | 13.0 ps | 14.7 ps | 12.1 ps | offset bench, signoff sim of be905ae | schematic |
+| Pump current, up/down at the window centre; Icp x R2 against tt | 100.4 / 100.4 uA; 1.000 | 0.952 | 1.049 | pump bench, signoff sim of be905ae | schematic |
+| Pump up/down match, worst over the window | 0.25 % | -1.02 % | 0.43 % | pump bench, signoff sim of be905ae | schematic |
+| Calibration level at 125 C, and its slope | 0.594 V, -3.57 mV/C | 0.586 V, -3.58 mV/C | 0.601 V, -3.56 mV/C | pump bench, signoff sim of be905ae | schematic |
+| PFD reset pulse | 297 ps | 390 ps | 239 ps | pfd bench, signoff sim of be905ae | schematic |
 | Loop filter zero, first and second pole | 82.9 kHz, 2.38, 15.2 MHz | 61.6 kHz, 1.81, 12.1 MHz | 112 kHz, 3.13, 19.0 MHz | filter bench, CI run | schematic |
-| Lock window, late and early fdiv | 0.99 / 0.97 ns | 1.33 / 1.33 ns | 0.75 / 0.73 ns | lock-window bench, CI run of 71eef54 | schematic |
-| Prescaler range divided correctly | 2.3-4.3 GHz | 2.3-4.3 GHz | 2.3-4.3 GHz | prescaler bench, CI run | schematic |
-| Divider: counts for N = 28 to 32, 8-cycle calibration window at 3.00 GHz, mode-control loop | right, 60, 1.50 periods | right, 60, 2.07 periods | right, 60, 1.19 periods | divider bench, CI run | schematic |
+| Lock window, late and early fdiv | 1.01 / 1.01 ns | 1.37 / 1.37 ns | 0.77 / 0.77 ns | lock-window bench, signoff sim of be905ae | schematic |
+| Prescaler range divided correctly | 2.3-4.3 GHz | 2.3-4.3 GHz | 2.3-4.3 GHz | prescaler bench, signoff sim of the commit after c3a154f | schematic |
+| Divider: counts for N = 28 to 32 at 3.00 GHz, and at 2.92 and 3.06 GHz (also at ss and -40 C), 8-cycle calibration window at 3.00 GHz, mode-control loop | right, right, 61, 1.16 periods | right, right, 60, 1.59 periods | right, right, 60, 0.99 periods | divider bench, signoff sim of c3a154f | schematic |
 | Oscillator range over the window (osc bench, see below) | 2.627-3.544 GHz | 2.543-3.535 GHz | 2.703-3.514 GHz | osc bench, CI run | extracted oscillator |
 | Start-up loop gain at code 63, high edge; same at -40 C | 5.98; 6.59 | 3.57; 4.04 | 9.22; 9.22 | startup bench, CI run | extracted oscillator |
 | Logic bench and reset test | 0 failures, 0 unknowns | | | logic bench, CI run | RTL |
@@ -204,24 +205,27 @@ each corner from the bench's own CPU line, each fault's CPU, and the specificati
 phases' wall time.
 `signoff/pending` lists every bench over its CPU target.
 
-Against the CI run of 9b0f40a, every row kept its figure within 1 % except these:
-- duty_cycle, by design: the buffer is now driven at each corner's own tank swing at codes 0 and 63
-  and read on both outputs, and ff fell from 47.58-48.20 % to 46.62-47.24 %
-  (`doc/notes/buffer-tank-swing.md`).
-- static_phase, static_phase_nominal and offset_charge_sign: the old deck integrated with ngspice's
-  `meas integ`, which switches to Simpson's rule on equal steps, read the lag cycle before it had
-  settled, let 9 of 30 samples start with a latched PFD output, and extrapolated the zero at 0.4 V
-  outside its 20 ps span. The new zeros lie within 0.3 ps of 2 ps-step references, and the samples
-  moved by up to 3.1 ps (ff sample 8). The pump gain is now the chord over 160 ps, not 40 ps, so it
-  reads 121.5, 97.4 and 151.0 uA instead of 135.3, 102.2 and 164.7 (`doc/notes/offset-bench-cpu.md`).
-- jitter at ff, 1.455 to 1.435 ps (model on the extracted oscillator, estimate): the phase-noise kicks now follow the period the run oscillates at,
-  so the 24 kicks cover one whole cycle instead of 0.71 of it; the oscillator's term moved from 0.34
-  to 0.23 ps at ff and 0.27 to 0.29 ps at ss (`doc/notes/model-bench-cpu.md`).
-- lock_window_lag at tt, 0.97 to 0.99 ns: fdiv is now a PWL source whose edges are breakpoints, and
-  the threshold sits within a few ps of 0.99 ns; finer steps give 0.99 (`doc/notes/lock-window-runtime.md`).
-- mode_control_loop at ff, 1.193 to 1.226 periods: the divider run now starts and releases earlier;
-  at ff the figure moves by about 0.1 period with the step alone, against a limit of 3
-  (`doc/notes/divider-window-runtime.md`).
+Since the CI run of 71eef54 every bench simulates the kit's standard cells from their extracted
+layout (`doc/notes/divider-counter-slow-corner.md`, `doc/notes/pfd-reset-extracted-cells.md`).
+On the first cut's counters the divider then gave no fdiv edge at ss, so the main and swallow
+counters were redrawn, and the PFD's reset line was retuned, since four extracted inverters gave
+442 ps at ss. In the hand runs of `signoff sim` on be905ae and c3a154f every row still holds at
+every corner, and these figures moved by more than 1 %:
+- pfd_reset_pulse 253, 329, 206 to 297, 390, 239 ps; the reset line's gate load sets the pump's
+  slope near lock, which sets model_agreement at ff (11.96, 6.52, 15.14 to 14.75, 9.27, 18.38 %).
+- static_phase worst of ten 32.8, 41.6, 27.1 to 23.2, 34.0, 20.6 ps; static_phase_nominal 10.2,
+  11.0, 10.0 to 13.0, 14.7, 12.1 ps; offset_charge_sign 121.5, 97.4, 151.0 to 122.7, 100.0,
+  150.5 uA; lock window 0.99/0.97, 1.33, 0.75/0.73 to 1.01, 1.37, 0.77 ns.
+- loop_bandwidth at ff 633.4 to 623.3 kHz; jitter 1.43, 1.36, 1.43 to 1.48, 1.42, 1.47 ps (model,
+  estimate; the pump and PFD term rose by 6 to 7 % with the longer reset pulse); reference_spur
+  -102.5, -105.3, -99.3 to -101.4, -103.6, -97.4 dBc.
+- mode_control_loop 1.50, 2.07, 1.19 to 1.16, 1.59, 0.99 periods (mc now comes from a TSPC
+  register, and the bench takes the ck edge before the prescaler's q1 rises); power 19.55, 16.37,
+  24.47 to 19.88, 16.67, 24.83 mW; the transistor run's worst-cycle charge share 0.31, 0.46, 0.18
+  to 0.38, 0.58, 0.23 and its response ratio 0.883, 0.918, 0.921 to 0.866, 0.927, 0.974.
+- The transistor bench took 10.8, 9.1 and 14.1 CPU minutes in those runs, against 25.1, 24.7 and
+  31.5 in the CI run of 71eef54 (its top run 6.5 CPU minutes at tt, about 12 before). The cause
+  of the drop was not traced.
 
 Against the CI run of 69f4f4e, the model, osc, spur and offset_nominal benches printed the same
 figures to their last digit. The figures of the split loop moved by design: the transistor run now

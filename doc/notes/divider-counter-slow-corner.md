@@ -48,13 +48,15 @@ Figures from a copy of the divider testbench with fin as a parameter and the two
 
 The current is the average of main and swallow counter supply current from 20 to 80 ns, with P = 7 and S = 0. For comparison, the first cut drew 0.246 mA at tt 3.0 GHz and the first pass of this fix 0.316 mA.
 
-The project's divider testbench (`signoff sim signoff/dropinsynth.toml divider`, 3.00 GHz):
+The project's divider testbench (`signoff sim signoff/dropinsynth.toml divider` of c3a154f, whose loop figure takes the ck edge before the prescaler's q1 rises) gave:
 
-| Corner | divider_failures | mode_loop_periods | cal_error | cal_count |
-|---|---|---|---|---|
-| ss | 0 | 1.59 | 0 | 60 |
-| tt | 0 | 1.16 | 0 | 61 |
-| ff | 0 | 0.92 | 0 | 60 |
+| Corner | divider_failures | band_count_errors | band_count_errors at -40 C | mode_loop_periods | cal_error | cal_count |
+|---|---|---|---|---|---|---|
+| tt | 0 | 0 | 0 | 1.16 | 0 | 61 |
+| ss | 0 | 0 | 0 | 1.59 | 0 | 60 |
+| ff | 0 | 0 | 0 | 0.99 | 0 | 60 |
+
+On the first cut's counters the same testbench gave band_count_errors = 10 at ss and at ss -40 C.
 
 ## Speed limit at ss -40 C
 
@@ -70,5 +72,5 @@ At ss -40 C the main counter sets the limit. At 3.6 GHz, with P = 7 and S = 3, i
 ## Testbench notes
 
 - The row mode_control_loop allows 3 periods, which is more than the prescaler accepts (about 2.1 to 2.5).
-- The testbench takes the last ck edge before po as the one that raised it. At ss ck to po is about one oscillator period (330 ps), so the figure can drop by a whole period with a few picoseconds of phase. Our copy reports 0.75 and 0.90 periods at ss 3.4 and 3.8 GHz for loops of 1.69 and 1.88.
+- The testbench took the last ck edge before po as the one that raised it. At ss ck to po is about one oscillator period (330 ps), so the figure could drop by a whole period with a few picoseconds of phase (0.75 and 0.90 periods at ss 3.4 and 3.8 GHz for loops of 1.69 and 1.88). It now takes the last ck edge before the prescaler's q1 rises.
 - At ss and 3.06 GHz our copy once read cal_error = -1. The calibration counter's gated clock had a runt pulse of 0.86 V when the gate closed as po rose, which the testbench counts as an edge (the threshold is VDD/2) and the counter does not.
