@@ -343,7 +343,7 @@ The divider's two testbenches ran once at four crossings of the specification's 
 
 The prescaler testbench drives the buffer from a differential sine through 200 Ω a side at 0.6 V peak, checks four output periods in division by 4 and four in division by 5 at 2.3, 2.7, 3.1, 3.5, 3.9 and 4.3 GHz, and counts a point as failed when a period is more than 0.4 input cycles off.
 
-The table is from ``signoff sim`` of the working tree after c3a154f, with the kit cells extracted and po loaded by both counters as now drawn (P = 7, S = 0, counting) and the calibration counter, at the corners and from the private configuration at the crossings.
+The table is from ``signoff sim`` of 27e4840, with the kit cells extracted and po loaded by both counters as now drawn (P = 7, S = 0, counting) and the calibration counter, at the corners and from the private configuration at the crossings.
 
 .. list-table:: Prescaler testbench
    :header-rows: 1

@@ -62,7 +62,7 @@ printed the same figures again with the kit cells extracted (signoff sim of a6fd
 | PFD reset pulse | 297 ps | 390 ps | 239 ps | pfd bench, signoff sim of be905ae | schematic |
 | Loop filter zero, first and second pole | 82.9 kHz, 2.38, 15.2 MHz | 61.6 kHz, 1.81, 12.1 MHz | 112 kHz, 3.13, 19.0 MHz | filter bench, CI run | schematic |
 | Lock window, late and early fdiv | 1.01 / 1.01 ns | 1.37 / 1.37 ns | 0.77 / 0.77 ns | lock-window bench, signoff sim of be905ae | schematic |
-| Prescaler range divided correctly | 2.3-4.3 GHz | 2.3-4.3 GHz | 2.3-4.3 GHz | prescaler bench, signoff sim of the commit after c3a154f | schematic |
+| Prescaler range divided correctly | 2.3-4.3 GHz | 2.3-4.3 GHz | 2.3-4.3 GHz | prescaler bench, signoff sim of 27e4840 | schematic |
 | Divider: counts for N = 28 to 32 at 3.00 GHz, and at 2.92 and 3.06 GHz (also at ss and -40 C), 8-cycle calibration window at 3.00 GHz, mode-control loop | right, right, 61, 1.16 periods | right, right, 60, 1.59 periods | right, right, 60, 0.99 periods | divider bench, signoff sim of c3a154f | schematic |
 | Oscillator range over the window (osc bench, see below) | 2.627-3.544 GHz | 2.543-3.535 GHz | 2.703-3.514 GHz | osc bench, CI run | extracted oscillator |
 | Start-up loop gain at code 63, high edge; same at -40 C | 5.98; 6.59 | 3.57; 4.04 | 9.22; 9.22 | startup bench, CI run | extracted oscillator |
