@@ -604,12 +604,15 @@ stretch row is printed and gates nothing. Rows that run at one corner show n/a a
      - Schematic buffer driven from a tank model at the extracted oscillator's swing at codes 0
        and 63, biased by the bias cell and loaded by the schematic serializer, worse of clk_out
        and clk_outb, buffer bench, CI run of 71eef54
-   * - jitter, integrated from 10 kHz to 20 MHz in fractional mode
+   * - jitter, integrated from 10 kHz to 20 MHz in fractional mode, linear pump at its DC current,
+       fractional spurs not included; not met at near-integer ratios in fractional mode
      - at most 1.7 ps
      - 1.48 ps
      - 1.42 ps
      - 1.47 ps
-     - Model on the extracted oscillator, estimate, model bench, signoff sim of be905ae
+     - Model on the extracted oscillator, estimate, model bench, signoff sim of be905ae. At
+       near-integer ratios such as N = 29.998 and 30.002 the pump's measured charge puts a
+       fractional spur inside the loop bandwidth, and the jitter there fails the 1.7 ps limit
    * - phase_margin, least over the 64 codes at their lowest and highest slope
      - at least 55 deg
      - 62.6 deg
@@ -622,7 +625,8 @@ stretch row is printed and gates nothing. Rows that run at one corner show n/a a
      - 10.6 us
      - 11.0 us
      - Model and RTL, model bench, CI run of f27a975
-   * - fractional_spur (stretch), worst over the fractional range
+   * - fractional_spur (stretch), worst over the fractional range, linear pump (fails -45 dBc at
+       near-integer ratios with the pump's measured charge)
      - at most -45 dBc
      - -55.6 dBc
      - -56.9 dBc

@@ -45,12 +45,12 @@ printed the same figures again with the kit cells extracted (signoff sim of a6fd
 | Model against transistors on the settling run's phase step, largest difference over 4 us | 14.75 % | 9.27 % | 18.38 % | settling bench, signoff sim of be905ae | model and extracted oscillator |
 | Loop's own crossover at the code nearest 3.00 GHz (pump's slope near lock), with the DC current's beside it; phase margin there | 578.5 (467.6) kHz; 65.8 deg | 519.8 (431.0) kHz; 64.8 deg | 623.3 (504.2) kHz; 66.2 deg | bandwidth bench, signoff sim of be905ae | schematic pump and filter, extracted oscillator |
 | Pump's charge slope within 20 ps of lock against its DC current | 125.9 / 100.3 uA | 97.5 / 79.7 uA | 157.8 / 125.8 uA | bandwidth bench, signoff sim of be905ae | schematic |
-| Integrated jitter, 10 kHz to 20 MHz, fractional mode | 1.48 ps | 1.42 ps | 1.47 ps | model bench, signoff sim of be905ae | model on the extracted oscillator, estimate |
+| Integrated jitter, 10 kHz to 20 MHz, fractional mode, linear pump at its DC current, fractional spurs not included | 1.48 ps | 1.42 ps | 1.47 ps | model bench, signoff sim of be905ae | model on the extracted oscillator, estimate |
 | Jitter of the pump and PFD / MASH / oscillator / supply (20 nV/rtHz on vdd_osc) | 1.06 / 0.85 / 0.30 / 0.30 ps | 1.16 / 0.62 / 0.29 / 0.25 ps | 0.95 / 0.96 / 0.23 / 0.35 ps | model bench, signoff sim of be905ae | model on the extracted oscillator, estimate |
 | Least phase margin over the 64 codes at their lowest and highest slope | 62.5 deg | 60.7 deg | 56.0 deg | model bench, signoff sim of be905ae | model on the extracted oscillator |
 | Crossover at the code nearest 3.0 GHz | 517 kHz | 428 kHz | 523 kHz | model bench, signoff sim of be905ae | model on the extracted oscillator |
 | Lock from reset, band search included (RTL around the plant model) | 11.1 us | 10.8 us | 10.6 us | model bench, signoff sim of be905ae | model and RTL |
-| Worst fractional spur | -55.5 dBc | -56.9 dBc | -54.9 dBc | model bench, signoff sim of be905ae | model on the extracted oscillator |
+| Worst fractional spur, linear pump (fails -45 dBc at near-integer ratios with the pump's measured charge) | -55.5 dBc | -56.9 dBc | -54.9 dBc | model bench, signoff sim of be905ae | model on the extracted oscillator |
 | Tuning derived from bands and LSB weights against six codes measured directly: frequency, Kvco | 0.57 MHz, 1.0 % | 0.73 MHz, 0.52 % | 0.75 MHz, 0.80 % | model bench, signoff sim of be905ae | extracted oscillator |
 | Reference spur (Kvco of the extracted oscillator at the preset code) | -101.4 dBc | -103.6 dBc | -97.4 dBc | spur bench, signoff sim of be905ae | schematic pump, extracted oscillator |
 | Ripple on vdd_osc at 100 MHz that reaches -45 dBc (pushing over a few cycles) | 7.9 mV | 10.3 mV | 7.0 mV | spur bench, CI run | extracted oscillator |
@@ -71,6 +71,9 @@ printed the same figures again with the kit cells extracted (signoff sim of a6fd
 | Serializer at 6 Gb/s: bit errors in 40, least distance from a crossing to a bit centre | 0, 81.0 ps | 0, 76.6 ps | 0, 79.8 ps | serializer bench, CI run | schematic |
 | Routed logic: worst setup and hold slack at the flow's slow and fast corners, routing and antenna violations | 0.16 ns, 0.09 ns, 0, 0 | | | flow bench, CI run | routed sky130hd logic |
 | Logic power, slow and fast corner of the flow (plan's line 1 mA) | 1.02 mA, 1.49 mA | | | flow bench, CI run | routed sky130hd logic |
+
+At near-integer ratios such as N = 29.998 and 30.002 the pump's measured charge puts a fractional
+spur inside the loop bandwidth, and the jitter there fails the 1.7 ps limit.
 
 The logic bench's cases and figures are in `doc/logic.rst`, the crossings of the block benches in
 `doc/corners.rst`. The phase margin at ff, open on the schematic oscillator, is met on the
