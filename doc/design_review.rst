@@ -572,10 +572,10 @@ T5 to T9, U3 and U6) are listed under ``DESIGN REVIEW FINDINGS STILL OPEN`` in `
        sweep runs coarse then fine; the osc bench's loaded rig runs on KLU; the model's kick deck
        carries the pushing points.
      - CI prints each bench's CPU at each corner, each fault's, and the phases' wall time and
-       total. CI run of 71eef54: 3467 s, the signoff phase 293.2 CPU minutes (348.3 for 9b0f40a),
-       the specification's benches 247.8 and the faults 31.4. The transistor, settling, model,
-       osc, spur, bandwidth, prescaler and divider benches, offset_nominal and the band coverage
-       stay over their shares, each with its figures in ``signoff/pending``. Tests on a toy pump
+       total. CI run of c97db68, on a host about twice as fast as that of 71eef54: 1726 s, the
+       signoff phase 129.9 CPU minutes (293.2 for 71eef54), the specification's benches 108.3 and
+       the faults 16.2. The transistor bench at ff and the prescaler and divider benches stay over
+       their shares, each with its figures in ``signoff/pending``. Tests on a toy pump
        with known zeros, a zero past the first span and past the widest, and a run short of its
        window (``tests/test_offset_bench.py``); the lock-window sweep on an ideal window cell in
        both orders of unequal thresholds (``tests/test_lock_window_bench.py``).

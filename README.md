@@ -187,23 +187,23 @@ and the oscillator's response), and the second runs the tests:
 `.ci/run` builds everything from source, runs the tests and then `signoff run` on each
 configuration in `signoff/`, and prints each bench's CPU time and the open items.
 
-The specification gives CI 30 minutes, and CI needs an 8-core machine to stay within its
-120-minute limit. On a clean clone with 8 cores, the last whole run (commit 71eef54) took 3467 s and
-exited 0: the oscillator's configuration SIGNOFF PASS, and `signoff/dropinsynth.toml` SIGNOFF OPEN,
-every failing row on the pending list (device stress at ff, temperature hold at ss and ff, the four
+The specification gives CI 30 minutes, and CI needs an 8-core machine to stay within it. On a
+clean clone with 8 cores, the last whole run (commit c97db68) took 1726 s and exited 0: the
+oscillator's configuration SIGNOFF PASS, and `signoff/dropinsynth.toml` SIGNOFF OPEN, every failing
+row on the pending list (device stress at ff, temperature hold at ss and ff, the four
 spread-spectrum rows and phase_margin_temperature, not built yet) and all nine faults caught. The
-signoff phase used 293.2 CPU minutes against the plan's 250 in 3373 s: the specification rows 2268 s
-(247.8 CPU minutes of benches, led by the transistor bench at 25 to 31 a corner, which starts first)
-and the faults 1087 s (31.4 CPU minutes). The CI run of 9b0f40a before it took 3891 s and 348.3 CPU
-minutes; the offset, pump, lock-window, prescaler, divider, osc and model benches took about 50 CPU
-minutes less between them (their notes are under `doc/notes/`). The transistor bench's CPU and the attempts to cut
-it are in `doc/notes/transistor-bench-cpu.md`.
+signoff phase used 129.9 CPU minutes against the plan's 250 in 1678 s: the specification rows 1070 s
+(108.3 CPU minutes of benches, led by the transistor bench at 9.0 to 13.9 a corner, which starts
+first) and the faults 607 s (16.2 CPU minutes). That host was about twice as fast as the one that
+ran the CI of 71eef54 (3467 s, 293.2 CPU minutes): the flow, buffer, filter and serializer benches,
+which did not change, took about half the CPU they took there. The transistor bench's CPU and the
+attempts to cut it are in `doc/notes/transistor-bench-cpu.md`.
 
 On 4 cores or fewer `.ci/run` gives the synthesizer's configuration every core and runs the
-oscillator's after it. On two cores the run of 71eef54 would take about 178 minutes by the estimate
-(total CPU over two plus the longest bench run), against CI's 120; a clean clone of 8dbf42b run with
-`taskset -c 6,7` took 8689 s (the estimate was 163 minutes) and exited 0 with the same verdicts. CI
-therefore needs 8 cores. No bench starts processes side by side, and CI prints each bench's CPU at
+oscillator's after it. On two cores the run of c97db68 would take about 79 minutes by the estimate
+(total CPU over two plus the longest bench run), within CI's 120 but over its 30; a clean clone of
+8dbf42b run with `taskset -c 6,7` on the slower host took 8689 s (the estimate was 163 minutes) and
+exited 0 with the same verdicts. CI therefore needs 8 cores. No bench starts processes side by side, and CI prints each bench's CPU at
 each corner from the bench's own CPU line, each fault's CPU, and the specification and fault
 phases' wall time.
 `signoff/pending` lists every bench over its CPU target.
@@ -213,7 +213,9 @@ layout (`doc/notes/divider-counter-slow-corner.md`, `doc/notes/pfd-reset-extract
 On the first cut's counters the divider then gave no fdiv edge at ss, so the main and swallow
 counters were redrawn, and the PFD's reset line was retuned, since four extracted inverters gave
 442 ps at ss. In the hand runs of `signoff sim` on be905ae and c3a154f every row still holds at
-every corner, and these figures moved by more than 1 %:
+every corner, the CI run of c97db68 printed the same worst figures (for example pfd_reset_pulse
+389.6 ps, model_agreement 18.38 %, loop_bandwidth 623.3 kHz, static_phase 33.95 ps, power
+19.88 mW), and these figures moved by more than 1 %:
 - pfd_reset_pulse 253, 329, 206 to 297, 390, 239 ps; the reset line's gate load sets the pump's
   slope near lock, which sets model_agreement at ff (11.96, 6.52, 15.14 to 14.75, 9.27, 18.38 %).
 - static_phase worst of ten 32.8, 41.6, 27.1 to 23.2, 34.0, 20.6 ps; static_phase_nominal 10.2,
@@ -226,9 +228,9 @@ every corner, and these figures moved by more than 1 %:
   register, and the bench takes the ck edge before the prescaler's q1 rises); power 19.55, 16.37,
   24.47 to 19.88, 16.67, 24.83 mW; the transistor run's worst-cycle charge share 0.31, 0.46, 0.18
   to 0.38, 0.58, 0.23 and its response ratio 0.883, 0.918, 0.921 to 0.866, 0.927, 0.974.
-- The transistor bench took 10.8, 9.1 and 14.1 CPU minutes in those runs, against 25.1, 24.7 and
-  31.5 in the CI run of 71eef54 (its top run 6.5 CPU minutes at tt, about 12 before). The cause
-  of the drop was not traced.
+- The transistor bench took 10.3, 9.0 and 13.9 CPU minutes in the CI run of c97db68, against
+  25.1, 24.7 and 31.5 in the CI run of 71eef54, mostly because that CI's host was about twice as
+  fast (the unchanged flow bench took 6.8 CPU minutes against 14.9).
 
 Against the CI run of 69f4f4e, the model, osc, spur and offset_nominal benches printed the same
 figures to their last digit. The figures of the split loop moved by design: the transistor run now
