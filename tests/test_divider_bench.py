@@ -46,12 +46,6 @@ def test_right_counts_give_no_error(tmp_path):
     assert len(re.findall(r"(?m)^band 3\.06 GHz: a period of", result.stdout)) == 6
 
 
-def test_a_period_one_cycle_long_is_an_error_at_each_edge(tmp_path):
-    result, figures = run(tmp_path, band_deck((PERIODS, PERIODS.replace("n2=30", "n2=31"))))
-    assert result.returncode == 0, result.stdout[-2000:]
-    assert figures["band_count_errors"] == 2
-
-
 def test_an_error_at_one_edge_only(tmp_path):
     wrong_high = PERIODS.replace("n3=31", "n3={fin > 3e9 ? 30 : 31}")
     result, figures = run(tmp_path, band_deck((PERIODS, wrong_high)))
@@ -66,17 +60,14 @@ def test_quarter_cycle_tolerance(tmp_path, n1, errors):
     assert figures["band_count_errors"] == errors
 
 
-def test_held_period_at_32_is_judged(tmp_path):
-    result, figures = run(tmp_path, band_deck((PERIODS, PERIODS.replace("n5=32", "n5=33"))))
+# one period a cycle long at both edges, the period held at 32 too long, every ratio doubled
+@pytest.mark.parametrize("periods, errors", [(PERIODS.replace("n2=30", "n2=31"), 2),
+                                             (PERIODS.replace("n5=32", "n5=33"), 2),
+                                             (".param first=20 n0=56 n1=58 n2=60 n3=62 n4=64 n5=64 n6=64", 10)])
+def test_wrong_periods_are_counted(tmp_path, periods, errors):
+    result, figures = run(tmp_path, band_deck((PERIODS, periods)))
     assert result.returncode == 0, result.stdout[-2000:]
-    assert figures["band_count_errors"] == 2
-
-
-def test_twice_the_ratio_fails_every_case(tmp_path):
-    doubled = ".param first=20 n0=56 n1=58 n2=60 n3=62 n4=64 n5=64 n6=64"
-    result, figures = run(tmp_path, band_deck((PERIODS, doubled)))
-    assert result.returncode == 0, result.stdout[-2000:]
-    assert figures["band_count_errors"] == 10
+    assert figures["band_count_errors"] == errors
 
 
 def test_a_run_too_short_for_every_ratio_fails_the_rest(tmp_path):
