@@ -9,17 +9,34 @@ DECK = Path(__file__).resolve().parents[1] / "benches" / "offset.sp"
 GAIN = 100e-6  # A a second of lead, so 0.1 fC a ps
 CYCLE = 10e-9
 
-# An ideal pump in place of the PFD, pump and bias. Over the reference's rising edge it
-# sources gain_dn times the divided clock's lead and sinks gain_up times its lag, and a
-# constant current that depends on the held level sets each level's zero.
+# An ideal pump in place of the PFD, pump and bias. fdiv follows po while two is high, as
+# the counter's flop would with no delay, or follows two itself, which rises a quarter of
+# po's period before po. Each clock is held at its peak once it has risen, so only the
+# rising edges count; the 5 ps lag of the peak nodes is the same for both. Over the
+# reference's rising edge the pump sources gain_dn times the divided clock's lead and
+# sinks gain_up times its lag, and a constant current that depends on the held level
+# sets each level's zero.
 TOY_RIG = """
 .param vdd=1.8
 vsupply vdd 0 {{vdd}}
+bflop fdiv 0 v = {flop}
+vclear clear 0 pulse(0 1 8n 10p 10p 1n 10n)
+bfdiv_peak 0 fdiv_peak i = 1e-3*(max(v(fdiv) - v(fdiv_peak), 0) - v(clear)*v(fdiv_peak))
+cfdiv_peak fdiv_peak 0 5f
+rfdiv_peak fdiv_peak 0 1e12
+bref_peak 0 ref_peak i = 1e-3*(max(v(ref) - v(ref_peak), 0) - v(clear)*v(ref_peak))
+cref_peak ref_peak 0 5f
+rref_peak ref_peak 0 1e12
 vgate gate 0 pulse(0 1 0.5n 10p 10p 4n 10n)
-bedge 0 pump i = v(gate)*({gain_dn}*max(v(fdiv) - v(ref), 0) + {gain_up}*min(v(fdiv) - v(ref), 0))/{vdd}
-bleak 0 pump i = pwl(v(held), 0.4, {leak_low}, 0.9, {leak_centre}, 1.4, {leak_high})
+bedge 0 pump i = v(gate)*({gain_dn}*max(v(fdiv_peak) - v(ref_peak), 0) + {gain_up}*min(v(fdiv_peak) - v(ref_peak), 0))/{vdd}
+bleak 0 pump i = pwl(v(held), 0.4, {leak_low}, {calibration}, {leak_calibration}, 0.9, {leak_centre}, 1.4, {leak_high})
+vcalibration xpump.vcal 0 {calibration}
 vsense pump held 0
 """
+CALIBRATION = 0.65  # V, the toy's calibration level
+FLOP = "v(two) > {vdd}/2 ? v(po) : 0"
+EARLY = "v(two)"
+TOLERANCE = 0.3  # ps, the peak nodes' numerical error
 
 
 def leak(zero_ps, gain_dn, gain_up):
@@ -28,13 +45,18 @@ def leak(zero_ps, gain_dn, gain_up):
     return gain * zero_ps * 1e-12 / CYCLE
 
 
-def run_deck(tmp_path, centre, low, high, gain_dn=GAIN, gain_up=GAIN, text=None):
+def run_deck(tmp_path, centre, low, high, calibration=None, gain_dn=GAIN, gain_up=GAIN, flop=FLOP,
+             text=None, rig=TOY_RIG):
+    """Runs the deck on the toy; calibration defaults to a zero between low and centre."""
+    if calibration is None:
+        calibration = (low + centre) / 2
     text = text or DECK.read_text()
     head, rest = text.split("* RIG\n", 1)
     tail = rest[rest.index("* HELD LEVEL\n"):]
-    rig = TOY_RIG.format(
-        gain_dn=gain_dn, gain_up=gain_up, vdd=1.8,
+    rig = rig.format(
+        gain_dn=gain_dn, gain_up=gain_up, vdd=1.8, flop=flop.format(vdd=1.8), calibration=CALIBRATION,
         leak_low=leak(low, gain_dn, gain_up),
+        leak_calibration=leak(calibration, gain_dn, gain_up),
         leak_centre=leak(centre, gain_dn, gain_up),
         leak_high=leak(high, gain_dn, gain_up))
     deck = head + rig + "\n" + tail
@@ -42,10 +64,10 @@ def run_deck(tmp_path, centre, low, high, gain_dn=GAIN, gain_up=GAIN, text=None)
     deck = re.sub(r"^\.ic .*\n(\+.*\n)*", "", deck, flags=re.M)
     path = tmp_path / "toy.sp"
     path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=120)
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=180)
     figures = {}
     for line in result.stdout.splitlines():
-        match = re.match(r"^(static_phase_ps|offset_\w+_ps|pump_gain_ua|charge_\w+_fc) = (\S+)$", line)
+        match = re.match(r"^(static_phase_ps|offset_\w+_ps|pump_gain_ua|charge_\w+_fc|\w+_rise_ps|flop_delay_ps|calibration_level_v) = (\S+)$", line)
         if match:
             figures[match.group(1)] = float(match.group(2))
     return result, figures
@@ -53,16 +75,36 @@ def run_deck(tmp_path, centre, low, high, gain_dn=GAIN, gain_up=GAIN, text=None)
 
 # KNOWN ZEROS
 def test_linear_pump_gives_each_level_zero(tmp_path):
-    result, figures = run_deck(tmp_path, centre=-7, low=-25, high=15)
+    result, figures = run_deck(tmp_path, centre=-7, low=-25, high=15, calibration=-19)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert figures["offset_centre_ps"] == pytest.approx(-7, abs=0.05)
-    assert figures["offset_low_ps"] == pytest.approx(-25, abs=0.05)
-    assert figures["offset_high_ps"] == pytest.approx(15, abs=0.05)
-    assert figures["static_phase_ps"] == pytest.approx(25, abs=0.05)
+    assert figures["offset_centre_ps"] == pytest.approx(-7, abs=TOLERANCE)
+    assert figures["offset_low_ps"] == pytest.approx(-25, abs=TOLERANCE)
+    assert figures["offset_high_ps"] == pytest.approx(15, abs=TOLERANCE)
+    assert figures["offset_calibration_ps"] == pytest.approx(-19, abs=TOLERANCE)
+    assert figures["calibration_level_v"] == pytest.approx(CALIBRATION, abs=1e-6)
+    assert figures["static_phase_ps"] == pytest.approx(25, abs=TOLERANCE)
     assert figures["pump_gain_ua"] == pytest.approx(100, rel=0.01)
     # 80 ps of lead is 8 fC, less 0.7 fC of offset
     assert figures["charge_lead_fc"] == pytest.approx(7.3, abs=0.01)
     assert figures["charge_lag_fc"] == pytest.approx(-8.7, abs=0.01)
+
+
+# FLOP DELAY AND EDGES
+@pytest.mark.parametrize("flop, delay_ps", [(FLOP, 0), (EARLY, -1e4 / 7 / 4)])
+def test_flop_delay_leaves_the_zeros_at_the_pins(tmp_path, flop, delay_ps):
+    result, figures = run_deck(tmp_path, centre=-7, low=-25, high=15, calibration=-19, flop=flop)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["flop_delay_ps"] == pytest.approx(delay_ps, abs=0.5)
+    assert figures["offset_centre_ps"] == pytest.approx(-7, abs=TOLERANCE)
+    assert figures["offset_calibration_ps"] == pytest.approx(-19, abs=TOLERANCE)
+
+
+def test_edge_times_are_ten_to_ninety_percent(tmp_path):
+    # The reference's 100 ps ramp and po's 60 ps ramp, which the toy's fdiv follows
+    result, figures = run_deck(tmp_path, centre=-7, low=-25, high=15)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["ref_rise_ps"] == pytest.approx(80, abs=1)
+    assert figures["fdiv_rise_ps"] == pytest.approx(48, abs=1)
 
 
 @pytest.mark.parametrize("zero_ps", [-30, 30])
@@ -74,15 +116,16 @@ def test_bent_pump_reads_zero_on_the_bracketing_side(tmp_path, zero_ps):
     result, figures = run_deck(tmp_path, centre=zero_ps, low=zero_ps, high=zero_ps, gain_dn=gain_dn, gain_up=gain_up)
     assert result.returncode == 0, result.stdout + result.stderr
     for name in ("offset_centre_ps", "offset_low_ps", "offset_high_ps"):
-        assert figures[name] == pytest.approx(zero_ps, abs=0.05)
+        assert figures[name] == pytest.approx(zero_ps, abs=TOLERANCE)
 
 
 # WORST LEVEL
-@pytest.mark.parametrize("centre, low, high", [(-30, 12, 5), (12, -30, 5), (5, 12, -30), (30, -12, -5)])
-def test_worst_level_in_every_position(tmp_path, centre, low, high):
-    result, figures = run_deck(tmp_path, centre, low, high)
+@pytest.mark.parametrize("centre, low, high, calibration",
+                         [(-30, 12, 5, 8), (12, -30, 5, 8), (5, 12, -30, 8), (5, 12, 8, -30), (30, -12, -5, -8)])
+def test_worst_level_in_every_position(tmp_path, centre, low, high, calibration):
+    result, figures = run_deck(tmp_path, centre, low, high, calibration)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert figures["static_phase_ps"] == pytest.approx(30, abs=0.05)
+    assert figures["static_phase_ps"] == pytest.approx(30, abs=TOLERANCE)
 
 
 # SIGN
@@ -98,8 +141,8 @@ def test_zero_past_first_span_is_bracketed(tmp_path, level, zero_ps):
     zeros = {"centre": -7, "low": -25, "high": 15, level: zero_ps}
     result, figures = run_deck(tmp_path, **zeros)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert figures[f"offset_{level}_ps"] == pytest.approx(zero_ps, abs=0.05)
-    assert figures["static_phase_ps"] == pytest.approx(abs(zero_ps), abs=0.05)
+    assert figures[f"offset_{level}_ps"] == pytest.approx(zero_ps, abs=TOLERANCE)
+    assert figures["static_phase_ps"] == pytest.approx(abs(zero_ps), abs=TOLERANCE)
     assert figures["pump_gain_ua"] == pytest.approx(100, rel=0.01)
 
 
@@ -124,4 +167,28 @@ def test_a_run_short_of_its_window_stops_the_deck(tmp_path):
     result, figures = run_deck(tmp_path, centre=-7, low=-15, high=15, text=short)
     assert result.returncode != 0
     assert "before the window's end" in result.stdout
+    assert "static_phase_ps" not in figures
+
+
+def test_dead_divided_clock_stops_the_deck(tmp_path):
+    result, figures = run_deck(tmp_path, centre=-7, low=-15, high=15, flop="0")
+    assert result.returncode != 0
+    assert "no rising edge" in result.stdout
+    assert "static_phase_ps" not in figures
+
+
+def test_divided_clock_high_at_the_start_stops_the_deck(tmp_path):
+    high = "time < 0.2n ? {vdd} : (" + FLOP + ")"
+    result, figures = run_deck(tmp_path, centre=-7, low=-15, high=15, flop=high)
+    assert result.returncode != 0
+    assert "fdiv starts high" in result.stdout
+    assert "static_phase_ps" not in figures
+
+
+def test_calibration_level_outside_the_window_stops_the_deck(tmp_path):
+    outside = TOY_RIG.replace("vcalibration xpump.vcal 0 {calibration}", "vcalibration xpump.vcal 0 0.3")
+    assert outside != TOY_RIG
+    result, figures = run_deck(tmp_path, centre=-7, low=-15, high=15, rig=outside)
+    assert result.returncode != 0
+    assert "outside the control window" in result.stdout
     assert "static_phase_ps" not in figures
