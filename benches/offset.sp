@@ -112,6 +112,11 @@ set two_delay = "$&two_delay"
 alter @vpo[pulse] = [ 0 $supply $po_delay 60p 60p 654p 1.4286n ]
 alter @vtwo[pulse] = [ 0 $supply $two_delay 60p 60p 1.3686n 10n ]
 tran 2p 5n 0 1n
+let run_end = time[length(time) - 1]
+if run_end lt 4.5e-9
+  echo "Error: the delay run ends at $&run_end s, before its edges' window ends at 4.5 ns"
+  quit 1
+end
 let found_ref = -1
 let found_fdiv = -1
 let found_ref_low = -1
@@ -157,7 +162,7 @@ while level lt 4
 
   * THREE RUNS A LEVEL
   * Runs 0 and 1 are the span's ends and integrate the first cycle, whose charge is
-  * within 3 % of the settled one. Run 2 is placed at the chord's zero and integrates
+  * within 4 % of the settled one at tt. Run 2 is placed at the chord's zero and integrates
   * the second cycle, and the zero is read on the chord from run 2 to the end of
   * opposite charge, so the ends' error reaches it scaled by run 2's small charge.
   * Every zero is read on the phases measured at the pins.

@@ -160,35 +160,31 @@ def test_dead_pump_stops_the_deck(tmp_path):
     assert "static_phase_ps" not in figures
 
 
-def test_a_run_short_of_its_window_stops_the_deck(tmp_path):
+# Each case: a change to the deck's text, the toy rig or the toy flop, and the deck's message.
+STOPS = {
+    "run short of its window": (("let run_to = window_to + 0.5e-9", "let run_to = window_to - 1e-9"), None, FLOP,
+                                "before the window's end"),
+    "short delay run": (("tran 2p 5n 0 1n", "tran 2p 4n 0 1n"), None, FLOP, "the delay run ends"),
+    "dead divided clock": (None, None, "0", "no rising edge"),
+    "divided clock high at the start": (None, None, "time < 0.2n ? {vdd} : (" + FLOP + ")", "fdiv starts high"),
+    "calibration level outside the window": (
+        None, ("vcalibration xpump.vcal 0 {calibration}", "vcalibration xpump.vcal 0 0.3"), FLOP,
+        "outside the control window"),
+}
+
+
+@pytest.mark.parametrize("case", list(STOPS))
+def test_a_broken_input_stops_the_deck(tmp_path, case):
+    deck_change, rig_change, flop, message = STOPS[case]
     text = DECK.read_text()
-    assert "let run_to = window_to + 0.5e-9" in text
-    short = text.replace("let run_to = window_to + 0.5e-9", "let run_to = window_to - 1e-9")
-    result, figures = run_deck(tmp_path, centre=-7, low=-15, high=15, text=short)
+    rig = TOY_RIG
+    if deck_change:
+        assert deck_change[0] in text
+        text = text.replace(*deck_change)
+    if rig_change:
+        assert rig_change[0] in rig
+        rig = rig.replace(*rig_change)
+    result, figures = run_deck(tmp_path, centre=-7, low=-15, high=15, flop=flop, text=text, rig=rig)
     assert result.returncode != 0
-    assert "before the window's end" in result.stdout
-    assert "static_phase_ps" not in figures
-
-
-def test_dead_divided_clock_stops_the_deck(tmp_path):
-    result, figures = run_deck(tmp_path, centre=-7, low=-15, high=15, flop="0")
-    assert result.returncode != 0
-    assert "no rising edge" in result.stdout
-    assert "static_phase_ps" not in figures
-
-
-def test_divided_clock_high_at_the_start_stops_the_deck(tmp_path):
-    high = "time < 0.2n ? {vdd} : (" + FLOP + ")"
-    result, figures = run_deck(tmp_path, centre=-7, low=-15, high=15, flop=high)
-    assert result.returncode != 0
-    assert "fdiv starts high" in result.stdout
-    assert "static_phase_ps" not in figures
-
-
-def test_calibration_level_outside_the_window_stops_the_deck(tmp_path):
-    outside = TOY_RIG.replace("vcalibration xpump.vcal 0 {calibration}", "vcalibration xpump.vcal 0 0.3")
-    assert outside != TOY_RIG
-    result, figures = run_deck(tmp_path, centre=-7, low=-15, high=15, rig=outside)
-    assert result.returncode != 0
-    assert "outside the control window" in result.stdout
+    assert message in result.stdout
     assert "static_phase_ps" not in figures

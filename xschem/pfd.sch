@@ -10,8 +10,8 @@ T {RESET} -100 880 0 0 0.4 0.4 {}
 T {UP OUTPUTS} -100 1200 0 0 0.4 0.4 {}
 T {DOWN OUTPUTS} -100 1700 0 0 0.4 0.4 {}
 T {WIRE LOADS (estimates)} 1300 -160 0 0 0.4 0.4 {}
-N -100 0 -40 0 {lab=ref}
-N 40 0 140 0 {lab=refb}
+N -100 0 -20 0 {lab=ref}
+N 20 0 140 0 {lab=refb}
 N 260 20 440 20 {lab=a2}
 N 560 60 620 60 {lab=ub}
 N 620 60 620 -60 {lab=ub}
@@ -30,8 +30,8 @@ N 900 240 900 320 {lab=a7}
 N 900 320 420 320 {lab=a7}
 N 420 320 420 240 {lab=a7}
 N 420 240 440 240 {lab=a7}
-N -100 560 -40 560 {lab=fdiv}
-N 40 560 140 560 {lab=fdivb}
+N -100 560 -20 560 {lab=fdiv}
+N 20 560 140 560 {lab=fdivb}
 N 260 580 440 580 {lab=b2}
 N 560 620 620 620 {lab=db}
 N 620 620 620 500 {lab=db}
@@ -79,8 +79,17 @@ C {devices/opin.sym} 640 1800 0 0 {name=p5 lab=dn}
 C {devices/opin.sym} 640 2000 0 0 {name=p6 lab=dnb}
 C {devices/iopin.sym} -100 -100 0 1 {name=p7 lab=vdd}
 C {devices/iopin.sym} -100 -60 0 1 {name=p8 lab=vss}
-C {sky130_stdcells/inv_1.sym} 0 0 0 0 {name=xa1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-T {minimum, rising edge sets} -40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -50 0 0 {name=MA1P L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -80 0 1 {name=l96 lab=vdd}
+C {devices/lab_pin.sym} 20 -50 0 1 {name=l97 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 50 0 0 {name=MA1N L=0.15 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 80 0 1 {name=l98 lab=vss}
+C {devices/lab_pin.sym} 20 50 0 1 {name=l99 lab=vss}
+N -20 -50 -20 50 {lab=ref}
+N 20 -20 20 20 {lab=refb}
+T {MA1N lvt 3.5/0.15 against MA1P 0.65/0.15: trips
+early on a slow edge by about what
+the slow edge costs the gates after it} -240 100 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand2_1.sym} 200 20 0 0 {name=xa2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 T {minimum, input gate} 160 70 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand3_1.sym} 500 60 0 0 {name=xa3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
@@ -96,8 +105,17 @@ C {devices/lab_pin.sym} 660 180 0 1 {name=l4 lab=a6}
 C {devices/lab_pin.sym} 900 280 0 1 {name=l5 lab=a7}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l6 lab=ub}
 C {devices/lab_pin.sym} 80 0 0 1 {name=l7 lab=refb}
-C {sky130_stdcells/inv_1.sym} 0 560 0 0 {name=xb1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-T {minimum, rising edge sets} -40 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 510 0 0 {name=MB1P L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 480 0 1 {name=l100 lab=vdd}
+C {devices/lab_pin.sym} 20 510 0 1 {name=l101 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 610 0 0 {name=MB1N L=0.15 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 640 0 1 {name=l102 lab=vss}
+C {devices/lab_pin.sym} 20 610 0 1 {name=l103 lab=vss}
+N -20 510 -20 610 {lab=fdiv}
+N 20 540 20 580 {lab=fdivb}
+T {MB1N lvt 3.5/0.15 against MB1P 0.65/0.15: trips
+early on a slow edge by about what
+the slow edge costs the gates after it} -240 660 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand2_1.sym} 200 580 0 0 {name=xb2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 T {minimum, input gate} 160 630 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand3_1.sym} 500 620 0 0 {name=xb3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}

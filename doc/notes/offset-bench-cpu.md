@@ -1,12 +1,14 @@
 # Offset bench: CPU time and the zero crossing
 
-The offset deck finds, at each held level of the control window (centre, 0.4 V and vdd - 0.4 V), the divided clock's phase at which the net charge of a cycle into the filter is zero. The static-phase row runs it for ten mismatch samples at every corner, and the nominal rows run it once without mismatch.
+The offset deck finds, at each held level (the control window's centre, 0.4 V and vdd - 0.4 V, and the pump's own calibration level), the divided clock's phase at which the net charge of a cycle into the filter is zero. The static-phase row runs it for ten mismatch samples at every corner, and the nominal rows run it once without mismatch.
+
+fdiv comes from the main counter's output flop (the kit's dfxtp_2), clocked by po at seven periods a reference cycle and loaded as on the top, and the lock window loads up and dn. A first run of 5 ns measures the time from po's mid-supply crossing to fdiv's at the PFD pin, and every later run places po from it. Phases are measured at the pins, fdiv's mid-supply crossing minus the reference's, and every chord and zero is read on those measured phases.
 
 ## How the deck measures
 
 Each run holds one phase from the operating point, so no run carries the memory of another phase. At each level:
 
-- Runs 0 and 1 put the divided clock 80 ps ahead of and behind the reference and integrate the first cycle.
+- Runs 0 and 1 put the divided clock 80 ps ahead of and behind the reference and integrate the first cycle, which starts 3 ns before the reference's edge.
 - If both charges have the same sign, the two runs are repeated at twice the phase, up to 1.28 ns, and past that the deck stops with an error. A healthy pump never needs this; a broken one (DN mirror halved, for example) still gets a figure, and so fails its row rather than voiding the run.
 - Run 2 is placed at the zero of the chord between the two ends and integrates the second cycle.
 - The zero is read on the chord from run 2 to the end whose charge has the opposite sign, so it is always bracketed by two runs.
@@ -15,12 +17,15 @@ The charge is the trapezoidal integral of the pump current (`integ()`), which is
 
 | Figure | Meaning |
 |---|---|
-| offset_centre_ps, offset_low_ps, offset_high_ps | Zero crossing at each level, divided-clock edge minus reference edge |
-| static_phase_ps | Largest magnitude of the three |
+| offset_centre_ps, offset_low_ps, offset_high_ps, offset_calibration_ps | Zero crossing at each level, divided-clock edge minus reference edge at the pins |
+| static_phase_ps | Largest magnitude of the four |
+| calibration_level_v | The pump's calibration level, read at the operating point |
+| flop_delay_ps | po's mid-supply crossing to fdiv's at the PFD pin |
+| ref_rise_ps, fdiv_rise_ps | 10 to 90 % rise times at the PFD pins |
 | charge_lead_fc, charge_lag_fc | Charge of the first cycle at the centre's span ends, 80 ps of lead and of lag |
-| pump_gain_ua | Their difference over the 160 ps between them |
+| pump_gain_ua | Their difference over the measured phases between them |
 
-The ends' first-cycle charge is within about 3 % of the settled one, and sometimes off by a common 0.25 fC (nominal tt at vdd - 0.4 V). That moves the chord's zero by up to 2 ps, but the final zero sees the far end's error only scaled by run 2's charge over the far end's, which is a few hundredths.
+The ends' first-cycle charge is within about 4 % of the settled one (3.3 % and 0.9 % at 80 ps of lead and lag, nominal tt, with fdiv from the counter's flop), and sometimes off by a common 0.25 fC (nominal tt at vdd - 0.4 V). That moves the chord's zero by up to 2 ps, but the final zero sees the far end's error only scaled by run 2's charge over the far end's, which is a few hundredths.
 
 ## What the old deck got wrong
 
