@@ -221,9 +221,9 @@ Values and roots from the filter's AC response with 1 pF of varactor estimate on
 Static phase offset before mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-PFD, pump and bias with the pump node held, from a short deck outside CI that interpolates
-the net charge over one cycle to zero between divided edges 30 ps early and 10 ps late.
-Negative means the divided edge leads.
+Offset bench without mismatch (schematic PFD, pump and bias, kit cells extracted, fdiv from the
+main counter's output flop with the top's loads), signoff sim of c63b23e. The phase is fdiv's
+mid-supply crossing at the PFD pin minus the reference's, so negative means fdiv leads.
 
 .. list-table::
    :header-rows: 1
@@ -232,18 +232,22 @@ Negative means the divided edge leads.
      - Low edge (ps)
      - Centre (ps)
      - High edge (ps)
+     - Calibration level (ps)
    * - tt
-     - -10.3
-     - -7.3
-     - -2.8
+     - -4.3
+     - 3.3
+     - 8.1
+     - 7.3 at 0.960 V
    * - ss
-     - -11.1
-     - -9.1
-     - -7.6
+     - -14.5
+     - -8.6
+     - -6.9
+     - -19.8 at 0.586 V
    * - ff
-     - -9.7
-     - -8.8
-     - -2.9
+     - 4.8
+     - 9.3
+     - 17.6
+     - 19.5 at 1.189 V
 
 Lock window at the corners and crossings
 ----------------------------------------

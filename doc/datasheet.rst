@@ -36,7 +36,8 @@ Since commit 5132fef every bench simulates each kit standard cell from the kit's
 (capacitance only), so "schematic" means our schematic around extracted kit cells. "signoff sim
 of X" is ``signoff sim signoff/dropinsynth.toml BENCH --corner tt,ss,ff`` run by hand on commit X.
 The rows that the kit cells reach were run again that way on the PFD and counters that the
-extraction needed (commits be905ae and c3a154f).
+extraction needed (commits be905ae and c3a154f), and the rows that the PFD reaches on its input
+stages for the divider's edge (commit c63b23e).
 
 Block diagram
 -------------
@@ -590,12 +591,13 @@ stretch row is printed and gates nothing. Rows that run at one corner show n/a a
      - -97.4 dBc
      - Schematic PFD and pump with the extracted oscillator's Kvco at the preset code, spur bench,
        signoff sim of be905ae
-   * - static_phase, worst of 10 fixed-seed mismatch samples, no trim
+   * - static_phase, worst of 10 fixed-seed mismatch samples, no trim, fdiv from the main counter's
+       output flop
      - at most 80 ps
-     - 23.2 ps
-     - 34.0 ps
-     - 20.6 ps
-     - Schematic, offset bench, signoff sim of be905ae
+     - 28.9 ps
+     - 37.9 ps
+     - 35.8 ps
+     - Schematic, offset bench, signoff sim of c63b23e
    * - duty_cycle at the serializer's clock input, 10 fixed-seed mismatch samples, no trim
      - 45 to 55 %
      - 49.20 to 50.21 %
@@ -657,7 +659,7 @@ stretch row is printed and gates nothing. Rows that run at one corner show n/a a
      - n/a
      - n/a
      - Schematic loop blocks, oscillator and dividers fitted to the extracted oscillator, settling
-       bench, signoff sim of be905ae
+       bench, signoff sim of c63b23e
    * - lock_settling_every_corner, as lock_settling_typical (1 = settled)
      - 1
      - 1
@@ -667,17 +669,17 @@ stretch row is printed and gates nothing. Rows that run at one corner show n/a a
    * - model_agreement, model against transistors on the settling run's phase step, largest
        difference over 4 us
      - at most 20 %
-     - 14.75 %
-     - 9.27 %
-     - 18.38 %
-     - Model and extracted oscillator, settling bench, signoff sim of be905ae
+     - 15.11 %
+     - 9.47 %
+     - 16.30 %
+     - Model and extracted oscillator, settling bench, signoff sim of c63b23e
    * - loop_bandwidth, the loop's own crossover at the code nearest 3.00 GHz from the pump's charge
        slope near lock
      - 375 to 700 kHz
-     - 578.5 kHz
-     - 519.8 kHz
-     - 623.3 kHz
-     - Schematic pump and filter, extracted oscillator, bandwidth bench, signoff sim of be905ae
+     - 560.4 kHz
+     - 512.6 kHz
+     - 619.7 kHz
+     - Schematic pump and filter, extracted oscillator, bandwidth bench, signoff sim of c63b23e
    * - phase_margin_temperature, least margin at the lock points a code chosen at one end of -40 to
        125 C reaches at the other
      - at least 55 deg

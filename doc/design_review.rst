@@ -249,8 +249,8 @@ Review of the first cut
      - minor
      - Static phase offset before any mismatch reached -35.5 ps at the ss high edge.
      - Find the cause and bring the offset under 20 ps over the window at every corner.
-     - The offset bench without mismatch prints the offset at the window's centre and edges, held
-       at 20 ps by the project's row static_phase_nominal. The cause and fix are in
+     - The offset bench without mismatch prints the offset at the window's centre and edges and at
+       the calibration level, held at 20 ps by the project's row static_phase_nominal. The cause and fix are in
        ``doc/notes/pump-static-offset.md``.
    * - D11
      - minor
@@ -608,3 +608,9 @@ Findings of the later runs
      - With the kit cells extracted the main counter missed a po period at ss, so fdiv never rose.
      - One gate per D input, TSPC load and mc registers.
      - divider_band_counts at the corners and at ss -40 C: 10 before, 0 after.
+   * - K2
+     - serious
+     - fdiv from the counter's flop, as on the top: static_phase 82.0 ps at ss.
+     - Skewed lvt input inverters in the PFD.
+     - The offset bench drives fdiv from that flop at four held levels: 81.96 ps before, 37.87 ps
+       after, at ss.

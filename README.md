@@ -38,13 +38,13 @@ printed the same figures again with the kit cells extracted (signoff sim of a6fd
 |---|---|---|---|---|---|
 | Ten cycles of the whole top on transistors, started in lock at N = 30: locked (counts of 30, correction sign +1, every cycle's pump charge within 30 % of the charge deck at its error, oscillator's response ratio within 0.75-1.33) | 1 | 1 | 1 | transistor bench, signoff sim of c3a154f | extracted oscillator |
 | Response ratio (f_top - f_idle) / (f_replay - f_idle), each run's change from before the first measured edge; idle drift as a share of the replay's response | 0.866; 0.017 | 0.927; 0.002 | 0.974; 0.000 | transistor bench, signoff sim of c3a154f | extracted oscillator |
-| Worst cycle's pump charge against the charge deck, as a share of the 30 % allowed | 0.38 | 0.58 | 0.23 | transistor bench, signoff sim of c3a154f | schematic pump, extracted oscillator |
+| Worst cycle's pump charge against the charge deck, as a share of the 30 % allowed | 0.06 | 0.14 | 0.17 | transistor bench, signoff sim of c63b23e | schematic pump, extracted oscillator |
 | Code nearest 3.000 GHz and its lock voltage | 32, 0.853 V | 27, 0.810 V | 36, 0.929 V | transistor bench, signoff sim of c3a154f | extracted oscillator |
 | Supply power of the transistor loop (logic not included) | 19.88 mW | 16.67 mW | 24.83 mW | transistor bench, signoff sim of c3a154f | extracted oscillator |
-| Settling run at N = 30.25 from the window centre: settled, settling time to within 20 ps of the final mean, length of the run | 1, 2.79 us, 6.0 us | 1, 0.44 us, 4.5 us | 1, 3.57 us, 7.0 us | settling bench, signoff sim of be905ae | schematic PFD, pump, filter, bias, lock window; oscillator and dividers fitted to the extracted oscillator |
-| Model against transistors on the settling run's phase step, largest difference over 4 us | 14.75 % | 9.27 % | 18.38 % | settling bench, signoff sim of be905ae | model and extracted oscillator |
-| Loop's own crossover at the code nearest 3.00 GHz (pump's slope near lock), with the DC current's beside it; phase margin there | 578.5 (467.6) kHz; 65.8 deg | 519.8 (431.0) kHz; 64.8 deg | 623.3 (504.2) kHz; 66.2 deg | bandwidth bench, signoff sim of be905ae | schematic pump and filter, extracted oscillator |
-| Pump's charge slope within 20 ps of lock against its DC current | 125.9 / 100.3 uA | 97.5 / 79.7 uA | 157.8 / 125.8 uA | bandwidth bench, signoff sim of be905ae | schematic |
+| Settling run at N = 30.25 from the window centre: settled, settling time to within 20 ps of the final mean, length of the run | 1, 3.16 us, 6.5 us | 1, 0.43 us, 4.5 us | 1, 3.49 us, 7.0 us | settling bench, signoff sim of c63b23e | schematic PFD, pump, filter, bias, lock window; oscillator and dividers fitted to the extracted oscillator |
+| Model against transistors on the settling run's phase step, largest difference over 4 us | 15.11 % | 9.47 % | 16.30 % | settling bench, signoff sim of c63b23e | model and extracted oscillator |
+| Loop's own crossover at the code nearest 3.00 GHz (pump's slope near lock), with the DC current's beside it; phase margin there | 560.4 (467.6) kHz; 66.0 deg | 512.6 (431.0) kHz; 65.0 deg | 619.7 (504.2) kHz; 66.3 deg | bandwidth bench, signoff sim of c63b23e | schematic pump and filter, extracted oscillator |
+| Pump's charge slope within 20 ps of lock against its DC current | 121.7 / 100.3 uA | 96.0 / 79.7 uA | 156.8 / 125.8 uA | bandwidth bench, signoff sim of c63b23e | schematic |
 | Integrated jitter, 10 kHz to 20 MHz, fractional mode, linear pump at its DC current, fractional spurs not included | 1.48 ps | 1.42 ps | 1.47 ps | model bench, signoff sim of be905ae | model on the extracted oscillator, estimate |
 | Jitter of the pump and PFD / MASH / oscillator / supply (20 nV/rtHz on vdd_osc) | 1.06 / 0.85 / 0.30 / 0.30 ps | 1.16 / 0.62 / 0.29 / 0.25 ps | 0.95 / 0.96 / 0.23 / 0.35 ps | model bench, signoff sim of be905ae | model on the extracted oscillator, estimate |
 | Least phase margin over the 64 codes at their lowest and highest slope | 62.5 deg | 60.7 deg | 56.0 deg | model bench, signoff sim of be905ae | model on the extracted oscillator |
@@ -54,14 +54,14 @@ printed the same figures again with the kit cells extracted (signoff sim of a6fd
 | Tuning derived from bands and LSB weights against six codes measured directly: frequency, Kvco | 0.57 MHz, 1.0 % | 0.73 MHz, 0.52 % | 0.75 MHz, 0.80 % | model bench, signoff sim of be905ae | extracted oscillator |
 | Reference spur (Kvco of the extracted oscillator at the preset code) | -101.4 dBc | -103.6 dBc | -97.4 dBc | spur bench, signoff sim of be905ae | schematic pump, extracted oscillator |
 | Ripple on vdd_osc at 100 MHz that reaches -45 dBc (pushing over a few cycles) | 7.9 mV | 10.3 mV | 7.0 mV | spur bench, CI run | extracted oscillator |
-| Static phase error, worst of 10 fixed-seed mismatch samples | 23.2 ps | 34.0 ps | 20.6 ps | offset bench, signoff sim of be905ae | schematic |
-| Static phase offset with no mismatch, worst of the window's centre and edges | 13.0 ps | 14.7 ps | 12.1 ps | offset bench, signoff sim of be905ae | schematic |
+| Static phase error, worst of 10 fixed-seed mismatch samples, fdiv from the main counter's output flop | 28.9 ps | 37.9 ps | 35.8 ps | offset bench, signoff sim of c63b23e | schematic |
+| Static phase offset with no mismatch, worst of the window's centre and edges and the calibration level | 8.1 ps | 19.8 ps | 19.5 ps | offset bench, signoff sim of c63b23e | schematic |
 | Pump current, up/down at the window centre; Icp x R2 against tt | 100.4 / 100.4 uA; 1.000 | 0.952 | 1.049 | pump bench, signoff sim of be905ae | schematic |
 | Pump up/down match, worst over the window | 0.25 % | -1.02 % | 0.43 % | pump bench, signoff sim of be905ae | schematic |
 | Calibration level at 125 C, and its slope | 0.594 V, -3.57 mV/C | 0.586 V, -3.58 mV/C | 0.601 V, -3.56 mV/C | pump bench, signoff sim of be905ae | schematic |
 | PFD reset pulse | 297 ps | 390 ps | 239 ps | pfd bench, signoff sim of be905ae | schematic |
 | Loop filter zero, first and second pole | 82.9 kHz, 2.38, 15.2 MHz | 61.6 kHz, 1.81, 12.1 MHz | 112 kHz, 3.13, 19.0 MHz | filter bench, CI run | schematic |
-| Lock window, late and early fdiv | 1.01 / 1.01 ns | 1.37 / 1.37 ns | 0.77 / 0.77 ns | lock-window bench, signoff sim of be905ae | schematic |
+| Lock window, late and early fdiv | 1.01 / 0.99 ns | 1.37 / 1.37 ns | 0.77 / 0.77 ns | lock-window bench, signoff sim of c63b23e | schematic |
 | Prescaler range divided correctly | 2.3-4.3 GHz | 2.3-4.3 GHz | 2.3-4.3 GHz | prescaler bench, signoff sim of 27e4840 | schematic |
 | Divider: counts for N = 28 to 32 at 3.00 GHz, and at 2.92 and 3.06 GHz (also at ss and -40 C), 8-cycle calibration window at 3.00 GHz, mode-control loop | right, right, 61, 1.16 periods | right, right, 60, 1.59 periods | right, right, 60, 0.99 periods | divider bench, signoff sim of c3a154f | schematic |
 | Oscillator range over the window (osc bench, see below) | 2.627-3.544 GHz | 2.543-3.535 GHz | 2.703-3.514 GHz | osc bench, CI run | extracted oscillator |
@@ -208,6 +208,18 @@ exited 0 with the same verdicts. CI therefore needs 8 cores. No bench starts pro
 each corner from the bench's own CPU line, each fault's CPU, and the specification and fault
 phases' wall time.
 `signoff/pending` lists every bench over its CPU target.
+
+The offset bench drives fdiv from the main counter's output flop (the kit's dfxtp_2) with the
+top's loads, and holds the pump node at the pump's own calibration level as well as at the window's
+centre and edges. At the PFD pin the flop's edge takes 257, 307 and 235 ps from 10 to 90 % at tt,
+ss and ff, against the reference's 80 ps, so each PFD input is a skewed lvt inverter that trips
+early on a slow edge (`doc/notes/pfd-divider-edge.md`). static_phase_nominal holds by 0.2 ps at ss
+and 0.5 ps at ff, both at the calibration level. In the hand runs of `signoff sim` on c63b23e of
+every bench that the PFD reaches, every row holds at every corner, and these figures moved by more
+than 1 %: model_agreement 14.75, 9.27, 18.38 to 15.11, 9.47, 16.30 %, the settling time at tt 2.79
+to 3.16 us, loop_bandwidth at tt and ss 578.5, 519.8 to 560.4, 512.6 kHz (the pump's slope near
+lock at tt 125.9 to 121.7 uA), the transistor run's worst-cycle charge share 0.38, 0.58, 0.23 to
+0.06, 0.14, 0.17, and the lock window's early edge at tt 1.01 to 0.99 ns.
 
 Since the CI run of 71eef54 every bench simulates the kit's standard cells from their extracted
 layout (`doc/notes/divider-counter-slow-corner.md`, `doc/notes/pfd-reset-extracted-cells.md`).
