@@ -7,8 +7,9 @@ static phase offset of the PFD and pump
 
 * RIG
 * One PFD, pump and bias, so that the runs at the centre and both edges of the control
-* window, at the calibration level and at every phase, see the same mismatch sample. The pump node is held through
-* vsense; the filter's C1 holds it within a millivolt over a cycle in lock.
+* window, at the calibration level and at every phase, see the same mismatch sample.
+* The pump node is held through vsense; the filter's C1 holds it within a millivolt over
+* a cycle in lock.
 vsupply vdd 0 {vdd}
 xbias 0 iref_pump iref_cml vdd 0 bias
 xdiode iref_cml iref_cml vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=4 m=4
@@ -140,7 +141,7 @@ meas tran found_ref_low when v(ref)=$low rise=1 td=1n
 meas tran found_ref_high when v(ref)=$high rise=1 td=1n
 meas tran found_fdiv_low when v(fdiv)=$low rise=1 td=2n
 meas tran found_fdiv_high when v(fdiv)=$high rise=1 td=2n
-if found_ref lt 0 | found_fdiv lt 0 | found_ref_high lt 0 | found_fdiv_high lt 0
+if found_ref lt 0 | found_fdiv lt 0 | found_ref_low lt 0 | found_ref_high lt 0 | found_fdiv_low lt 0 | found_fdiv_high lt 0
   echo "Error: no rising edge of the reference or of fdiv at the PFD pins in the delay run"
   quit 1
 end

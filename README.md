@@ -187,21 +187,22 @@ and the oscillator's response), and the second runs the tests:
 `.ci/run` builds everything from source, runs the tests and then `signoff run` on each
 configuration in `signoff/`, and prints each bench's CPU time and the open items.
 
-The specification gives CI 30 minutes, and CI needs an 8-core machine to stay within it. On a
-clean clone with 8 cores, the last whole run (commit bf86b90) took 1736 s and exited 0: the
-oscillator's configuration SIGNOFF PASS, and `signoff/dropinsynth.toml` SIGNOFF OPEN, every failing
-row on the pending list (device stress at ff, temperature hold at ss and ff, the four
-spread-spectrum rows and phase_margin_temperature, not built yet) and all nine faults caught. The
-signoff phase used 136.4 CPU minutes against the plan's 250 in 1690 s: the specification rows 1094 s
-(113.8 CPU minutes of benches, led by the transistor bench at 9.3 to 15.3 a corner, which starts
-first) and the faults 595 s (16.6 CPU minutes). The run of c97db68 before it took 1726 s and 129.9
-CPU minutes. The host of both runs was about twice as fast as the one that
+The specification gives CI 30 minutes, and CI needs an 8-core machine to come near it. On a
+clean clone with 8 cores, the last whole run (commit 49a6758) took 1968 s, over the 30 minutes,
+and exited 0: the oscillator's configuration SIGNOFF PASS, and `signoff/dropinsynth.toml` SIGNOFF
+OPEN, every failing row on the pending list (device stress at ff, temperature hold at ss and ff,
+the four spread-spectrum rows and phase_margin_temperature, not built yet) and all nine faults
+caught. The signoff phase used 157.7 CPU minutes against the plan's 250: the specification rows
+139.4 (led by the transistor bench at 11.1 to 16.6 a corner, which starts first) and the faults
+18.2. The offset bench, with fdiv from the counter's flop, took 20.2 of them against its 13
+(`doc/notes/offset-bench-cpu.md`). The runs of c97db68 and bf86b90 before it took 1726 and 1736 s
+and 129.9 and 136.4 CPU minutes. The host of these runs was about twice as fast as the one that
 ran the CI of 71eef54 (3467 s, 293.2 CPU minutes): the flow, buffer, filter and serializer benches,
 which did not change, took about half the CPU they took there. The transistor bench's CPU and the
 attempts to cut it are in `doc/notes/transistor-bench-cpu.md`.
 
 On 4 cores or fewer `.ci/run` gives the synthesizer's configuration every core and runs the
-oscillator's after it. On two cores the run of bf86b90 would take about 84 minutes by the estimate
+oscillator's after it. On two cores the run of 49a6758 would take about 95 minutes by the estimate
 (total CPU over two plus the longest bench run), within CI's 120 but over its 30; a clean clone of
 8dbf42b run with `taskset -c 6,7` on the slower host took 8689 s (the estimate was 163 minutes) and
 exited 0 with the same verdicts. CI therefore needs 8 cores. No bench starts processes side by side, and CI prints each bench's CPU at

@@ -86,9 +86,20 @@ The whole benches, in one signoff run a corner, against the CI run of the old de
 | offset_nominal | ss | 1.10 | 0.23 |
 | offset_nominal | ff | 1.42 | 0.33 |
 
-A sample took 11 to 35 s, so every run is within the plan's 0.4 CPU-minutes. The load on the shared machine changed the CPU of one deck by a factor of two during this work, so the iteration counts are the figures to compare.
+With fdiv driven like the reference, a sample took 11 to 35 s, within the plan's 0.4 CPU-minutes. The load on the shared machine changed the CPU of one deck by a factor of two during this work, so the iteration counts are the figures to compare.
 
 With the DN mirror halved (the fault pump_dn_mirror_half), the span widens to 320 or 640 ps and the nominal row fails at 285, 585 and 420 ps at tt, ss and ff. A first version stopped with an error when 80 ps did not bracket the zero; signoff reports such a row as an error, not a fail, and only a fail catches a fault, hence the widening.
+
+## With fdiv from the counter's flop
+
+Since fdiv comes from the extracted dfxtp_2, clocked by po every 1.43 ns, with the lock window on up and dn, a fourth level and the 5 ns delay run, the CI run of 49a6758 gave, in CPU minutes:
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| offset, ten samples | 7.01 | 5.99 | 7.18 |
+| offset_nominal | 0.62 | 0.56 | 0.74 |
+
+A sample now takes 0.6 to 0.75 CPU-minutes, over the plan's 0.4 (signoff/pending, offset_bench_time). A variant that clocked the flop by two po edges a reference cycle, around fdiv's edge only, ran in about 62 % of the CPU at tt but read the static phase 78 ps off, so it was not kept.
 
 ## Figures that moved
 
