@@ -48,15 +48,16 @@ T {input pull-down,
 drives one gate} 620 1785 0 0 0.18 0.18 {}
 T {precharge, smallest,
 half a po period to restore yl} 960 1575 0 0 0.18 0.18 {}
-T {evaluate, wider than the
-output stack so yl falls
-before ql can dip} 960 1705 0 0 0.18 0.18 {}
+T {evaluate, 2.4 for speed at ss,
+wider than the output stack
+so yl falls before ql can dip} 960 1705 0 0 0.18 0.18 {}
 T {evaluate clock, same
 width as the data device} 960 1815 0 0 0.18 0.18 {}
-T {output pull-up, drives
-the first inverter's gates} 1300 1575 0 0 0.18 0.18 {}
-T {output pull-down clock} 1300 1715 0 0 0.18 0.18 {}
-T {output pull-down data} 1300 1815 0 0 0.18 0.18 {}
+T {output pull-up, 2.0 so ql
+rises soon after yl falls} 1300 1575 0 0 0.18 0.18 {}
+T {output pull-down clock, 1.3} 1300 1715 0 0 0.18 0.18 {}
+T {output pull-down data, same width,
+1.3 for the wide inverter's gates} 1300 1815 0 0 0.18 0.18 {}
 T {wire-load estimate,
 inside the cell only} 1400 1740 0 0 0.18 0.18 {}
 T {ql is dynamic while po is low.
@@ -255,19 +256,19 @@ C {sky130_fd_pr/pfet_01v8.sym} 900 1600 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 a
 C {devices/lab_pin.sym} 920 1570 0 1 {name=l75 lab=vdd}
 C {devices/lab_pin.sym} 920 1600 0 1 {name=l76 lab=vdd}
 C {devices/lab_pin.sym} 880 1600 0 0 {name=l77 lab=po}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1740 0 0 {name=M5 L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1740 0 0 {name=M5 L=0.15 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1740 0 1 {name=l78 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1830 0 0 {name=M6 L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1830 0 0 {name=M6 L=0.15 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1830 0 1 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 920 1860 0 1 {name=l80 lab=vss}
 C {devices/lab_pin.sym} 880 1830 0 0 {name=l81 lab=po}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 1600 0 0 {name=M7 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 1600 0 0 {name=M7 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 1570 0 1 {name=l82 lab=vdd}
 C {devices/lab_pin.sym} 1260 1600 0 1 {name=l83 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 1740 0 0 {name=M8 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 1740 0 0 {name=M8 L=0.15 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 1740 0 1 {name=l84 lab=vss}
 C {devices/lab_pin.sym} 1220 1740 0 0 {name=l85 lab=po}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 1830 0 0 {name=M9 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 1830 0 0 {name=M9 L=0.15 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 1830 0 1 {name=l86 lab=vss}
 C {devices/lab_pin.sym} 1260 1860 0 1 {name=l87 lab=vss}
 C {devices/capa.sym} 1380 1700 0 0 {name=C5 m=1 value=1f footprint=1206 device="ceramic capacitor"}

@@ -31,15 +31,17 @@ T {input pull-down,
 drives one gate} 620 585 0 0 0.18 0.18 {}
 T {precharge, smallest,
 half a po period to restore ym} 960 375 0 0 0.18 0.18 {}
-T {evaluate, wider than the
-output stack so ym falls
-before mcb can dip} 960 505 0 0 0.18 0.18 {}
+T {evaluate, 2.4 for speed at ss,
+wider than the output stack
+so ym falls before mcb can dip} 960 505 0 0 0.18 0.18 {}
 T {evaluate clock, same
 width as the data device} 960 615 0 0 0.18 0.18 {}
-T {output pull-up,
+T {output pull-up, 2.0 so mcb
+rises soon after ym falls,
 starts the fall of mc} 1300 375 0 0 0.18 0.18 {}
-T {output pull-down clock} 1300 515 0 0 0.18 0.18 {}
-T {output pull-down data} 1300 615 0 0 0.18 0.18 {}
+T {output pull-down clock, 1.1} 1300 515 0 0 0.18 0.18 {}
+T {output pull-down data, same width,
+wider deepens the mcb dip} 1300 615 0 0 0.18 0.18 {}
 T {wire-load estimate,
 inside the cell only} 1400 540 0 0 0.18 0.18 {}
 T {mcb is dynamic while po
@@ -140,19 +142,19 @@ C {sky130_fd_pr/pfet_01v8.sym} 900 400 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 ad
 C {devices/lab_pin.sym} 920 370 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 920 400 0 1 {name=l30 lab=vdd}
 C {devices/lab_pin.sym} 880 400 0 0 {name=l31 lab=po}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 540 0 0 {name=M5 L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 540 0 0 {name=M5 L=0.15 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 540 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 630 0 0 {name=M6 L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 630 0 0 {name=M6 L=0.15 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 630 0 1 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 920 660 0 1 {name=l34 lab=vss}
 C {devices/lab_pin.sym} 880 630 0 0 {name=l35 lab=po}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 400 0 0 {name=M7 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 400 0 0 {name=M7 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 370 0 1 {name=l36 lab=vdd}
 C {devices/lab_pin.sym} 1260 400 0 1 {name=l37 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 540 0 0 {name=M8 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 540 0 0 {name=M8 L=0.15 W=1.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 540 0 1 {name=l38 lab=vss}
 C {devices/lab_pin.sym} 1220 540 0 0 {name=l39 lab=po}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 630 0 0 {name=M9 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 630 0 0 {name=M9 L=0.15 W=1.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 630 0 1 {name=l40 lab=vss}
 C {devices/lab_pin.sym} 1260 660 0 1 {name=l41 lab=vss}
 C {devices/capa.sym} 1380 500 0 0 {name=C2 m=1 value=1f footprint=1206 device="ceramic capacitor"}
