@@ -614,3 +614,8 @@ Findings of the later runs
      - Skewed lvt input inverters in the PFD.
      - The offset bench drives fdiv from that flop at four held levels: 81.96 ps before, 37.87 ps
        after, at ss.
+   * - K3
+     - moderate
+     - nfet_01v8_lvt in the counters' TSPC registers and the PFD's input inverters.
+     - Standard-threshold counter registers; the PFD's stage is pending.
+     - Row lvt_nfet_placement: 10 before, 2 after.

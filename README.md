@@ -40,7 +40,7 @@ printed the same figures again with the kit cells extracted (signoff sim of a6fd
 | Response ratio (f_top - f_idle) / (f_replay - f_idle), each run's change from before the first measured edge; idle drift as a share of the replay's response | 0.866; 0.017 | 0.927; 0.002 | 0.974; 0.000 | transistor bench, signoff sim of c3a154f | extracted oscillator |
 | Worst cycle's pump charge against the charge deck, as a share of the 30 % allowed | 0.06 | 0.14 | 0.17 | transistor bench, signoff sim of c63b23e | schematic pump, extracted oscillator |
 | Code nearest 3.000 GHz and its lock voltage | 32, 0.853 V | 27, 0.810 V | 36, 0.929 V | transistor bench, signoff sim of c3a154f | extracted oscillator |
-| Supply power of the transistor loop (logic not included) | 19.88 mW | 16.67 mW | 24.83 mW | transistor bench, signoff sim of c3a154f | extracted oscillator |
+| Supply power of the transistor loop (logic not included) | 19.90 mW | 16.69 mW | 24.85 mW | transistor bench, signoff sim of 644529c | extracted oscillator |
 | Settling run at N = 30.25 from the window centre: settled, settling time to within 20 ps of the final mean, length of the run | 1, 3.16 us, 6.5 us | 1, 0.43 us, 4.5 us | 1, 3.49 us, 7.0 us | settling bench, signoff sim of c63b23e | schematic PFD, pump, filter, bias, lock window; oscillator and dividers fitted to the extracted oscillator |
 | Model against transistors on the settling run's phase step, largest difference over 4 us | 15.11 % | 9.47 % | 16.30 % | settling bench, signoff sim of c63b23e | model and extracted oscillator |
 | Loop's own crossover at the code nearest 3.00 GHz (pump's slope near lock), with the DC current's beside it; phase margin there | 560.4 (467.6) kHz; 66.0 deg | 512.6 (431.0) kHz; 65.0 deg | 619.7 (504.2) kHz; 66.3 deg | bandwidth bench, signoff sim of c63b23e | schematic pump and filter, extracted oscillator |
@@ -63,7 +63,7 @@ printed the same figures again with the kit cells extracted (signoff sim of a6fd
 | Loop filter zero, first and second pole | 82.9 kHz, 2.38, 15.2 MHz | 61.6 kHz, 1.81, 12.1 MHz | 112 kHz, 3.13, 19.0 MHz | filter bench, CI run | schematic |
 | Lock window, late and early fdiv | 1.01 / 0.99 ns | 1.37 / 1.37 ns | 0.77 / 0.77 ns | lock-window bench, signoff sim of c63b23e | schematic |
 | Prescaler range divided correctly | 2.3-4.3 GHz | 2.3-4.3 GHz | 2.3-4.3 GHz | prescaler bench, signoff sim of 27e4840 | schematic |
-| Divider: counts for N = 28 to 32 at 3.00 GHz, and at 2.92 and 3.06 GHz (also at ss and -40 C), 8-cycle calibration window at 3.00 GHz, mode-control loop | right, right, 61, 1.16 periods | right, right, 60, 1.59 periods | right, right, 60, 0.99 periods | divider bench, signoff sim of c3a154f | schematic |
+| Divider: counts for N = 28 to 32 at 3.00 GHz, and at 2.92 and 3.06 GHz (also at ss and -40 C), 8-cycle calibration window at 3.00 GHz, mode-control loop | right, right, 61, 1.41 periods | right, right, 60, 1.62 periods | right, right, 60, 1.01 periods | divider bench, signoff sim of 644529c | schematic |
 | Oscillator range over the window (osc bench, see below) | 2.627-3.544 GHz | 2.543-3.535 GHz | 2.703-3.514 GHz | osc bench, CI run | extracted oscillator |
 | Start-up loop gain at code 63, high edge; same at -40 C | 5.98; 6.59 | 3.57; 4.04 | 9.22; 9.22 | startup bench, CI run | extracted oscillator |
 | Logic bench and reset test | 0 failures, 0 unknowns | | | logic bench, CI run | RTL |

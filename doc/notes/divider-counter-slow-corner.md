@@ -20,16 +20,19 @@ The mc register and the load register are now TSPC flip-flops of the prescaler's
 
 - The input stage is a p-latch (two series pfets of 0.84 um, one nfet of 0.42 um) that follows D while po is low.
 - The precharge pfet is the smallest size, because it has half a po period to restore its node.
-- The evaluate stack (1.2 um lvt) is wider than the output stack (0.84 um in the mc register, 1.0 um in the load register), so the precharged node falls before the output can dip.
+- The evaluate stack (nfet_01v8 2.4 um) is wider than the output stack (1.1 um in the mc register, 1.3 um in the load register), so the precharged node falls before the output can dip. The output pull-up is 2.0 um.
+- Every device is a standard-threshold one. The registers were first built with lvt evaluate and output stacks (1.2 um, and 0.84 and 1.0 um), which the specification keeps to the prescaler and the core (doc/notes/lvt-outside-speed-cells.md).
 - The output node is dynamic while po is low, so a static inverter drives the loads. In the load register a second inverter gives both polarities: reload_n (2.0/1.0 um) drives the main counter's six selects, and load (1.5/0.75 um) drives the swallow counter's three.
 
-po runs whenever the oscillator runs, so the dynamic nodes are refreshed every po cycle, as in the prescaler. When the output stays high across a po edge, the dynamic node dips to 1.21 V at ss -40 C (1.31 V at tt, 1.38 V at ff), and mc stays below 15 mV.
+po runs whenever the oscillator runs, so the dynamic nodes are refreshed every po cycle, as in the prescaler. When the output stays high across a po edge, the dynamic node dips to 1.23 V at ss -40 C (1.31 V at ss, 1.33 V at tt), and mc stays below 15 mV (hand runs of the divider deck at 3.06 GHz, standard-threshold registers).
 
-mc now follows po by 146 to 166 ps at ss (it was 510 ps). The load register is there because the main counter missed the step from P = 8 at ss -40 C and 3.4 GHz with a kit flip-flop for the load (dfxtp_1 or dfxbp_2). The kit's clock-to-output time at ss -40 C is 550 to 800 ps, and the select then reached the muxes too late for the next po edge.
+mc now follows po by 157 to 168 ps at ss and 169 to 172 ps at ss -40 C (it was 510 ps with the kit flip-flop). The load register is there because the main counter missed the step from P = 8 at ss -40 C and 3.4 GHz with a kit flip-flop for the load (dfxtp_1 or dfxbp_2). The kit's clock-to-output time at ss -40 C is 550 to 800 ps, and the select then reached the muxes too late for the next po edge.
 
 The two TSPC registers replace three kit flip-flops (mc, load and reload_n), so po drives nine kit clock pins and two TSPC clocks (3.3 and 3.5 um of gate). In the first cut it drove nine kit clock pins, and in the first pass of this fix twelve. At tt 3.0 GHz po follows ck by 261 ps, against 258 ps in the first pass and 246 ps in the first cut, so the TSPC clocks cost about what the removed kit pins saved. The gain is all on the far side of po, where mc now follows po by 118 ps at tt instead of 388 ps.
 
 ## Results
+
+The tables below were measured with the registers' first, lvt stacks. The standard-threshold registers' figures are in doc/notes/lvt-outside-speed-cells.md.
 
 Figures from a copy of the divider testbench with fin as a parameter and the two counters on their own supply, run through `signoff sim` with a private configuration. The loop is split at po, taking the ck edge just before the prescaler's q1 rises as the one that raises po. The testbench's own figure runs about 0.1 period higher than this split (1.62 against 1.52 at ss 3.06 GHz). Its ck edge lies about 30 ps before the crossing in the saved waveform, for a reason we have not traced.
 

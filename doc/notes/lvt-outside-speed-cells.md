@@ -24,7 +24,7 @@ Hand runs of the divider deck at 3.06 GHz (po rising to the output, rise / fall,
 
 A wider evaluate stack alone (3.0 um) hardly helped, because the standard clock device turns on later in po's rise whatever its width. Wider output stacks (1.5 and 1.4 um) were faster but let the mcb node dip to 1.09 and 1.16 V.
 
-signoff sim of the chosen registers (schematic, kit cells extracted): divider rows met at tt, ss and ff and at -40 C, mode_control_loop 1.41, 1.62 and 1.01 periods (1.71 at ss -40 C, 1.66 with lvt); prescaler rows met at tt, ss and ff (2.3 to 4.3 GHz); the transistor run counts 30 every cycle and reads locked at tt, ss and ff, power 19.90, 16.69 and 24.85 mW.
+signoff sim of 644529c (schematic, kit cells extracted): divider rows met at tt, ss and ff and at -40 C, mode_control_loop 1.41, 1.62 and 1.01 periods (1.71 at ss -40 C, 1.66 with lvt); prescaler rows met at tt, ss and ff (2.3 to 4.3 GHz); the transistor run counts 30 every cycle and reads locked at tt, ss and ff, power 19.90, 16.69 and 24.85 mW.
 
 ## PFD input stages
 
